@@ -1,0 +1,54 @@
+# ISAVO build. `make` builds everything and converts codes at tt through the system bench;
+# `make check` is CI's check: build, then signoff run on every configuration in signoff/, then
+# print signoff/pending.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := isavo_ls isavo_bias isavo_ladder isavo_buf isavo_outsw
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists cosim check bench-% clean
+all: netlists cosim
+	signoff sim signoff/isavo.toml system --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem writes the leaf as a .subckt with the pins in their order in the schematic.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# isavo_ctrl for d_cosim: ngspice's vlnggen script runs the Verilator on PATH over the RTL and
+# its one-vector shell and links ngspice's shim into a shared object (default flags, -Os -fpic,
+# no -march). vlnggen names the object after a .v source only, so the one it makes is renamed;
+# it may exit 0 after a failed Verilator run, so success is the object's presence.
+COSIM_SRC := rtl/isavo_ctrl.sv benches/lib/isavo_ctrl_cosim.sv
+COSIM_SO  := build/cosim/isavo_ctrl.so
+COSIM_VL  := build/cosim/vl
+
+cosim: $(COSIM_SO)
+
+$(COSIM_SO): $(COSIM_SRC)
+	rm -rf $(COSIM_VL) $@ && mkdir -p $(COSIM_VL)
+	@cd $(COSIM_VL) && ngspice vlnggen -- --top-module isavo_ctrl_cosim --build-jobs 2 \
+	  $(abspath $(COSIM_SRC)) < /dev/null > vlnggen.log 2>&1; \
+	so=$$(find . -maxdepth 1 -name '*.so'); \
+	if [ -z "$$so" ] || [ $$(echo "$$so" | wc -l) -ne 1 ]; then \
+	  cat vlnggen.log; echo "make cosim: vlnggen built no shared object"; exit 1; fi; \
+	mv "$$so" $(CURDIR)/$@
+	@echo "built $@"
+
+# One bench at tt while designing: make bench-inl
+bench-%: netlists cosim
+	signoff sim signoff/isavo.toml $* --corner tt
+
+check: netlists cosim
+	@status=0; for c in $(RUNS); do signoff run $$c || status=1; done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

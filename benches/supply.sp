@@ -1,0 +1,51 @@
+ISAVO supply -- active and power-down VDDA current, mid-scale shift across VDDA
+* Plan, Benches: supply; design review DR8. One transient of the analog macro:
+*   0-20 us      enabled at code 512, VDDA = vdd: iactive_ua is the mean VDDA current over 15-20 us
+*   20-40 us     EN low as the sequencer drops it (out_en and the code lines first, buf_en and
+*                bias_en one 100 ns clock later): ipd_ua is the mean over the last 10 us, after activity
+*   40-80 us     enabled again at code 512 with VDDA at 3.0 V, then VDDA stepped to 3.6 V at 60 us:
+*                midscale_shift_mv = VOUT(3.6 V) - VOUT(3.0 V), each the mean over the last 5 us
+* Currents come from the transient, never from an operating point.
+
+* ---- Include
+.include ../spice/isavo_analog.spice
+.include lib/varactor_load.spice
+
+* ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
+.param vdd=3.3 vdd_lv=1.8
+
+* ---- Force
+vdda vdda 0 pwl(0 {vdd} 40.1u {vdd} 41.1u 3.0 60u 3.0 61u 3.6)
+vddl vddl 0 {vdd_lv}
+vrefh refh 0 0.8
+rrefh refh VREFH 10
+vrefl refl 0 0.1
+rrefl refl VREFL 10
+* code 512: thermometer lines 0-7 high, binary lines low; they drop with out_en at 20 us
+vcode code 0 pwl(0 {vdd_lv} 20u {vdd_lv} 20.002u 0 40.1u 0 40.102u {vdd_lv})
+vout_en out_en_l 0 pwl(0 {vdd_lv} 20u {vdd_lv} 20.002u 0 42.1u 0 42.102u {vdd_lv})
+vbuf_en buf_en_l 0 pwl(0 {vdd_lv} 20.1u {vdd_lv} 20.102u 0 41.1u 0 41.102u {vdd_lv})
+vbias_en bias_en_l 0 pwl(0 {vdd_lv} 20.1u {vdd_lv} 20.102u 0 40.1u 0 40.102u {vdd_lv})
+
+* ---- DUT
+xdut vdda vddl 0 VREFH VREFL VOUT
++ 0 0 0 0 0 0 0 code code code code code code code code
++ 0 0 0 0 0 0 bias_en_l buf_en_l out_en_l isavo_analog
+xload VOUT 0 varactor_load
+
+* ---- Probe / Control
+.save i(vdda) v(VOUT)
+.control
+set num_threads=1
+tran 5n 80u 0 20n
+let ivdda = -i(vdda)
+meas tran iact avg ivdda from=15u to=20u
+meas tran ipd avg ivdda from=30.1u to=40.1u
+meas tran vout30 avg v(VOUT) from=55u to=60u
+meas tran vout36 avg v(VOUT) from=75u to=80u
+let iactive_ua = iact * 1e6
+let ipd_ua = ipd * 1e6
+let midscale_shift_mv = (vout36 - vout30) * 1e3
+print iactive_ua ipd_ua midscale_shift_mv
+.endc
+.end

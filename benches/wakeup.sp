@@ -1,0 +1,61 @@
+ISAVO wakeup -- EN to VOUT within 1 LSB, through the sequencer (d_cosim) and the transistors
+* Plan, Benches: wakeup; design review DR7, DR11. VDDA and VDDL steady, RST_N released at 0.5 us,
+* CLK 10 MHz (rising edges at 50 ns + k 100 ns). EN rises 2 ns after the edge at 2.05 us (the
+* longest synchroniser wait) with code 1023, held 10 us; then code 0 for 10 us. The run's own
+* endpoint LSB = (V(1023) - V(0))/1023, each the value at the end of its 10 us segment.
+*   t_wake_us       EN rise to the last time VOUT is outside V(1023) +/- 1 LSB
+*   t_ready_us      EN rise to READY rise
+*   ready_margin_us t_ready_us - t_wake_us (a project row asks at least one clock)
+
+* ---- Include
+.include ../spice/isavo_analog.spice
+.include lib/varactor_load.spice
+.include lib/isavo_ctrl.spice
+.model isavo_ctrl_so d_cosim simulation="$ROOT/build/cosim/isavo_ctrl.so"
+
+* ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
+.param vdd=3.3 vdd_lv=1.8
+
+* ---- Force
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd_lv}
+vrefh refh 0 0.8
+rrefh refh VREFH 10
+vrefl refl 0 0.1
+rrefl refl VREFL 10
+vclk clk 0 pulse(0 {vdd_lv} 50n 1n 1n 49n 100n)
+vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd_lv})
+ven en 0 pwl(0 0 2.052u 0 2.053u {vdd_lv})
+* all ten code bits high (1023) until 12.052 us, then low (0)
+vcode code 0 pwl(0 {vdd_lv} 12.052u {vdd_lv} 12.053u 0)
+
+* ---- DUT: the macro, isavo_ctrl + isavo_analog
+xctrl vddl 0 clk rst_n en code code code code code code code code code code
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7 therm_l6 therm_l5
++ therm_l4 therm_l3 therm_l2 therm_l1 therm_l0 bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0
++ bias_en_l buf_en_l out_en_l ready isavo_ctrl_x
+xana vdda vddl 0 VREFH VREFL VOUT
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7 therm_l6 therm_l5
++ therm_l4 therm_l3 therm_l2 therm_l1 therm_l0 bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0
++ bias_en_l buf_en_l out_en_l isavo_analog
+xload VOUT 0 varactor_load
+
+* ---- Probe / Control
+.save v(VOUT) v(ready)
+.control
+set num_threads=1
+tran 2n 22.1u 0 10n
+meas tran v1023 find v(VOUT) at=12.05u
+meas tran v0 find v(VOUT) at=22.05u
+let lsb = (v1023 - v0) / 1023
+* last time outside the 1 LSB band, between the EN rise and the end of the code-1023 segment
+let outside = (time gt 2.052u) * (time lt 12.05u) * (abs(v(VOUT) - v1023) gt lsb)
+let t_wake_us = (vecmax(time * outside) - 2.052u) * 1e6
+meas tran tready when v(ready)=0.8 rise=1 from=2.052u
+let t_ready_us = (tready - 2.052u) * 1e6
+let ready_margin_us = t_ready_us - t_wake_us
+let lsb_mv = lsb * 1e3
+print lsb_mv t_ready_us ready_margin_us
+print t_wake_us
+.endc
+.end

@@ -1,0 +1,52 @@
+* isavo_analog -- the ISAVO analog core: the five leaf cells wired, hand-written.
+* Ports: VDDA VDDL VSS VREFH VREFL VOUT therm_l14..therm_l0 bin_l5..bin_l0 bias_en_l buf_en_l out_en_l
+* The *_l inputs are 1.8 V (VDDL) lines from isavo_ctrl's registers; each has its own level shifter
+* (24 in all). The macro is isavo_ctrl + isavo_analog. Leaf port orders are those of the plan
+* (Blocks and ports); the leaves are xschem schematics netlisted by the build.
+.subckt isavo_analog VDDA VDDL VSS VREFH VREFL VOUT
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
++ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l
+
+* ---- 15 thermometer shifters: t (leg to VREFH) and tb (leg to VREFL)
+xls_t14 VDDA VDDL VSS therm_l14 t14 tb14 isavo_ls
+xls_t13 VDDA VDDL VSS therm_l13 t13 tb13 isavo_ls
+xls_t12 VDDA VDDL VSS therm_l12 t12 tb12 isavo_ls
+xls_t11 VDDA VDDL VSS therm_l11 t11 tb11 isavo_ls
+xls_t10 VDDA VDDL VSS therm_l10 t10 tb10 isavo_ls
+xls_t9  VDDA VDDL VSS therm_l9  t9  tb9  isavo_ls
+xls_t8  VDDA VDDL VSS therm_l8  t8  tb8  isavo_ls
+xls_t7  VDDA VDDL VSS therm_l7  t7  tb7  isavo_ls
+xls_t6  VDDA VDDL VSS therm_l6  t6  tb6  isavo_ls
+xls_t5  VDDA VDDL VSS therm_l5  t5  tb5  isavo_ls
+xls_t4  VDDA VDDL VSS therm_l4  t4  tb4  isavo_ls
+xls_t3  VDDA VDDL VSS therm_l3  t3  tb3  isavo_ls
+xls_t2  VDDA VDDL VSS therm_l2  t2  tb2  isavo_ls
+xls_t1  VDDA VDDL VSS therm_l1  t1  tb1  isavo_ls
+xls_t0  VDDA VDDL VSS therm_l0  t0  tb0  isavo_ls
+* ---- 6 binary shifters for the R-2R section
+xls_b5  VDDA VDDL VSS bin_l5 b5 bb5 isavo_ls
+xls_b4  VDDA VDDL VSS bin_l4 b4 bb4 isavo_ls
+xls_b3  VDDA VDDL VSS bin_l3 b3 bb3 isavo_ls
+xls_b2  VDDA VDDL VSS bin_l2 b2 bb2 isavo_ls
+xls_b1  VDDA VDDL VSS bin_l1 b1 bb1 isavo_ls
+xls_b0  VDDA VDDL VSS bin_l0 b0 bb0 isavo_ls
+* ---- 3 enable shifters; the shifter resolves to out low, outb high with VDDL at 0
+xls_bias VDDA VDDL VSS bias_en_l bias_en bias_enb isavo_ls
+xls_buf  VDDA VDDL VSS buf_en_l  buf_en  buf_enb  isavo_ls
+xls_out  VDDA VDDL VSS out_en_l  out_en  out_enb  isavo_ls
+
+* ---- bias: ib1 feeds the buffer; ib2 is the spare reference, parked on VDDA so that its
+* output device is not left in triode with a floating drain (5 uA, inside the bias budget)
+xbias VDDA VSS bias_en bias_enb ib1 VDDA isavo_bias
+
+* ---- ladder
+xlad VREFH VREFL VSS
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vlad isavo_ladder
+
+* ---- buffer (x2) and output switch; the loop closes at vo, before the switch
+xbuf VDDA VSS vlad vo ib1 buf_en buf_enb isavo_buf
+xosw VDDA VSS vo VOUT out_en out_enb isavo_outsw
+.ends isavo_analog
