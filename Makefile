@@ -42,9 +42,9 @@ $(COSIM_SO): $(COSIM_SRC)
 	mv "$$so" $(CURDIR)/$@
 	@echo "built $@"
 
-# One bench at tt while designing: make bench-inl
+# One bench at tt while designing, without the mismatch samples: make bench-inl
 bench-%: netlists cosim
-	signoff sim signoff/isavo.toml $* --corner tt
+	signoff sim signoff/isavo.toml $* --corner tt --samples 0
 
 check: netlists cosim
 	@status=0; for c in $(RUNS); do signoff run $$c || status=1; done; \

@@ -1,6 +1,14 @@
 ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit (plan, Benches: inl)
-* A .dc sweep of a code source 0..1023; B-sources turn the code into the 1.8 V lines of
-* isavo_ctrl's registers (therm_l<i> high when floor(code/64) > i, bin_l<j> = bit j of code).
+* The code steps 0, 1, ..., 1023, one step every tc (5 us), and VOUT is read at the end of each
+* hold: a quasi-static staircase run as a transient (Gear), not as a .dc sweep. Under signoff's
+* compatibility mode ngspice's .dc starts every point cold, and the buffer's cold operating point
+* needs gmin stepping at every code: 15 min a run at tt (0.17278 mV; signoff sim inl, tt); with
+* stepping off the sweep stops at code 15 (signoff sim inl, tt). The staircase starts each code
+* from the last one's state: 2.8 min a run, and its readings agree with the .dc sweep within
+* 1.2 uV at every code (tt); holds of 4 and 8 us differ by 2 uV at most (ss_cold, the slowest
+* buffer) (scratch runs of this macro).
+* Bit lines are the 1.8 V lines of isavo_ctrl's registers: therm_l<i> high when floor(code/64) > i,
+* bin_l<j> = bit j of code; each is a pulse source whose edges fall on the code steps.
 * The whole analog macro (shifters, ladder, bias, buffer, output switch) converts; VOUT carries
 * the varactor load. References 0.8 V and 0.1 V, each through 10 ohm (the specification's bench).
 * LSB = (V(1023) - V(0))/1023; INL(k) = V(k) - V(0) - k LSB; inl_mv = max |INL(k)|;
@@ -13,16 +21,17 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit (plan, Benche
 .include lib/varactor_load.spice
 
 * ---- Options
-* more DC-curve iterations: up to seven shifter latches flip between neighbouring codes (63 -> 64).
-* No gmin or source stepping: each point starts from the previous code's solution, which converges
-* directly; with stepping on, ngspice's compatibility mode under signoff steps at every point and a
-* run takes 20 minutes instead of under 2 (same figures, tt). A point that does not converge fails
-* the run loudly.
-.options itl2=200 gminsteps=0 srcsteps=0
+* Gear integration: with the trapezoidal rule the large internal swings of the 63 -> 64 class of
+* steps still ring at the reading, up to 54 uV off the .dc sweep (holds of 2 us, tt); Gear, 4.3 uV.
+.options method=gear
 
 * ---- Parameters (signoff's corner lines follow and win)
 .param vdd=3.3 vdd_lv=1.8
 .param vrefh=0.8 vrefl=0.1 rref=10
+* tc: hold per code; dl: code n is held over ((n-1) tc + dl, n tc + dl) and read at n tc;
+* tr: edge time of the bit lines (the register outputs)
+.param tc=5u dl=0.1u tr=5n
+.csparam tcs={tc}
 
 * ---- DUT
 xdut VDDA VDDL VSS VREFH VREFL VOUT
@@ -44,37 +53,38 @@ rrl vrl0 VREFL {rref}
 vbias bias_en_l 0 {vdd_lv}
 vbuf  buf_en_l  0 {vdd_lv}
 vout_en out_en_l 0 {vdd_lv}
-* the code (swept by .dc) and its bit lines at VDDL; codei rounds the swept value to an integer
-vcode code 0 0
-bci codei 0 v = floor(v(code) + 0.5)
-bt14 therm_l14 0 v = floor(v(codei)/64) > 14 ? v(VDDL) : 0
-bt13 therm_l13 0 v = floor(v(codei)/64) > 13 ? v(VDDL) : 0
-bt12 therm_l12 0 v = floor(v(codei)/64) > 12 ? v(VDDL) : 0
-bt11 therm_l11 0 v = floor(v(codei)/64) > 11 ? v(VDDL) : 0
-bt10 therm_l10 0 v = floor(v(codei)/64) > 10 ? v(VDDL) : 0
-bt9  therm_l9  0 v = floor(v(codei)/64) > 9  ? v(VDDL) : 0
-bt8  therm_l8  0 v = floor(v(codei)/64) > 8  ? v(VDDL) : 0
-bt7  therm_l7  0 v = floor(v(codei)/64) > 7  ? v(VDDL) : 0
-bt6  therm_l6  0 v = floor(v(codei)/64) > 6  ? v(VDDL) : 0
-bt5  therm_l5  0 v = floor(v(codei)/64) > 5  ? v(VDDL) : 0
-bt4  therm_l4  0 v = floor(v(codei)/64) > 4  ? v(VDDL) : 0
-bt3  therm_l3  0 v = floor(v(codei)/64) > 3  ? v(VDDL) : 0
-bt2  therm_l2  0 v = floor(v(codei)/64) > 2  ? v(VDDL) : 0
-bt1  therm_l1  0 v = floor(v(codei)/64) > 1  ? v(VDDL) : 0
-bt0  therm_l0  0 v = floor(v(codei)/64) > 0  ? v(VDDL) : 0
-bb5 bin_l5 0 v = floor(v(codei)/32)    - 2*floor(v(codei)/64) > 0.5 ? v(VDDL) : 0
-bb4 bin_l4 0 v = floor(v(codei)/16)    - 2*floor(v(codei)/32) > 0.5 ? v(VDDL) : 0
-bb3 bin_l3 0 v = floor(v(codei)/8)     - 2*floor(v(codei)/16) > 0.5 ? v(VDDL) : 0
-bb2 bin_l2 0 v = floor(v(codei)/4)     - 2*floor(v(codei)/8) > 0.5 ? v(VDDL) : 0
-bb1 bin_l1 0 v = floor(v(codei)/2)     - 2*floor(v(codei)/4) > 0.5 ? v(VDDL) : 0
-bb0 bin_l0 0 v = v(codei)              - 2*floor(v(codei)/2) > 0.5 ? v(VDDL) : 0
+* bit lines: code 0 at t = 0; code n from (n-1) tc + dl
+vt14 therm_l14 0 pulse(0 {vdd_lv} { 959*tc+dl} {tr} {tr} 1 2)
+vt13 therm_l13 0 pulse(0 {vdd_lv} { 895*tc+dl} {tr} {tr} 1 2)
+vt12 therm_l12 0 pulse(0 {vdd_lv} { 831*tc+dl} {tr} {tr} 1 2)
+vt11 therm_l11 0 pulse(0 {vdd_lv} { 767*tc+dl} {tr} {tr} 1 2)
+vt10 therm_l10 0 pulse(0 {vdd_lv} { 703*tc+dl} {tr} {tr} 1 2)
+vt9  therm_l9  0 pulse(0 {vdd_lv} { 639*tc+dl} {tr} {tr} 1 2)
+vt8  therm_l8  0 pulse(0 {vdd_lv} { 575*tc+dl} {tr} {tr} 1 2)
+vt7  therm_l7  0 pulse(0 {vdd_lv} { 511*tc+dl} {tr} {tr} 1 2)
+vt6  therm_l6  0 pulse(0 {vdd_lv} { 447*tc+dl} {tr} {tr} 1 2)
+vt5  therm_l5  0 pulse(0 {vdd_lv} { 383*tc+dl} {tr} {tr} 1 2)
+vt4  therm_l4  0 pulse(0 {vdd_lv} { 319*tc+dl} {tr} {tr} 1 2)
+vt3  therm_l3  0 pulse(0 {vdd_lv} { 255*tc+dl} {tr} {tr} 1 2)
+vt2  therm_l2  0 pulse(0 {vdd_lv} { 191*tc+dl} {tr} {tr} 1 2)
+vt1  therm_l1  0 pulse(0 {vdd_lv} { 127*tc+dl} {tr} {tr} 1 2)
+vt0  therm_l0  0 pulse(0 {vdd_lv} {  63*tc+dl} {tr} {tr} 1 2)
+vb5 bin_l5 0 pulse(0 {vdd_lv} {31*tc+dl} {tr} {tr} {32*tc-tr} {64*tc})
+vb4 bin_l4 0 pulse(0 {vdd_lv} {15*tc+dl} {tr} {tr} {16*tc-tr} {32*tc})
+vb3 bin_l3 0 pulse(0 {vdd_lv} { 7*tc+dl} {tr} {tr} { 8*tc-tr} {16*tc})
+vb2 bin_l2 0 pulse(0 {vdd_lv} { 3*tc+dl} {tr} {tr} { 4*tc-tr} { 8*tc})
+vb1 bin_l1 0 pulse(0 {vdd_lv} { 1*tc+dl} {tr} {tr} { 2*tc-tr} { 4*tc})
+vb0 bin_l0 0 pulse(0 {vdd_lv} { 0*tc+dl} {tr} {tr} { 1*tc-tr} { 2*tc})
 
 * ---- Probe and control
 .control
 set num_threads=1
 save v(VOUT)
-dc vcode 0 1023 1
-let vo = v(VOUT)
+let tstop = 1023.5*tcs
+tran $&tcs $&tstop 0 $&tcs
+* the reading of code n at n tc, on a grid of step tc
+linearize v(VOUT)
+let vo = v(VOUT)[0,1023]
 let v0 = vo[0]
 let vfs = vo[1023]
 if abs(v0 - 0.2) > 0.05 or abs(vfs - 1.5986) > 0.05
