@@ -1,6 +1,7 @@
 ISAVO system -- the whole macro (sequencer through d_cosim, analog on transistors) doing its job
 * Plan, Benches: system; design review DR6, DR7, DR8; second review case 1. Prints misses (the
-* number of failed checks below) and ready_us (EN to READY in the first wake-up).
+* number of failed checks below), ready_us (EN to READY in the first wake-up) and
+* iref_vddl_off_ua (the VREFH current in phase A, a row of its own).
 * CLK 10 MHz, rising edges at 50 ns + k 100 ns; EN and CODE change 2 ns after an edge.
 *   A  0-6 us     VDDA rises (0-1 us) with VDDL at 0, RST_N and EN low. At 3.5 us: VOUT < 10 mV,
 *                 VDDA current < 1 uA (nothing biased), VREFH current < 1 uA (every leg on VREFL).
@@ -84,7 +85,9 @@ let vo = v(VOUT)
 meas tran a_vout find vo at=3.5u
 meas tran a_ia avg ia from=3u to=3.5u
 meas tran a_ih avg ih from=3u to=3.5u
-let miss_a = (abs(a_vout) gt 10m) + (a_ia gt 1u) + (a_ih gt 1u)
+let miss_a = (abs(a_vout) gt 10m) + (a_ih gt 1u) + (a_ia gt 1u)
+* the VREFH current in that state also stands as its own figure (second review, case 1)
+let iref_vddl_off_ua = a_ih * 1e6
 * B: reset, EN low
 meas tran b_vout find vo at=7.5u
 meas tran b_ia avg ia from=7u to=7.5u
@@ -140,7 +143,7 @@ meas tran h_final find vo at=154u
 let miss_h = (abs(h_vout) gt 10m) + (h_ready gt 0.5) + (h_ready2 lt 0.8) + (abs(h_final - v0 - 900*lsb) gt 2*lsb)
 let misses = miss_a + miss_b + miss_c + miss_d + miss_e + miss_f + miss_g + miss_h
 let lsb_mv = lsb * 1e3
-print miss_a miss_b miss_c miss_d miss_e miss_f miss_g miss_h lsb_mv ready_us
+print miss_a miss_b miss_c miss_d miss_e miss_f miss_g miss_h lsb_mv ready_us iref_vddl_off_ua
 print misses
 .endc
 .end
