@@ -41,7 +41,25 @@ datasheet are milestone three.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/isavo.toml` in CI (`bash .ci/run` on a clean clone of commit e188203), all leaves simulated from their schematics; each cell names its bench and corner.
+
+| row | bench figure | limit | at tt | worst (corner) | state |
+|---|---|---|---|---|---|
+| inl | inl.inl_mv | <= 1.5 mV, every corner | 0.1728 mV | 0.1877 mV (ff_hot) | met, on the schematic |
+| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.265, sigma 0.0427 over 30 samples mV | 0.3658 mV (tt sample 9) | met, on the schematic |
+| wakeup | wakeup.t_wake_us | <= 5 us, every corner | 2.989 us | 3.459 us (ss_cold) | met, on the schematic |
+| settling | settle.t_settle_us | <= 2 us, every corner | 0.574 us | 0.8657 us (ss_cold) | met, on the schematic |
+| phase_margin | stability.pm_deg | >= 55 deg, 5-50 pF, every corner | 85.41 (5p), 77.27 (20p), 63.97 (50p) deg | 62.17 deg (ff_hot cload=50p) | met, on the schematic |
+| i_active | supply.iactive_ua | <= 300 uA at tt | 200.2 uA | 200.2 uA (tt) | met, on the schematic |
+| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.06502 uA (ff_hot) | met, on the schematic |
+| system | system.misses | <= 0 misses, every corner | 0  | 0  (tt) | met, on the schematic |
+| bias_startup | startup.t_start_us | <= 2 us, every corner | 0.1162 us | 0.2499 us (ff_hot) | met, on the schematic |
+| system_tt | system.misses | <= 0 misses at tt (project row) | 0  | 0  (tt) | met, on the schematic |
+| ready_margin | wakeup.ready_margin_us | >= 0.1 us (project row, DR7) | 1.312 us | 0.8416 us (ss_cold) | met, on the schematic |
+| pm_open | stability.pm_open_deg | >= 55 deg (project row, DR9) | 88.75 deg | 87.49 deg (ff_hot) | met, on the schematic |
+| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA (project row, second review case 1) | 3.091e-05 uA | 0.01552 uA (ff_hot) | met, on the schematic |
+
+Not built yet, each on signoff/pending: the real-number model (model_inl), the stretch row fhss_error, the sequencer's bench, reset test and flow (ctrl_*), the drawn ladder, the datasheet and the four planted faults. The whole CI run took 911 s on 8 cores (same run).
 
 ## Commands
 
