@@ -31,7 +31,7 @@ datasheet are milestone three.
 
 | file | what |
 |---|---|
-| xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch | the five leaf cells (the ladder's schematic is written by xschem/gen_isavo_ladder.py) |
+| xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch | the five leaf cells; the shifter, bias, ladder and output-switch schematics are written by xschem/gen_NAME.py (the shared writer is xschem/isavo_sch.py) |
 | spice/isavo_analog.spice | the analog level: 24 shifters, bias, ladder, buffer, output switch |
 | rtl/isavo_ctrl.sv | EN and reset synchronisers, code register and thermometer decoder, wake-up sequencer |
 | benches/*.sp, benches/lib/ | plain ngspice decks, one per row group; the varactor load; the d_cosim subcircuit of isavo_ctrl |
