@@ -6,7 +6,7 @@ S {}
 E {}
 T {isavo_bias: self-biased beta multiplier (NMOS K = 4, res_high_po source resistor) with start-up and power-down.} -500 -560 0 0 0.35 0.35 {}
 T {I = 2 (1 - 1/sqrt K)^2 / (k' (W/L)1 R^2) = 1 / (2 k' (W/L)1 R^2): about 5 uA in each branch and at ib1, ib2 at tt;} -500 -525 0 0 0.25 0.25 {}
-T {it goes as 1/(mu R^2): scratch runs of this cell gave 5.4 uA at tt, 4.0 at ss_cold, 7.5 at ff_hot (plan: 0.6x-1.7x). ib1, ib2 sink copies of M1.} -500 -500 0 0 0.25 0.25 {}
+T {it goes as 1/(mu R^2): 5.4 uA at tt; 0.59x at ss_cold, 1.85x at ff_hot with the corners' resistors (plan: 0.6x-1.7x). ib1, ib2 sink copies of M1.} -500 -500 0 0 0.25 0.25 {}
 T {Start-up: MSK pulls the PMOS gate line low while n1 is below the sensing inverter's trip point; once n1 sits at} -500 -475 0 0 0.25 0.25 {}
 T {VGS of M1 the inverter output x is low and MSK is off. The inverter's long pull-up draws well under 1 uA while running.} -500 -450 0 0 0.25 0.25 {}
 T {Power-down (en low): n1 to VSS, n2 to VDDA, x to VSS; every gate at a rail and no branch conducts.} -500 -425 0 0 0.25 0.25 {}

@@ -25,7 +25,7 @@ them better.
 
 **Bias current 35% low.** With R 280 um (about 65 kOhm) the beta multiplier gave 3.4 uA at tt, not
 5 uA: at this current the NMOS pair is in moderate inversion and the square-law formula over-reads
-the current. Fix: R 220 um; 5.4 uA at tt, 4.0 at ss_cold, 7.5 at ff_hot (scratch runs of the cell).
+the current. Fix: R 220 um; 5.4 uA at tt (scratch run of the cell). With the corners' resistor spreads it is 0.59x at ss_cold and 1.85x at ff_hot (buffer runs with the real bias cell), a little over the plan's 1.7x; the buffer's loop gain at code 0 is 81.5 dB there (scratch run).
 
 **Output switch over 200 ohm at ss_cold.** A 40 um NMOS and 60 um PMOS transmission gate read
 284 ohm at 1.6 V, ss_cold (NMOS nearly off, PMOS with 0.5 V overdrive). Fix: 60 um and 120 um,
