@@ -31,13 +31,13 @@ datasheet are milestone three.
 
 | file | what |
 |---|---|
-| xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch | the five leaf cells; the shifter, bias, ladder and output-switch schematics are written by xschem/gen_NAME.py (the shared writer is xschem/isavo_sch.py) |
+| xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch | the five leaf cells, edited as schematics |
 | spice/isavo_analog.spice | the analog level: 24 shifters, bias, ladder, buffer, output switch |
 | rtl/isavo_ctrl.sv | EN and reset synchronisers, code register and thermometer decoder, wake-up sequencer |
 | benches/*.sp, benches/lib/ | plain ngspice decks, one per row group; the varactor load; the d_cosim subcircuit of isavo_ctrl |
 | signoff/isavo.toml | the sign-off configuration; signoff/isavo.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | every row not met and every part not built yet, each with its reason |
-| docs/review.md, docs/design-notes.md | the review table (DR1-DR11 and later cases) and the design failures met |
+| doc/review.md, doc/design-notes.md | the review table (DR1-DR11 and later cases) and the design failures met |
 
 ## Results
 
