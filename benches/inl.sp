@@ -19,6 +19,7 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit (plan, Benche
 * ---- Include
 .include ../spice/isavo_analog.spice
 .include lib/varactor_load.spice
+.include lib/isavo_regout.spice
 
 * ---- Options
 * Gear integration: with the trapezoidal rule the large internal swings of the 63 -> 64 class of
@@ -34,10 +35,17 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit (plan, Benche
 .csparam tcs={tc}
 
 * ---- DUT
-xdut VDDA VDDL VSS VREFH VREFL VOUT
-+ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
-+ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
-+ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l isavo_analog
+* the 24 lines leave the logic through the kit's buf_1 on VDDL (register output stage)
+xreg VDDL VSS therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0 bin_l5 bin_l4 bin_l3 bin_l2
++ bin_l1 bin_l0 bias_en_l buf_en_l out_en_l therm_l14_q therm_l13_q therm_l12_q therm_l11_q
++ therm_l10_q therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q
++ therm_l2_q therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q
++ bias_en_l_q buf_en_l_q out_en_l_q isavo_regout
+xdut VDDA VDDL VSS VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
++ therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
++ therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
++ buf_en_l_q out_en_l_q isavo_analog
 xload VOUT VSS varactor_load
 
 * ---- Force

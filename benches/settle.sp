@@ -18,6 +18,7 @@ ISAVO settle -- full-scale code step up and down into 20 pF, to within 1 LSB (pl
 * ---- Include
 .include ../spice/isavo_analog.spice
 .include lib/varactor_load.spice
+.include lib/isavo_regout.spice
 
 * ---- Options
 .options itl4=40
@@ -42,9 +43,15 @@ vout_en out_en_l 0 {vdd_lv}
 vcode cl 0 pwl(0 0 {tedge1} 0 {tedge1+1n} {vdd_lv} {tedge2} {vdd_lv} {tedge2+1n} 0)
 
 * ---- DUT
-xdut VDDA VDDL VSS VREFH VREFL VOUT
-+ cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl
-+ cl cl cl cl cl cl bias_en_l buf_en_l out_en_l isavo_analog
+* the 24 lines leave the logic through the kit's buf_1 on VDDL (register output stage)
+xreg VDDL VSS cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl bias_en_l buf_en_l
++ out_en_l therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q therm_l9_q therm_l8_q
++ therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q therm_l1_q therm_l0_q bin_l5_q
++ bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q buf_en_l_q out_en_l_q isavo_regout
+xdut VDDA VDDL VSS VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
++ therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
++ therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
++ buf_en_l_q out_en_l_q isavo_analog
 xload VOUT VSS varactor_load cload=20p
 
 * ---- Probe / Control

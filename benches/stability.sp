@@ -22,6 +22,7 @@ ISAVO stability -- buffer loop gain by double injection at the divider tap (plan
 * ---- Include
 .include ../spice/isavo_analog.spice
 .include lib/varactor_load.spice
+.include lib/isavo_regout.spice
 
 * ---- Options
 .options itl1=300
@@ -66,10 +67,17 @@ vb1 bin_l1 0 {floor(code/2)  - 2*floor(code/4)  > 0.5 ? vdd_lv : 0}
 vb0 bin_l0 0 {code           - 2*floor(code/2)  > 0.5 ? vdd_lv : 0}
 
 * ---- DUT
-xdut VDDA VDDL VSS VREFH VREFL VOUT
-+ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
-+ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
-+ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l isavo_analog
+* the 24 lines leave the logic through the kit's buf_1 on VDDL (register output stage)
+xreg VDDL VSS therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0 bin_l5 bin_l4 bin_l3 bin_l2
++ bin_l1 bin_l0 bias_en_l buf_en_l out_en_l therm_l14_q therm_l13_q therm_l12_q therm_l11_q
++ therm_l10_q therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q
++ therm_l2_q therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q
++ bias_en_l_q buf_en_l_q out_en_l_q isavo_regout
+xdut VDDA VDDL VSS VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
++ therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
++ therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
++ buf_en_l_q out_en_l_q isavo_analog
 xload VOUT VSS varactor_load cload={cload}
 
 * ---- Probe / Control

@@ -10,6 +10,7 @@ ISAVO supply -- active and power-down VDDA current, mid-scale shift across VDDA
 * ---- Include
 .include ../spice/isavo_analog.spice
 .include lib/varactor_load.spice
+.include lib/isavo_regout.spice
 
 * ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8
@@ -28,9 +29,15 @@ vbuf_en buf_en_l 0 pwl(0 {vdd_lv} 20.1u {vdd_lv} 20.102u 0 41.1u 0 41.102u {vdd_
 vbias_en bias_en_l 0 pwl(0 {vdd_lv} 20.1u {vdd_lv} 20.102u 0 40.1u 0 40.102u {vdd_lv})
 
 * ---- DUT
-xdut vdda vddl 0 VREFH VREFL VOUT
-+ 0 0 0 0 0 0 0 code code code code code code code code
-+ 0 0 0 0 0 0 bias_en_l buf_en_l out_en_l isavo_analog
+* the 24 lines leave the logic through the kit's buf_1 on VDDL (register output stage)
+xreg vddl 0 0 0 0 0 0 0 0 code code code code code code code code 0 0 0 0 0 0 bias_en_l buf_en_l
++ out_en_l therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q therm_l9_q therm_l8_q
++ therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q therm_l1_q therm_l0_q bin_l5_q
++ bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q buf_en_l_q out_en_l_q isavo_regout
+xdut vdda vddl 0 VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
++ therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
++ therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
++ buf_en_l_q out_en_l_q isavo_analog
 xload VOUT 0 varactor_load
 
 * ---- Probe / Control
