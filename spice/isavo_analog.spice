@@ -36,9 +36,8 @@ xls_bias VDDA VDDL VSS bias_en_l bias_en bias_enb isavo_ls
 xls_buf  VDDA VDDL VSS buf_en_l  buf_en  buf_enb  isavo_ls
 xls_out  VDDA VDDL VSS out_en_l  out_en  out_enb  isavo_ls
 
-* ---- bias: ib1 feeds the buffer; ib2 is the spare reference, parked on VDDA so that its
-* output device is not left in triode with a floating drain (5 uA, inside the bias budget)
-xbias VDDA VSS bias_en bias_enb ib1 VDDA isavo_bias
+* ---- bias: ib1 feeds the buffer; ib2 feeds the output switch's soft-closing gate drive
+xbias VDDA VSS bias_en bias_enb ib1 ib2 isavo_bias
 
 * ---- ladder
 xlad VREFH VREFL VSS
@@ -48,5 +47,5 @@ xlad VREFH VREFL VSS
 
 * ---- buffer (x2) and output switch; the loop closes at vo, before the switch
 xbuf VDDA VSS vlad vo ib1 buf_en buf_enb isavo_buf
-xosw VDDA VSS vo VOUT out_en out_enb isavo_outsw
+xosw VDDA VSS vo VOUT out_en out_enb ib2 isavo_outsw
 .ends isavo_analog

@@ -8,23 +8,26 @@ T {isavo_outsw: output disconnect. Transmission gate vo -> vout, pull-down on vo
 T {The buffer's loop closes at vo, so the switch's resistance carries no DC error; it stays under 200 ohm over} -500 -425 0 0 0.25 0.25 {}
 T {0.2-1.6 V at ss_cold (plan), where the NMOS loses overdrive near 1.6 V and the PMOS takes over.} -500 -400 0 0 0.25 0.25 {}
 T {Power-down: both switch halves off and MPD holds vout low (< 10 mV with the varactor's 125 C leakage).} -500 -375 0 0 0.25 0.25 {}
+T {Soft closing (review MR3): the gates gn and gp move at a current drawn from the bias (ib), so vout follows vo through a slowly} -500 -350 0 0 0.25 0.25 {}
+T {rising conductance and vo never collapses onto the 20 pF at 0 V; opening and MPD stay fast (break before make at wake-up).} -500 -330 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -330 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -500 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -270 0 0 {name=p3 lab=vo}
 C {iopin.sym} -500 -240 0 0 {name=p4 lab=vout}
 C {ipin.sym} -500 -210 0 0 {name=p5 lab=en}
 C {ipin.sym} -500 -180 0 0 {name=p6 lab=enb}
+C {iopin.sym} -500 -150 0 0 {name=p7 lab=ib}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSN L=0.5 W=60 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=vout}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=en}
+C {lab_pin.sym} -20 0 0 0 {name=l8 lab=gn}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vo}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=VSS}
 T {MSN W 60 / L 0.5 nf 12: NMOS half: carries the 0.2 V end (36 ohm there at ss_cold); 12 fingers of 5 um} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MSP L=0.5 W=120 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vo}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=enb}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=gp}
 C {lab_pin.sym} 620 30 0 1 {name=l13 lab=vout}
 C {lab_pin.sym} 620 0 0 1 {name=l14 lab=VDDA}
 T {MSP W 120 / L 0.5 nf 24: PMOS half: carries the 1.6 V end, where the NMOS is nearly off; 175 ohm in parallel at ss_cold, 1.6 V (scratch run; limit 200)} 660 -20 0 0 0.2 0.2 {}
@@ -39,3 +42,66 @@ C {capa.sym} 1800 0 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1800 -30 0 1 {name=l19 lab=vout}
 C {lab_pin.sym} 1800 30 0 1 {name=l20 lab=VSS}
 T {CW1 20f: estimated wire load (route to the pin)} 1860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MDP L=1 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 370 0 1 {name=l21 lab=VDDA}
+C {lab_pin.sym} -20 400 0 0 {name=l22 lab=ib}
+C {lab_pin.sym} 20 430 0 1 {name=l23 lab=ib}
+C {lab_pin.sym} 20 400 0 1 {name=l24 lab=VDDA}
+T {MDP W 4 / L 1: diode for the bias's spare output ib2 (5 uA at tt), formerly parked on VDDA} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MLP L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 370 0 1 {name=l25 lab=VDDA}
+C {lab_pin.sym} 580 400 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} 620 430 0 1 {name=l27 lab=sp}
+C {lab_pin.sym} 620 400 0 1 {name=l28 lab=VDDA}
+T {MLP W 0.42 / L 4: 1/38 of MDP, about 0.13 uA: charges gn; sets how slowly the NMOS half closes} 660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MUP L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 370 0 1 {name=l29 lab=sp}
+C {lab_pin.sym} 1180 400 0 0 {name=l30 lab=enb}
+C {lab_pin.sym} 1220 430 0 1 {name=l31 lab=gn}
+C {lab_pin.sym} 1220 400 0 1 {name=l32 lab=VDDA}
+T {MUP W 0.42 / L 0.5: passes MLP's current to gn when enabled} 1260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 400 0 0 {name=MDN L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 370 0 1 {name=l33 lab=gn}
+C {lab_pin.sym} 1780 400 0 0 {name=l34 lab=enb}
+C {lab_pin.sym} 1820 430 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1820 400 0 1 {name=l36 lab=VSS}
+T {MDN W 1 / L 0.5: pulls gn low at once in power-down (fast opening)} 1860 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MMP L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 770 0 1 {name=l37 lab=VDDA}
+C {lab_pin.sym} -20 800 0 0 {name=l38 lab=ib}
+C {lab_pin.sym} 20 830 0 1 {name=l39 lab=vbn}
+C {lab_pin.sym} 20 800 0 1 {name=l40 lab=VDDA}
+T {MMP W 0.42 / L 4: about 0.13 uA into MND, the only static current added (enabled only)} 60 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 800 0 0 {name=MND L=4 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 770 0 1 {name=l41 lab=vbn}
+C {lab_pin.sym} 580 800 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 620 830 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 800 0 1 {name=l44 lab=VSS}
+T {MND W 0.42 / L 4: NMOS diode for the gp sink} 660 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MLN L=4 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 770 0 1 {name=l45 lab=sn}
+C {lab_pin.sym} 1180 800 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 1220 830 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1220 800 0 1 {name=l48 lab=VSS}
+T {MLN W 0.42 / L 4: as MND, about 0.13 uA: discharges gp; sets how slowly the PMOS half closes} 1260 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=MDN2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 770 0 1 {name=l49 lab=gp}
+C {lab_pin.sym} 1780 800 0 0 {name=l50 lab=en}
+C {lab_pin.sym} 1820 830 0 1 {name=l51 lab=sn}
+C {lab_pin.sym} 1820 800 0 1 {name=l52 lab=VSS}
+T {MDN2 W 0.42 / L 0.5: passes MLN's current from gp when enabled} 1860 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 800 0 0 {name=MUP2 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 770 0 1 {name=l53 lab=VDDA}
+C {lab_pin.sym} 2380 800 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 2420 830 0 1 {name=l55 lab=gp}
+C {lab_pin.sym} 2420 800 0 1 {name=l56 lab=VDDA}
+T {MUP2 W 1 / L 0.5: pulls gp high at once in power-down (fast opening)} 2460 780 0 0 0.2 0.2 {}
