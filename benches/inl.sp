@@ -1,20 +1,7 @@
-ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit (plan, Benches: inl)
-* The code steps 0, 1, ..., 1023, one step every tc (5 us), and VOUT is read at the end of each
-* hold: a quasi-static staircase run as a transient (Gear), not as a .dc sweep. Under signoff's
-* compatibility mode ngspice's .dc starts every point cold, and the buffer's cold operating point
-* needs gmin stepping at every code: 15 min a run at tt (0.17278 mV; signoff sim inl, tt); with
-* stepping off the sweep stops at code 15 (signoff sim inl, tt). The staircase starts each code
-* from the last one's state: 2.8 min a run, and its readings agree with the .dc sweep within
-* 1.2 uV at every code (tt); holds of 4 and 8 us differ by 2 uV at most (ss_cold, the slowest
-* buffer) (scratch runs of this macro).
-* Bit lines are the 1.8 V lines of isavo_ctrl's registers: therm_l<i> high when floor(code/64) > i,
-* bin_l<j> = bit j of code; each is a pulse source whose edges fall on the code steps.
-* The whole analog macro (shifters, ladder, bias, buffer, output switch) converts; VOUT carries
-* the varactor load. References 0.8 V and 0.1 V, each through 10 ohm (the specification's bench).
-* LSB = (V(1023) - V(0))/1023; INL(k) = V(k) - V(0) - k LSB; inl_mv = max |INL(k)|;
-* DNL(k) = (V(k) - V(k-1))/LSB - 1. Prints inl_mv, dnl_max_lsb, dnl_min_lsb, lsb_mv and the
-* worst code inl_code (design review DR1). If either endpoint is more than 50 mV off the ideal
-* transfer (0.2 V, 1.5986 V), the macro is not converting and no figure is printed.
+ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
+* Code staircase in a transient: code n held from (n-1) tc + dl, read at n tc (design notes: .dc sweep).
+* Bit lines: pulse sources at VDDL, edges on the code steps. References through 10 ohm each.
+* Figures: README, section Measurements (inl).
 
 * ---- Include
 .include ../spice/isavo_analog.spice
@@ -82,36 +69,7 @@ set num_threads=1
 save v(VOUT)
 let tstop = 1023.5*tcs
 tran $&tcs $&tstop 0 $&tcs
-* the reading of code n at n tc, on a grid of step tc
-linearize v(VOUT)
-let vo = v(VOUT)[0,1023]
-let v0 = vo[0]
-let vfs = vo[1023]
-if abs(v0 - 0.2) > 0.05 or abs(vfs - 1.5986) > 0.05
-  echo "inl: endpoints off the transfer, V(0) = $&v0 V, V(1023) = $&vfs V; no figures"
-  quit 1
-end
-let lsb = (vfs - v0)/1023
-let k = vector(1024)
-let inl = vo - v0 - k*lsb
-let ainl = abs(inl)
-let inl_mv = vecmax(ainl)*1000
-let dnl = (vo[1,1023] - vo[0,1022])/lsb - 1
-let dnl_max_lsb = vecmax(dnl)
-let dnl_min_lsb = vecmin(dnl)
-let lsb_mv = lsb*1000
-* the worst code: the first k where |INL(k)| is the largest
-let peak = vecmax(ainl)
-let inl_code = -1
-let i = 0
-while i < 1024
-  if ainl[i] >= peak
-    let inl_code = i
-    break
-  end
-  let i = i + 1
-end
-print inl_mv dnl_max_lsb dnl_min_lsb lsb_mv inl_code
 .endc
+.include meas/inl.meas
 
 .end

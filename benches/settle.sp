@@ -1,19 +1,7 @@
-ISAVO settle -- full-scale code step up and down into 20 pF, to within 1 LSB (plan, Benches: settle)
-* Whole analog macro, enables high and settled from the start (the operating point at t = 0, then
-* 10 us at code 0). The register's CLK edges are at 10 us and 20 us: the 1.8 V code lines switch
-* right after each edge with 1 ns ramps (all 21 lines together, as isavo_ctrl's flops do):
-*   0 - 10 us   code 0
-*   10 - 20 us  code 1023   (up step timed from the edge at 10 us)
-*   20 - 30 us  code 0      (down step timed from the edge at 20 us)
-* References 0.8 V and 0.1 V each through 10 ohm; VOUT carries the varactor load (20 pF).
-* The run's own endpoint LSB: V(1023) and V(0) are VOUT at the end of their 10 us segments, and
-* each is the "final" of its step; lsb = (V(1023) - V(0))/1023.
-*   t_settle_up_us  edge at 10 us to the last time VOUT is outside V(1023) +/- 1 LSB
-*   t_settle_dn_us  edge at 20 us to the last time VOUT is outside V(0) +/- 1 LSB
-*   t_settle_us     the worse of the two (the specification's row)
-*   lsb_mv, and for the record overshoot_up_mv / overshoot_dn_mv past final
-* If an endpoint is more than 50 mV off the ideal transfer (0.2 V, 1.5986 V), the macro is not
-* converting and no figure is printed.
+ISAVO settle -- full-scale code step up and down into 20 pF, to within 1 LSB
+* Code 0 to 10 us, 1023 to 20 us, 0 to 30 us; the 21 code lines switch 1 ns after each CLK edge.
+* References through 10 ohm each; VOUT carries the varactor load.
+* Figures: README, section Measurements (settle).
 
 * ---- Include
 .include ../spice/isavo_analog.spice
@@ -52,31 +40,7 @@ xload VOUT VSS varactor_load cload=20p
 .control
 set num_threads=1
 tran 2n 30u 0 5n
-meas tran v1023 find v(VOUT) at=19.99u
-meas tran v0 find v(VOUT) at=29.99u
-if abs(v0 - 0.2) gt 0.05 or abs(v1023 - 1.5986) gt 0.05
-  echo "settle: endpoints off the transfer, V(0) = $&v0 V, V(1023) = $&v1023 V; no figures"
-  quit 1
-end
-let lsb = (v1023 - v0)/1023
-let vo = v(VOUT)
-* last sample outside the band in each segment (time resolution 5 ns or better)
-let out_up = (time gt 10u) * (time lt 19.99u) * (abs(vo - v1023) gt lsb)
-let out_dn = (time gt 20u) * (time lt 29.99u) * (abs(vo - v0) gt lsb)
-let t_settle_up_us = (vecmax(time*out_up) - 10u)*1e6
-let t_settle_dn_us = (vecmax(time*out_dn) - 20u)*1e6
-let t_settle_us = t_settle_up_us
-if t_settle_dn_us gt t_settle_up_us
-  let t_settle_us = t_settle_dn_us
-end
-let in_up = (time gt 10u) * (time lt 19.99u)
-let in_dn = (time gt 20u) * (time lt 29.99u)
-let overshoot_up_mv = (vecmax(vo*in_up) - v1023)*1e3
-let overshoot_dn_mv = (v0 - vecmin(vo*in_dn + 10*(1 - in_dn)))*1e3
-let lsb_mv = lsb*1e3
-print lsb_mv t_settle_up_us t_settle_dn_us
-print overshoot_up_mv overshoot_dn_mv
-print t_settle_us
 .endc
+.include meas/settle.meas
 
 .end

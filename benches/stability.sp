@@ -1,23 +1,7 @@
-ISAVO stability -- buffer loop gain by double injection at the divider tap (plan, Benches: stability)
-* Design review DR9 and the second review's case: the loop of isavo_buf is broken between the
-* divider tap (fb) and the inverting gate (fbg), on the high-impedance side, where the schematic
-* carries two stability probes that do nothing in operation: Vstb (0 V, fb -> fbg) and Istb (0 A,
-* VSS -> fbg). A plain voltage break would drop the pole of the tap's impedance (Rf || Rg, about
-* 48 kOhm) with the gate's capacitance and overstate the margin, so both injections are run and
-* combined (Middlebrook's double injection; the same result as Tian's method):
-*   voltage run  Vstb acmag 1:  Tv = -v(fb)/v(fbg)
-*   current run  Istb acmag 1:  Ti = -i(Vstb)/(1 + i(Vstb))   (i(Vstb) flows fb -> fbg)
-*   T = (Tv Ti - 1)/(Tv + Ti + 2), exact for any linear loading at the break.
-* Whole macro: the 1.8 V code lines and enables are DC sources set by the param code (0, 512 and
-* 1023 by alterparam), refs 0.8 V and 0.1 V each through 10 ohm, xload with cload (default 20p;
-* signoff sets 5p, 20p, 50p). The switch-open state (out_en_l low) is run at the same three codes.
-* Prints, switch closed: pm_deg (least phase margin over the three codes), ugf_mhz (least loop
-* unity-gain frequency), gm_db (least gain margin); switch open: pm_open_deg; and, for the record,
-* t0_db_c<code> (loop gain at 0.1 Hz: vo = 0.2, 0.9, 1.6 V), pm_deg_c<code>, ugf_mhz_c<code>,
-* gm_db_c<code>, pm_open_deg_c<code> and vo_c<code> (the operating point; a vo more than 50 mV
-* off 2 (VREFL + (VREFH - VREFL) code/1024) stops the run without figures). The gain margin is
-* the least of -|T| in dB where the phase is at or below -180 deg; where the phase never gets there
-* below 1 GHz it is -|T| at 1 GHz (a lower bound).
+ISAVO stability -- buffer loop gain by double injection at the divider tap, codes 0, 512, 1023
+* Break: Vstb (fb -> fbg) and Istb (VSS -> fbg) in isavo_buf, on the high-impedance side.
+* Passes: switch closed, then open; codes 0, 512, 1023 by alterparam; cload from the row.
+* Figures: README, section Measurements (stability).
 
 * ---- Include
 .include ../spice/isavo_analog.spice
@@ -75,80 +59,27 @@ xload VOUT VSS varactor_load cload={cload}
 * ---- Probe / Control
 .control
 set num_threads=1
-set pm_closed = 1000
-set pm_open = 1000
-set ugf_closed = 1000
-set gm_closed = 1000
 foreach state 1 0
   foreach c 0 512 1023
     alterparam code=$c
     alterparam oen=$state
     reset
     op
-    let vodc = v(xdut.vo)
-    if $state eq 1
-      * the macro must be converting: vo within 50 mV of 2 (VREFL + (VREFH - VREFL) code/1024)
-      let vo_ideal = 2*(0.1 + 0.7*$c/1024)
-      if abs(vodc - vo_ideal) gt 0.05
-        echo "stability: vo = $&vodc V at code $c, not near $&vo_ideal V; no figures"
-        quit 1
-      end
-      echo "vo_c$c = $&vodc"
-    end
+    set oplot = $curplot
     * voltage injection
     alter @v.xdut.xbuf.vstb[acmag] = 1
     alter @i.xdut.xbuf.istb[acmag] = 0
     ac dec 20 0.1 1g
-    let tv = -v(xdut.xbuf.fb)/v(xdut.xbuf.fbg)
     set vplot = $curplot
     * current injection
     alter @v.xdut.xbuf.vstb[acmag] = 0
     alter @i.xdut.xbuf.istb[acmag] = 1
     ac dec 20 0.1 1g
-    let ip = i(v.xdut.xbuf.vstb)
-    let ti = -ip/(1 + ip)
-    let tv = {$vplot}.tv
-    let t = (tv*ti - 1)/(tv + ti + 2)
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    meas ac ugf_hz when tdb=0 fall=1
-    meas ac ph_ugf find tph when tdb=0 fall=1
-    let pm = 180 + ph_ugf
-    let t0 = tdb[0]
-    * gain margin: least -|T| where the phase is at or below -180 deg, else -|T| at 1 GHz
-    let under = tph le -180
-    let gmv = -tdb[length(tdb) - 1]
-    if vecmax(under) > 0
-      let gmv = -vecmax(tdb*under - 1000*(1 - under))
-    end
-    let ugfm = ugf_hz/1e6
-    if $state eq 1
-      echo "pm_deg_c$c = $&pm"
-      echo "t0_db_c$c = $&t0"
-      echo "ugf_mhz_c$c = $&ugfm"
-      echo "gm_db_c$c = $&gmv"
-      if pm lt $pm_closed
-        set pm_closed = "$&pm"
-      end
-      if ugfm lt $ugf_closed
-        set ugf_closed = "$&ugfm"
-      end
-      if gmv lt $gm_closed
-        set gm_closed = "$&gmv"
-      end
-    else
-      echo "pm_open_deg_c$c = $&pm"
-      if pm lt $pm_open
-        set pm_open = "$&pm"
-      end
-    end
+    .include meas/stability_pair.meas
     destroy all
   end
 end
-echo "pm_deg = $pm_closed"
-echo "ugf_mhz = $ugf_closed"
-echo "gm_db = $gm_closed"
-echo "pm_open_deg = $pm_open"
 .endc
+.include meas/stability.meas
 
 .end

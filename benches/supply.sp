@@ -1,11 +1,8 @@
 ISAVO supply -- active and power-down VDDA current, mid-scale shift across VDDA
-* Plan, Benches: supply; design review DR8. One transient of the analog macro:
-*   0-20 us      enabled at code 512, VDDA = vdd: iactive_ua is the mean VDDA current over 15-20 us
-*   20-40 us     EN low as the sequencer drops it (out_en and the code lines first, buf_en and
-*                bias_en one 100 ns clock later): ipd_ua is the mean over the last 10 us, after activity
-*   40-80 us     enabled again at code 512 with VDDA at 3.0 V, then VDDA stepped to 3.6 V at 60 us:
-*                midscale_shift_mv = VOUT(3.6 V) - VOUT(3.0 V), each the mean over the last 5 us
-* Currents come from the transient, never from an operating point.
+*   0-20 us   enabled at code 512, VDDA = vdd
+*   20-40 us  EN low as the sequencer drops it: out_en and code lines, then buf_en and bias_en 100 ns later
+*   40-80 us  enabled at code 512, VDDA 3.0 V, stepped to 3.6 V at 60 us
+* Figures: README, section Measurements (supply).
 
 * ---- Include
 .include ../spice/isavo_analog.spice
@@ -38,14 +35,6 @@ xload VOUT 0 varactor_load
 .control
 set num_threads=1
 tran 5n 80u 0 20n
-let ivdda = -i(vdda)
-meas tran iact avg ivdda from=15u to=20u
-meas tran ipd avg ivdda from=30.1u to=40.1u
-meas tran vout30 avg v(VOUT) from=55u to=60u
-meas tran vout36 avg v(VOUT) from=75u to=80u
-let iactive_ua = iact * 1e6
-let ipd_ua = ipd * 1e6
-let midscale_shift_mv = (vout36 - vout30) * 1e3
-print iactive_ua ipd_ua midscale_shift_mv
 .endc
+.include meas/supply.meas
 .end

@@ -1,11 +1,7 @@
 ISAVO wakeup -- EN to VOUT within 1 LSB, through the sequencer (d_cosim) and the transistors
-* Plan, Benches: wakeup; design review DR7, DR11. VDDA and VDDL steady, RST_N released at 0.5 us,
-* CLK 10 MHz (rising edges at 50 ns + k 100 ns). EN rises 2 ns after the edge at 2.05 us (the
-* longest synchroniser wait) with code 1023, held 10 us; then code 0 for 10 us. The run's own
-* endpoint LSB = (V(1023) - V(0))/1023, each the value at the end of its 10 us segment.
-*   t_wake_us       EN rise to the last time VOUT is outside V(1023) +/- 1 LSB
-*   t_ready_us      EN rise to READY rise
-*   ready_margin_us t_ready_us - t_wake_us (a project row asks at least one clock)
+* CLK 10 MHz (edges at 50 ns + k 100 ns); RST_N released at 0.5 us; EN up 2 ns after the edge at
+* 2.05 us (the longest synchroniser wait) with code 1023, held 10 us; then code 0 for 10 us.
+* Figures: README, section Measurements (wakeup).
 
 * ---- Include
 .include ../spice/isavo_analog.spice
@@ -45,17 +41,6 @@ xload VOUT 0 varactor_load
 .control
 set num_threads=1
 tran 2n 22.1u 0 10n
-meas tran v1023 find v(VOUT) at=12.05u
-meas tran v0 find v(VOUT) at=22.05u
-let lsb = (v1023 - v0) / 1023
-* last time outside the 1 LSB band, between the EN rise and the end of the code-1023 segment
-let outside = (time gt 2.052u) * (time lt 12.05u) * (abs(v(VOUT) - v1023) gt lsb)
-let t_wake_us = (vecmax(time * outside) - 2.052u) * 1e6
-meas tran tready when v(ready)=0.8 rise=1 from=2.052u
-let t_ready_us = (tready - 2.052u) * 1e6
-let ready_margin_us = t_ready_us - t_wake_us
-let lsb_mv = lsb * 1e3
-print lsb_mv t_ready_us ready_margin_us
-print t_wake_us
 .endc
+.include meas/wakeup.meas
 .end
