@@ -1,6 +1,7 @@
 # ISAVO build. `make` builds everything and converts codes at tt through the system bench;
-# `make check` is CI's check: build, then signoff run on every configuration in signoff/, then
-# print signoff/pending.
+# `make test` runs the tests of the benches' measurements; `make check` is CI's check: build,
+# the measurement tests, then signoff run on every configuration in signoff/, then print
+# signoff/pending.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -9,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim check bench-% clean
+.PHONY: all netlists cosim test check bench-% clean
 all: netlists cosim
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -46,8 +47,14 @@ $(COSIM_SO): $(COSIM_SRC)
 bench-%: netlists cosim
 	signoff sim signoff/isavo.toml $* --corner tt --samples 0
 
+# Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp
+test:
+	python3 tests/run-meas
+
+# The tests and signoff both run; either failing fails the check.
 check: netlists cosim
-	@status=0; for c in $(RUNS); do signoff run $$c || status=1; done; \
+	@status=0; python3 tests/run-meas || status=1; \
+	for c in $(RUNS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -1,0 +1,19 @@
+ISAVO wakeup measurement test -- VOUT rising without overshoot, READY before VOUT settles
+* VOUT 0 V at 3 us to 1.5986 V at 5 us: out of 1 LSB (1.367155 mV) until 4.998290 us, 2.946290 us
+* after EN (2.052 us); no overshoot. READY crosses 0.8 V at 4.000444 us, 1.948444 us after EN.
+* Samples every 10 ns or less read up to 10 ns early.
+* expect: lsb_mv = 1.367155 +- 0.000001
+* expect: t_wake_us = 2.9413 +- 0.006
+* expect: t_ready_us = 1.948444 +- 0.0005
+* expect: ready_margin_us = -0.9928 +- 0.006
+* expect: overshoot_mv = 0 +- 0.01
+
+vvout VOUT 0 pwl(0 0 3u 0 5u 1.5986 12.052u 1.5986 12.5u 0.2 22.1u 0.2)
+vready ready 0 pwl(0 0 4u 0 4.001u 1.8)
+
+.control
+set num_threads=1
+tran 2n 22.1u 0 10n
+.endc
+.include ../../benches/meas/wakeup.meas
+.end
