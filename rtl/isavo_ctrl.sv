@@ -1,36 +1,8 @@
-// isavo_ctrl -- ISAVO control logic (1.8 V domain, sky130_fd_sc_hd).
-//
-// Code register and thermometer decoder for the ladder, and the wake-up sequencer for the bias,
-// the buffer and the output switch. Ports (plan, Blocks and ports):
-//   clk rst_n en code[9:0] -> therm[14:0] bin[5:0] bias_en buf_en out_en ready
-//
-// Every output is the Q of a flop clocked by the same CLK edge, so the 24 level shifters and the
-// ladder switches see all lines change together (no decode skew at the ladder, no glitch on an
-// enable). The decoder sits in front of the flops: the output flops are the code register.
-//
-// Timeline, with n = CLK edges since the first edge that sees the synchronised EN high:
-//   n = 0        bias_en rises, code lines start to follow CODE
-//   n = C_BUF    buf_en rises   (bias settled)
-//   n = C_OUT    out_en rises   (buffer settled on the code with the switch open)
-//   n = C_READY  ready rises    (VOUT within 1 LSB; C_READY is set from the worst corner)
-// EN rising just after a CLK edge reaches bias_en in 3 edges (two synchroniser flops, then the
-// output flop): about 0.3 us at 10 MHz, so ready follows EN by (3 + C_READY) clocks.
-//
-// Power-down (EN low):
-//   - out_en and ready drop at the first edge that sees the synchronised EN low; the code lines
-//     drop to 0 on that edge too (every leg on VREFL: no reference current).
-//   - buf_en and bias_en drop one edge later when the output switch was closed, so the switch
-//     opens and the pull-down holds VOUT before the buffer collapses (break before make).
-//   - Before out_en has risen nothing is connected to the pin, so an EN fall during wake-up
-//     returns everything to power-down on that first edge.
-// RST_N low clears every flop at once, whatever the clock does (asynchronous assert); its
-// release passes through a two-flop reset synchroniser so that no flop leaves reset on a
-// different edge from the others.
-//
-// During wake-up the code lines follow CODE on every edge (registered, with the decoder), from
-// n = 0: the ladder and the buffer settle on the present code while the output switch is still
-// open, and a code that changes during wake-up is simply the new code, with no special state.
-// READY times the wake-up only; a code step after READY settles within the settling row (2 us).
+// isavo_ctrl -- ISAVO control logic (1.8 V domain, sky130_fd_sc_hd)
+// Outputs: each the Q of a flop on the same CLK edge (no decode skew at the ladder).
+// Wake-up, in CLK edges from bias_en: buf_en at C_BUF, out_en at C_OUT, ready at C_READY.
+// Power-down: out_en, ready and the code lines on the first edge; buf_en and bias_en one later.
+// RST_N: asynchronous assert, release through a two-flop synchroniser.
 
 module isavo_ctrl #(
   parameter int unsigned C_BUF   = 10,  // counts of 100 ns: bias start-up (<= 1 us budget)
@@ -65,6 +37,7 @@ module isavo_ctrl #(
   end
 
   // ---- EN synchroniser: two flops, cleared by reset so power-down is the reset state.
+  // EN just after an edge reaches bias_en on the third edge (about 0.3 us at 10 MHz).
   logic en_meta, en_s;
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) {en_s, en_meta} <= 2'b00;
@@ -95,11 +68,13 @@ module isavo_ctrl #(
       out_en  <= 1'b0;
       ready   <= 1'b0;
     end else begin
-      // Code lines live only while awake; 0 in power-down.
+      // Code lines follow CODE on every edge while awake (also during wake-up, with the
+      // switch open); 0 in power-down, so every leg sits on VREFL.
       therm   <= en_s ? therm_d   : '0;
       bin     <= en_s ? code[5:0] : '0;
       // Awake: each enable rises at its count. Asleep: out_en and ready drop now; the buffer
-      // and the bias stay on for one more edge only if the output switch was closed.
+      // and the bias stay on for one more edge only if the output switch was closed (break
+      // before make), so an EN fall before out_en drops everything on one edge.
       out_en  <= en_s && (count >= CW'(C_OUT));
       ready   <= en_s && (count >= CW'(C_READY));
       buf_en  <= en_s ? (count >= CW'(C_BUF)) : out_en;

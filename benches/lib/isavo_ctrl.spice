@@ -1,25 +1,13 @@
-* isavo_ctrl_x -- isavo_ctrl (rtl/isavo_ctrl.sv) in ngspice: its Verilator build run by d_cosim,
-* with bridges to the 1.8 V (VDDL) domain.
-* Ports: VDDL VSS clk rst_n en code9..code0 therm_l14..therm_l0 bin_l5..bin_l0
-*        bias_en_l buf_en_l out_en_l ready
-*
-* The deck names the shared object once, through $ROOT, with the model name this subcircuit uses:
-*   .model isavo_ctrl_so d_cosim simulation="$ROOT/build/cosim/isavo_ctrl.so"
-* (make cosim builds it from rtl/isavo_ctrl.sv and benches/lib/isavo_ctrl_cosim.sv).
-* d_cosim binds its pins to one input vector and one output vector, MSB first, whose bit order
-* benches/lib/isavo_ctrl_cosim.sv fixes to the port order above. ngspice's shim keeps its output
-* state in the shared object itself, so a deck holds one isavo_ctrl_x (the macro has one).
-*
-* Inputs: a CMOS input switches near half its supply, so each line is compared with V(VDDL)/2.
-* Outputs: each line is the output bridge's 0..1 level times the logic supply, so the lines sit at
-* VDDL when high (1.62-1.98 V by corner, following any ramp) and at 0 V while VDDL is at 0, as an
-* unpowered flop's output would. Delays: 0.1 ns in, 1 ns clock-to-output (d_cosim's), 2 ns edges.
+* isavo_ctrl_x -- isavo_ctrl (rtl/isavo_ctrl.sv) in ngspice: its Verilator build through d_cosim
+* Model, once in the deck: .model isavo_ctrl_so d_cosim simulation="$ROOT/build/cosim/isavo_ctrl.so"
+* Pins: one input and one output vector, MSB first, in the order of isavo_ctrl_cosim.sv.
+* One instance a deck: ngspice's shim keeps its state in the shared object.
 .subckt isavo_ctrl_x VDDL VSS clk rst_n en code9 code8 code7 code6 code5 code4 code3 code2 code1
 + code0 therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7 therm_l6
 + therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0 bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0
 + bias_en_l buf_en_l out_en_l ready
 
-* ---- inputs: threshold at V(VDDL)/2 (an ideal buffer: no load on VDDL)
+* ---- inputs: threshold at V(VDDL)/2, as a CMOS input (an ideal buffer: no load on VDDL); 0.1 ns delay
 ehalf vth VSS VDDL VSS 0.5
 aadc_in [ %vd(clk vth) %vd(rst_n vth) %vd(en vth) %vd(code9 vth) %vd(code8 vth) %vd(code7 vth)
 + %vd(code6 vth) %vd(code5 vth) %vd(code4 vth) %vd(code3 vth) %vd(code2 vth) %vd(code1 vth)
@@ -35,7 +23,8 @@ acosim [ d_clk d_rst_n d_en d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_co
 + d_therm_l6 d_therm_l5 d_therm_l4 d_therm_l3 d_therm_l2 d_therm_l1 d_therm_l0 d_bin_l5 d_bin_l4
 + d_bin_l3 d_bin_l2 d_bin_l1 d_bin_l0 d_bias_en_l d_buf_en_l d_out_en_l d_ready ] isavo_ctrl_so
 
-* ---- outputs: 0..1 from the bridge, scaled to the logic supply by a B-source each
+* ---- outputs: 0..1 from the bridge (2 ns edges after d_cosim's 1 ns), times the logic supply by
+* a B-source each: at VDDL when high, following any ramp, and 0 V with VDDL at 0 (an unpowered flop)
 adac_out [ d_therm_l14 d_therm_l13 d_therm_l12 d_therm_l11 d_therm_l10 d_therm_l9 d_therm_l8
 + d_therm_l7 d_therm_l6 d_therm_l5 d_therm_l4 d_therm_l3 d_therm_l2 d_therm_l1 d_therm_l0 d_bin_l5
 + d_bin_l4 d_bin_l3 d_bin_l2 d_bin_l1 d_bin_l0 d_bias_en_l d_buf_en_l d_out_en_l d_ready

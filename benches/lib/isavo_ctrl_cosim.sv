@@ -1,16 +1,10 @@
-// isavo_ctrl_cosim -- isavo_ctrl packed into one input vector and one output vector for d_cosim.
-//
-// The shim that d_cosim loads lists a Verilator top's ports in the order of Verilator's header,
-// which is not the source order, so a top with separate ports would bind XSPICE pins to the
-// wrong lines. With one vector each way the order is fixed: XSPICE pin k of a vector is bit
-// (msb - k), so the first pin in the XSPICE list is the vector's MSB. The bit assignment below
-// follows the port order of benches/lib/isavo_ctrl.spice.
-//   d_in  [12:0]: clk rst_n en code[9:0]                              (pins 0..12)
-//   d_out [24:0]: therm[14:0] bin[5:0] bias_en buf_en out_en ready    (pins 0..24)
+// isavo_ctrl_cosim -- isavo_ctrl packed into one input vector and one output vector for d_cosim
+// One vector each way: the shim lists separate ports in Verilator's header order, not the source's.
+// XSPICE pin k of a vector is bit (msb - k), as in benches/lib/isavo_ctrl.spice.
 
 module isavo_ctrl_cosim (
-  input  logic [12:0] d_in,
-  output logic [24:0] d_out
+  input  logic [12:0] d_in,   // clk rst_n en code[9:0]
+  output logic [24:0] d_out   // therm[14:0] bin[5:0] bias_en buf_en out_en ready
 );
   isavo_ctrl u_ctrl (
     .clk     (d_in[12]),
