@@ -113,16 +113,18 @@ any linear loading at the break).
 - No figures: vo more than 50 mV off 2 (VREFL + (VREFH - VREFL) code/1024) with the switch closed,
   a pass where |T| never falls through 0 dB, or other than three passes of each state.
 
-**supply** (rows i_active, i_powerdown). Means over windows of one transient, never an operating point.
+**supply** (rows i_active, i_powerdown, vout_pd). Means over windows of one transient, never an operating point.
 - iactive_ua: the mean VDDA current over 15-20 us, enabled at code 512.
 - ipd_ua: the mean over 30.1-40.1 us, EN low since 20 us (power-down after activity; design review DR8).
 - midscale_shift_mv: the mean VOUT over 75-80 us (VDDA 3.6 V) minus the mean over 55-60 us (3.0 V).
+- vout_pd_mv: the largest |VOUT| over 30.1-40.1 us, the pin in power-down after activity (row vout_pd).
 - No figures: a window without VDDA current or VOUT, or a run shorter than 80 us (ngspice's meas
   avg over a window past the run's end gives 0 without failing).
 
-**startup** (row bias_startup; design review DR10). Three bias cells: a, en steps at 2 us with VDDA
-steady; b and c, VDDA ramps from 0 in 1 us and in 1 ms with en high. A cell's final current is its
-mean VDDA current over 1.00-1.01 ms.
+**startup** (row bias_startup; design review DR10, MR2). Three bias cells, each into its real next
+stages (ib1 into the buffer, ib2 into the output switch's gate drive, both enabled with the bias): a,
+en steps at 2 us with VDDA steady; b and c, VDDA ramps from 0 in 1 us and in 1 ms with en high. A
+cell's current is its ib1, the current the buffer receives; its final is the mean over 1.00-1.01 ms.
 - t_start_a_us, t_start_b_us, t_start_c_us: from the case's reference (en's step at 2 us; VDDA final
   at 1 us; VDDA final at 1 ms) to the last sample (50 ns apart at most) with the cell's current
   outside 5% of its final, floored at 0. A cell whose final current is under 1 uA has not started,
@@ -165,7 +167,8 @@ and does not fail. `make check` runs the tests, then signoff, and fails if eithe
 ## Commands
 
     make          # netlists from xschem, the Verilator object for d_cosim, then the system bench at tt
-    make check    # CI's check: build, signoff run on every configuration in signoff/, print signoff/pending
+    make test     # the measurement tests (tests/run-meas)
+    make check    # CI's check: build, the measurement tests, signoff run on every configuration in signoff/, print signoff/pending
 
 `make bench-NAME` runs one bench at tt while designing (`signoff sim signoff/isavo.toml NAME --corner tt`).
 `bash .ci/run` installs what the check needs and runs `make check` on a clean build.
