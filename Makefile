@@ -1,6 +1,6 @@
 # ISAVO build. `make` builds everything and converts codes at tt through the system bench;
 # `make check` is CI's check: build, then signoff run on every configuration in signoff/, then
-# print signoff/pending.
+# print signoff/pending. `make crossings` runs the crossings outside CI (doc/crossings.md).
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim check bench-% clean
+.PHONY: all netlists cosim check crossings bench-% clean
 all: netlists cosim
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -45,6 +45,11 @@ $(COSIM_SO): $(COSIM_SRC)
 # One bench at tt while designing, without the mismatch samples: make bench-inl
 bench-%: netlists cosim
 	signoff sim signoff/isavo.toml $* --corner tt --samples 0
+
+# Outside CI: each block's shortest bench at the crossings of signoff/crossings/, table in
+# doc/crossings.md (misses and unfinished runs included; exit 1 if there are any).
+crossings: netlists cosim
+	python3 signoff/crossings/crossings.py
 
 check: netlists cosim
 	@status=0; for c in $(RUNS); do signoff run $$c || status=1; done; \
