@@ -1,0 +1,70 @@
+ISAVO vddl_off -- power-up with VDDL at 0: VREFH current and VOUT
+
+* ---- Include
+.include ../spice/isavo_analog.spice
+.include lib/varactor_load.spice
+
+* ---- Options
+* Gear: under the trapezoidal rule the startup deck's supply current kept an offset of up to 6%
+* for 250 us after its step (ss, -40 C, 3.6 V; scratch runs); under Gear it settled in 0.06 us
+.options method=gear
+
+* ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
+.param vdd=3.3
+* VDDA ramp: 1 us (coupling through the latches decides) and 1 ms (their leakage decides)
+.param tramp=1u
+
+* ---- Force: VDDA ramps from 0; references up from t = 0 (as in the system bench); VDDL and
+* all 24 lines of 1.8 V held at 0
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vrefh refh 0 0.8
+rrefh refh VREFH 10
+vrefl refl 0 0.1
+rrefl refl VREFL 10
+
+* ---- DUT
+xana vdda 0 0 VREFH VREFL VOUT
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 isavo_analog
+xload VOUT 0 varactor_load
+
+* ---- Probe / Control
+.save i(vdda) i(vrefh) v(VOUT)
+.control
+set num_threads=1
+* uic: a failed operating point would leave the latches metastable; all nodes start at 0 V
+* fast ramp, then the same die (same mismatch draw) with the slow ramp; each read 5-10 us after
+* VDDA is up
+tran 5n 11u 0 20n uic
+meas tran ih_f avg i(vrefh) from=6u to=11u
+meas tran ia_f avg i(vdda) from=6u to=11u
+meas tran vo_f avg v(VOUT) from=6u to=11u
+* a new run starts a new plot: the readings pass as strings
+set ih_f = "$&ih_f"
+set ia_f = "$&ia_f"
+set vo_f = "$&vo_f"
+alterparam tramp=1m
+reset
+tran 50n 1.01m 0 1u uic
+meas tran ih_s avg i(vrefh) from=1.005m to=1.01m
+meas tran ia_s avg i(vdda) from=1.005m to=1.01m
+meas tran vo_s avg v(VOUT) from=1.005m to=1.01m
+let iref_fast_ua = abs($ih_f) * 1e6
+let iref_slow_ua = abs(ih_s) * 1e6
+* the worse of the two ramps
+let iref_ua = iref_fast_ua
+if iref_slow_ua > iref_ua
+  let iref_ua = iref_slow_ua
+end
+let ivdda_ua = abs($ia_f) * 1e6
+if abs(ia_s) * 1e6 > ivdda_ua
+  let ivdda_ua = abs(ia_s) * 1e6
+end
+let vout_mv = abs($vo_f) * 1e3
+if abs(vo_s) * 1e3 > vout_mv
+  let vout_mv = abs(vo_s) * 1e3
+end
+print iref_fast_ua iref_slow_ua ivdda_ua vout_mv
+print iref_ua
+.endc
+.end
