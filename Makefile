@@ -1,7 +1,7 @@
 # ISAVO build. `make` builds everything and converts codes at tt through the system bench;
 # `make test` runs the tests of the benches' measurements; `make check` is CI's check: build,
 # the measurement tests, then signoff run on every configuration in signoff/, then print
-# signoff/pending.
+# signoff/pending. `make crossings` runs the crossings outside CI (doc/crossings.md).
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim test check bench-% clean
+.PHONY: all netlists cosim test check crossings bench-% clean
 all: netlists cosim
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -46,6 +46,11 @@ $(COSIM_SO): $(COSIM_SRC)
 # One bench at tt while designing, without the mismatch samples: make bench-inl
 bench-%: netlists cosim
 	signoff sim signoff/isavo.toml $* --corner tt --samples 0
+
+# Outside CI: each block's shortest bench at the crossings of signoff/crossings/, table in
+# doc/crossings.md (misses and unfinished runs included; exit 1 if there are any).
+crossings: netlists cosim
+	python3 signoff/crossings/crossings.py
 
 # Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp
 test:

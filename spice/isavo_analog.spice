@@ -8,33 +8,34 @@
 + therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
 + bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l
 
-* ---- 15 thermometer shifters: t (leg to VREFH) and tb (leg to VREFL)
-xls_t14 VDDA VDDL VSS therm_l14 t14 tb14 isavo_ls
-xls_t13 VDDA VDDL VSS therm_l13 t13 tb13 isavo_ls
-xls_t12 VDDA VDDL VSS therm_l12 t12 tb12 isavo_ls
-xls_t11 VDDA VDDL VSS therm_l11 t11 tb11 isavo_ls
-xls_t10 VDDA VDDL VSS therm_l10 t10 tb10 isavo_ls
-xls_t9  VDDA VDDL VSS therm_l9  t9  tb9  isavo_ls
-xls_t8  VDDA VDDL VSS therm_l8  t8  tb8  isavo_ls
-xls_t7  VDDA VDDL VSS therm_l7  t7  tb7  isavo_ls
-xls_t6  VDDA VDDL VSS therm_l6  t6  tb6  isavo_ls
-xls_t5  VDDA VDDL VSS therm_l5  t5  tb5  isavo_ls
-xls_t4  VDDA VDDL VSS therm_l4  t4  tb4  isavo_ls
-xls_t3  VDDA VDDL VSS therm_l3  t3  tb3  isavo_ls
-xls_t2  VDDA VDDL VSS therm_l2  t2  tb2  isavo_ls
-xls_t1  VDDA VDDL VSS therm_l1  t1  tb1  isavo_ls
-xls_t0  VDDA VDDL VSS therm_l0  t0  tb0  isavo_ls
+* ---- 15 thermometer shifters: t (leg to VREFH) and tb (leg to VREFL); reset (every leg on VREFL)
+* by bias_enb, high in power-down and with VDDL at 0
+xls_t14 VDDA VDDL VSS therm_l14 t14 tb14 bias_enb isavo_ls
+xls_t13 VDDA VDDL VSS therm_l13 t13 tb13 bias_enb isavo_ls
+xls_t12 VDDA VDDL VSS therm_l12 t12 tb12 bias_enb isavo_ls
+xls_t11 VDDA VDDL VSS therm_l11 t11 tb11 bias_enb isavo_ls
+xls_t10 VDDA VDDL VSS therm_l10 t10 tb10 bias_enb isavo_ls
+xls_t9  VDDA VDDL VSS therm_l9  t9  tb9 bias_enb isavo_ls
+xls_t8  VDDA VDDL VSS therm_l8  t8  tb8 bias_enb isavo_ls
+xls_t7  VDDA VDDL VSS therm_l7  t7  tb7 bias_enb isavo_ls
+xls_t6  VDDA VDDL VSS therm_l6  t6  tb6 bias_enb isavo_ls
+xls_t5  VDDA VDDL VSS therm_l5  t5  tb5 bias_enb isavo_ls
+xls_t4  VDDA VDDL VSS therm_l4  t4  tb4 bias_enb isavo_ls
+xls_t3  VDDA VDDL VSS therm_l3  t3  tb3 bias_enb isavo_ls
+xls_t2  VDDA VDDL VSS therm_l2  t2  tb2 bias_enb isavo_ls
+xls_t1  VDDA VDDL VSS therm_l1  t1  tb1 bias_enb isavo_ls
+xls_t0  VDDA VDDL VSS therm_l0  t0  tb0 bias_enb isavo_ls
 * ---- 6 binary shifters for the R-2R section
-xls_b5  VDDA VDDL VSS bin_l5 b5 bb5 isavo_ls
-xls_b4  VDDA VDDL VSS bin_l4 b4 bb4 isavo_ls
-xls_b3  VDDA VDDL VSS bin_l3 b3 bb3 isavo_ls
-xls_b2  VDDA VDDL VSS bin_l2 b2 bb2 isavo_ls
-xls_b1  VDDA VDDL VSS bin_l1 b1 bb1 isavo_ls
-xls_b0  VDDA VDDL VSS bin_l0 b0 bb0 isavo_ls
-* ---- 3 enable shifters; the shifter resolves to out low, outb high with VDDL at 0
-xls_bias VDDA VDDL VSS bias_en_l bias_en bias_enb isavo_ls
-xls_buf  VDDA VDDL VSS buf_en_l  buf_en  buf_enb  isavo_ls
-xls_out  VDDA VDDL VSS out_en_l  out_en  out_enb  isavo_ls
+xls_b5  VDDA VDDL VSS bin_l5 b5 bb5 bias_enb isavo_ls
+xls_b4  VDDA VDDL VSS bin_l4 b4 bb4 bias_enb isavo_ls
+xls_b3  VDDA VDDL VSS bin_l3 b3 bb3 bias_enb isavo_ls
+xls_b2  VDDA VDDL VSS bin_l2 b2 bb2 bias_enb isavo_ls
+xls_b1  VDDA VDDL VSS bin_l1 b1 bb1 bias_enb isavo_ls
+xls_b0  VDDA VDDL VSS bin_l0 b0 bb0 bias_enb isavo_ls
+* ---- 3 enable shifters, no reset; the skewed latch resolves to out low, outb high with VDDL at 0
+xls_bias VDDA VDDL VSS bias_en_l bias_en bias_enb VSS isavo_ls
+xls_buf  VDDA VDDL VSS buf_en_l  buf_en  buf_enb VSS isavo_ls
+xls_out  VDDA VDDL VSS out_en_l  out_en  out_enb VSS isavo_ls
 
 * ---- bias: ib1 feeds the buffer; ib2 feeds the output switch's soft-closing gate drive
 xbias VDDA VSS bias_en bias_enb ib1 ib2 isavo_bias

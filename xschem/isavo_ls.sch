@@ -9,13 +9,15 @@ T {No static current in either state (leakage only: 3.9 nA at ff_hot, scratch ru
 T {Power-down dominant (design review DR6; second review case 1): the latch is skewed, a weak pull-up and strong} -400 -420 0 0 0.25 0.25 {}
 T {pull-down on out, a strong pull-up and weak pull-down on outb, so with VDDL at 0 (in and inb both 0) VDDA's rise} -400 -395 0 0 0.25 0.25 {}
 T {resolves it to out low, outb high: every ladder leg sits on VREFL (no reference current), every enable is off.} -400 -370 0 0 0.25 0.25 {}
-T {Seen in scratch runs at tt, ss_cold, ff_hot, fs_cold, fs_hot with 1 us and 1 ms VDDA ramps; in->out rise 5-10 ns, fall < 1 ns.} -400 -345 0 0 0.25 0.25 {}
+T {The skew alone fails on a 1 ms VDDA ramp with the references up (code shifters, vddl_off bench): rst (VDDA level) forces out low.} -400 -345 0 0 0.25 0.25 {}
+T {The code shifters take rst from the bias enable's outb, high in power-down and with VDDL at 0; the enable shifters tie it to VSS.} -400 -320 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VDDL}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=in}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=out}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=outb}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=rst}
 C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -280 -30 0 1 {name=l7 lab=VDDL}
@@ -80,3 +82,10 @@ C {capa.sym} 1500 100 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 1500 70 0 1 {name=l41 lab=outb}
 C {lab_pin.sym} 1500 130 0 1 {name=l42 lab=VSS}
 T {CW2 10f: estimated wire load} 1560 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=MR L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 470 0 1 {name=l43 lab=out}
+C {lab_pin.sym} 280 500 0 0 {name=l44 lab=rst}
+C {lab_pin.sym} 320 530 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 320 500 0 1 {name=l46 lab=VSS}
+T {MR W 0.42 / L 0.5: reset of out: W/L 0.84 against MP1's 0.105 (PMOS), so it wins from VDDA near 1 V up} 360 480 0 0 0.2 0.2 {}
