@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim check bench-% clean
+.PHONY: all netlists cosim layout layout-doc check bench-% clean
 all: netlists cosim
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -42,11 +42,29 @@ $(COSIM_SO): $(COSIM_SRC)
 	mv "$$so" $(CURDIR)/$@
 	@echo "built $@"
 
+# The ladder drawn in Magic from layout/isavo_ladder.tcl with the kit's device generators: the
+# .mag (with its device cells), the GDS and the placement map in build/layout. Always redrawn
+# (about 1 s), so that a patched script is never judged by an older drawing.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/isavo_ladder.tcl \
+	  < /dev/null > magic.log 2>&1; \
+	if grep -q '^Error' magic.log || [ ! -s isavo_ladder.mag ] || [ ! -s isavo_ladder.gds ]; then \
+	  cat magic.log; echo "make layout: Magic drew no ladder"; exit 1; fi
+	@echo "built build/layout/isavo_ladder.mag and .gds"
+
+# The layout plot and the placement map in doc/, from a fresh drawing.
+layout-doc: layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_ladder.gds doc/isavo_ladder_layout.png
+	cp build/layout/ladder-placement.md doc/ladder-placement.md
+
 # One bench at tt while designing, without the mismatch samples: make bench-inl
 bench-%: netlists cosim
 	signoff sim signoff/isavo.toml $* --corner tt --samples 0
 
-check: netlists cosim
+check: netlists cosim layout
 	@status=0; for c in $(RUNS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
