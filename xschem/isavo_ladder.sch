@@ -64,9 +64,8 @@ T {  Gate load per t/tb/b/bb line: one switch, 42 fF on, 18 fF off at tt (b0 and
 T {MXA/MXB: the termination's always-on switch. No VDDA port, so two switches in parallel gated by b0 and bb0: exactly one is on} -300 -1050 0 0 0.25 0.25 {}
 T {  in every code and in power-down (b0 low, bb0 high), on the VREFL side like a bit leg at 0, so the termination has the same} -300 -1015 0 0 0.25 0.25 {}
 T {  switch resistance as a bit leg, and b0 and bb0 carry equal loads. The off one has no drain-source voltage (both ends at VREFL).} -300 -980 0 0 0.25 0.25 {}
-T {Output resistance R/8 (12 kOhm at tt), no DC load on vlad. Milestone two (layout): the 30 MSB units in a common-centroid array,} -300 -945 0 0 0.25 0.25 {}
-T {  the R-2R units beside it in the same orientation, one row of dummy units (tied to VSS) around the whole array.} -300 -910 0 0 0.25 0.25 {}
-T {C1-C3: estimated wire loads (removed when the ladder is drawn).} -300 -875 0 0 0.25 0.25 {}
+T {Output resistance R/8 (12 kOhm at tt), no DC load on vlad. Layout (layout/isavo_ladder.tcl): each unit two series segments of L 207.5,} -300 -945 0 0 0.25 0.25 {}
+T {  both ends on top; one row of 52 unit slots: MSB legs in common centroid in the middle, R-2R units mirrored beside them, a dummy unit on VSS at each end; the 44 switches in one row above.} -300 -910 0 0 0.25 0.25 {}
 T {Thermometer legs (t<i> high: leg to VREFH; tb<i> high: leg to VREFL); each leg 2R plus one switch: one 2R branch of sixteen} 0 -130 0 0 0.25 0.25 {}
 T {leg 14} -40 -90 0 0 0.25 0.25 {}
 T {W 40 nf 4 / L 0.5: Ron 73 ohm at ss_cold; H/L difference sets W (note above)} -40 -70 0 0 0.15 0.15 {}
@@ -558,15 +557,3 @@ C {sky130_fd_pr/res_high_po.sym} 1820 1600 0 0 {name=RXB W=1.41 L=415 model=res_
 C {lab_pin.sym} 1820 1570 0 1 {name=l324 sig_type=std_logic lab=mx}
 C {lab_pin.sym} 1820 1630 0 1 {name=l325 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1800 1600 0 0 {name=l326 sig_type=std_logic lab=VSS}
-C {capa.sym} 2160 1000 0 0 {name=C1 m=1 value=60f device="estimated wire load"}
-C {lab_pin.sym} 2160 970 0 1 {name=l327 sig_type=std_logic lab=vlad}
-C {lab_pin.sym} 2160 1030 0 1 {name=l328 sig_type=std_logic lab=VSS}
-T {C1 60f: estimated wire load on vlad (16 branch ends and the route to the buffer gate)} 2200 980 0 0 0.2 0.2 {}
-C {capa.sym} 2160 1200 0 0 {name=C2 m=1 value=80f device="estimated wire load"}
-C {lab_pin.sym} 2160 1170 0 1 {name=l329 sig_type=std_logic lab=VREFH}
-C {lab_pin.sym} 2160 1230 0 1 {name=l330 sig_type=std_logic lab=VSS}
-T {C2 80f: estimated wire load, VREFH bus across 21 switches} 2200 1180 0 0 0.2 0.2 {}
-C {capa.sym} 2160 1400 0 0 {name=C3 m=1 value=80f device="estimated wire load"}
-C {lab_pin.sym} 2160 1370 0 1 {name=l331 sig_type=std_logic lab=VREFL}
-C {lab_pin.sym} 2160 1430 0 1 {name=l332 sig_type=std_logic lab=VSS}
-T {C3 80f: estimated wire load, VREFL bus across 23 switches} 2200 1380 0 0 0.2 0.2 {}
