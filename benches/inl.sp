@@ -79,5 +79,6 @@ let tstop = 1023.5*tcs
 tran $&tcs $&tstop 0 $&tcs
 .endc
 .include meas/inl.meas
+.include meas/endpoint_fit.meas
 
 .end

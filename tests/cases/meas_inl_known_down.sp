@@ -21,4 +21,5 @@ let tstop = 1023.5*tcs
 tran $&tcs $&tstop 0 0.5u
 .endc
 .include ../../benches/meas/inl.meas
+.include ../../benches/meas/endpoint_fit.meas
 .end

@@ -12,4 +12,5 @@ let tstop = 1000.5*tcs
 tran $&tcs $&tstop 0 0.5u
 .endc
 .include ../../benches/meas/inl.meas
+.include ../../benches/meas/endpoint_fit.meas
 .end
