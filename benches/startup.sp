@@ -8,6 +8,11 @@ ISAVO startup -- beta-multiplier start-up from enable and after supply ramps, in
 * ---- Include
 .include ../spice/isavo_analog.spice
 
+* ---- Options
+* Gear: under the trapezoidal rule the current after the en step kept a slowly decaying offset of up
+* to 6% for 250 us at ss, -40 C, 3.6 V (a false start-up time; crossings, design notes)
+.options method=gear
+
 * ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8
 
