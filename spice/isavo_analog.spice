@@ -1,8 +1,5 @@
-* isavo_analog -- the ISAVO analog core: the five leaf cells wired, hand-written.
-* Ports: VDDA VDDL VSS VREFH VREFL VOUT therm_l14..therm_l0 bin_l5..bin_l0 bias_en_l buf_en_l out_en_l
-* The *_l inputs are 1.8 V (VDDL) lines from isavo_ctrl's registers; each has its own level shifter
-* (24 in all). The macro is isavo_ctrl + isavo_analog. Leaf port orders are those of the plan
-* (Blocks and ports); the leaves are xschem schematics netlisted by the build.
+* isavo_analog -- the ISAVO analog core: the five leaf cells wired (the macro is isavo_ctrl + this)
+* *_l: 1.8 V lines from isavo_ctrl's registers, one level shifter each
 .subckt isavo_analog VDDA VDDL VSS VREFH VREFL VOUT
 + therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
 + therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0

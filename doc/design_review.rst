@@ -1,0 +1,142 @@
+ISAVO design review record
+==========================
+
+The project's one record of the review findings: the design review of the plan (DR1-DR11, "ISAVO
+design review of the plan"), the second review of the plan (cases 1 and 2), the review of
+milestone one (MR1-MR6, "Review of milestone one"), and the findings of this project's own
+corner work (X1-X3). Each names its failing case, its severity (high: a binding row or the pin's
+safety could fail unseen; medium: a figure or a margin is wrong or unguarded; low: form), the fix or
+the reason for none, and the test or run that covers it. The figures that the rows print are in
+the README's results table, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - 10 ohm references with the R-2R section's own current: 0.316 mV at VOUT for R = 55 kOhm
+       (code 171), over its 0.20 mV share
+     - high
+     - unit R >= 80 kOhm at ff_hot (W 1.41 x L 415 um, 87.4 kOhm there)
+     - row inl at every corner on the extracted ladder (prints inl_code); row ladder_inl
+   * - DR2
+     - example unit 1.41 x 250 um: sigma 0.111 % and 49 kOhm at res low
+     - high
+     - W 1.41 x L 415 um units; extracted unit 96.04 kOhm, sigma 0.0877 % against the schematic's
+       95.76 kOhm, 0.0839 % (scratch deck, 200 seeds, tt)
+     - rows inl_mismatch (30 samples at tt) and inl at ff_hot
+   * - DR3
+     - mismatch share let P(30 of 30 pass) fall to 0.83
+     - high
+     - share sigma <= 0.19 mV with the mapping in the plan
+     - row inl_mismatch, every sample judged
+   * - DR4
+     - 1 MHz loop at ss_cold: tau 184 ns, buffer wake slot 1.25 us
+     - high
+     - loop >= 1.3 MHz, slew >= 3 V/us at ss_cold; counts 10, 20, 40
+     - rows settling and wakeup at ss_cold
+   * - DR5
+     - input pair and output stage headroom judged at ss_cold, worst at fs_hot and ff_hot
+     - high
+     - corners fs_cold and fs_hot locked; pair n-well on VDDA; folded-cascode first stage
+     - rows inl and phase_margin at fs_hot and ff_hot
+   * - DR6
+     - shifter at fs_cold in no corner; enables undefined with VDDL off
+     - high
+     - fs_cold locked; skewed latches; the system bench starts with VDDL at 0
+     - row system at fs_cold (phase A); the VDDL grid of the crossings (doc/crossings.md)
+   * - DR7
+     - READY at a fixed count could rise before VOUT is within 1 LSB
+     - high
+     - the system bench counts it as a miss; READY one clock or more after VOUT settles
+     - row system (phases C, G); project row ready_margin
+   * - DR8
+     - power-down current read only in the operating point's power-down
+     - medium
+     - ipd read 10 us after a real EN fall; VOUT checked after activity; planted fault
+     - row i_powerdown; project row vout_pd; fault powerdown_device (caught by vout_pd, see
+       design notes: no single power-down device moves ipd past 1 uA)
+   * - DR9
+     - stability at one operating point; switch-open state not judged
+     - high
+     - codes 0, 512, 1023 at 5, 20, 50 pF; switch open too
+     - row phase_margin; project row pm_open
+   * - DR10
+     - start-up after a slow ramp ill-posed (negative or always failing)
+     - medium
+     - timed from en, and from VDDA final after 1 us and 1 ms ramps, floored at 0
+     - row bias_startup; project row startup_ss_3v6; tests meas_startup_*
+   * - DR11
+     - LSB, final value, EN phase and inl_mv not defined
+     - medium
+     - each bench converts codes 0 and 1023; final = end of a 10 us segment; EN 2 ns after an edge
+     - README, Measurements; tests meas_inl_*, meas_settle_*, meas_wakeup_*
+   * - second review, case 1
+     - with VDDL off the code shifters put legs on VREFH (reference current, wrong power-up state)
+     - high
+     - skewed latches (milestone one); reset of the code shifters by the bias enable's outb (X2)
+     - project rows vddl_off_iref (system bench, every corner) and vddl_off_mismatch (30 samples
+       at fs_cold and ss_cold, 1 us and 1 ms ramps)
+   * - second review, case 2
+     - a plain voltage break at the divider tap drops the tap's pole and overstates the margin
+     - medium
+     - double injection (voltage and current) at the break
+     - row phase_margin; tests meas_stability_* (a 4 pF gate makes the voltage-only answer wrong)
+   * - MR1
+     - the 24 shifter inputs came from ideal sources: no source impedance or real edge at 1.62 V
+     - medium
+     - every line through the kit's sky130_fd_sc_hd__buf_1 at transistor level on VDDL
+       (benches/lib/isavo_regout.spice), in every bench that drives the shifters
+     - every row; the crossings' VDDL grid
+   * - MR2
+     - the startup bench tied ib1 and ib2 to VDDA, not to their next stages
+     - medium
+     - ib1 into an enabled buffer, ib2 into the output switch's gate drive; the figure is the
+       current the buffer receives
+     - row bias_startup; project row startup_ss_3v6
+   * - MR3
+     - wake-up overshoot 0.43-0.61 V over the final 1.598 V; full-scale step overshoot 56-155 mV
+     - high
+     - wake-up: the output switch closes softly (gates at about 0.13 uA from the bias), 20-31 mV
+       at the five corners (scratch readings of the wakeup deck); step: not removed, the change is
+       a class-AB output stage (design notes)
+     - figures wakeup.overshoot_mv and settle.overshoot_up_mv / overshoot_dn_mv at every corner
+       (printed by CI, no row)
+   * - MR4
+     - four leaf schematics were generator output
+     - low
+     - the .sch files are the sources; generators removed
+     - make netlists from the schematics
+   * - MR5
+     - file openings summarised steps, ports and timing
+     - low
+     - title line and short labels; figure definitions in the README's section Measurements
+     - reading of the benches, benches/meas, rtl and benches/lib (not a test)
+   * - MR6
+     - the benches' measurements had no tests
+     - medium
+     - shared measurement files (benches/meas) and 39 known-answer, order and garbled-input cases
+     - make test (tests/run-meas), run by make check in CI
+   * - X1
+     - startup bench read 247 us at ss, -40 C, 3.6 V (trapezoidal integration offset)
+     - medium
+     - Gear integration in the startup deck
+     - project row startup_ss_3v6; make crossings (doc/crossings.md)
+   * - X2
+     - code shifters powered up on VREFH with a 1 ms ramp and VDDL at 0 (2.44 uA at tt; 30 of 30
+       mismatch samples failed at fs_cold and ss_cold)
+     - high
+     - reset device on each code shifter's out, driven by the bias enable's outb
+     - project row vddl_off_mismatch
+   * - X3
+     - dummies at the row's two ends only; the array's top and bottom edges are the units' own
+       aligned heads inside the guard ring
+     - low
+     - none: every unit sees the same ends above and below; a dummy row there would be a row of
+       heads with nothing to match
+     - LVS and DRC of isavo_ladder.toml; rows inl and inl_mismatch on the extraction

@@ -85,3 +85,88 @@ exits 0 after a failed Verilator run: the cosim rule renames the one object it f
 there is none. A missing shared object does not stop ngspice (d_cosim prints "failed to load
 simulation binary" and every output stays 0): the wakeup and system benches then fail on READY's
 measure, which never finds its edge.
+
+## Milestone two: corners closed, the ladder drawn
+
+**Wake-up overshoot of half a volt (review MR3).** At wake-up the output switch closed onto VOUT at
+0 V, vo collapsed onto the 20 pF, and VOUT overshot its final 1.598 V by 487 mV at tt (wakeup bench,
+signoff sim, tt, commit cf1ba9d). Cause, from the buffer's nodes in a scratch run of the wakeup deck
+at tt: the collapse couples n1, the driver's gate, through the Miller capacitor to below 0 V; the
+class-A second stage then slews VOUT up at its fixed PMOS current (about 5.5 V/us) with the NMOS
+driver cut off, and when VOUT reaches its final value n1 needs about 80 ns to climb back to the
+driver's 0.85 V, while VOUT goes on rising. Fix: the switch closes softly. Its gates move at about
+0.13 uA each, mirrored in isavo_outsw from the bias's spare output ib2 (until now parked on VDDA),
+so VOUT follows vo through a slowly rising conductance and vo is never pulled down; opening and the
+pull-down stay fast. Scratch runs with an ideal RC on the gates first showed the effect (9 mV at
+tau 0.3 us, tt). Overshoot now 26.8, 31.0, 29.4, 19.7 and 23.8 mV at tt, ss_cold, ff_hot, fs_cold
+and fs_hot, wake-up 3.36 to 3.87 us (signoff sim wakeup at each corner, commit bb84c35, overshoot
+read from the deck's waveform); the README's table has the CI figures. Longer mirror lengths gave
+less overshoot and longer wake-up (L 6: 11 mV, 3.77 us; L 8: 5.9 mV, 4.21 us at tt, scratch runs),
+too close to 5 us at ss_cold. A clamp holding n1 at 0.65 V (an ideal source, scratch run) cut the
+overshoot to 91 mV with the old switch.
+
+**Full-scale step overshoot, not removed.** A full-scale up-step still overshoots by about 112 mV at
+tt (settle bench). Same class-A slewing as above, but with the switch closed there is no collapse to
+avoid: the ideal n1 clamp brought it only to 91 mV (scratch run of the settle deck, tt). The change
+that would remove it is a class-AB output stage whose pull-up current grows with the error, so the
+NMOS driver is never cut off (for example a floating class-AB control between the two output
+devices). Not made in this milestone: it changes the buffer's compensation, and every row of the
+buffer would have to be closed again at the five corners.
+
+**Code shifters powered up with their legs on VREFH.** With VDDL at 0, the references up and a 1 ms
+VDDA ramp, 20 of 21 code shifters came up with out high: 2.44 uA from VREFH at tt, 2.51 uA at
+fs_cold, 2.22 uA at ss_cold (vddl_off bench, signoff sim, commit 429cff1), and all 30 mismatch
+samples failed at fs_cold and ss_cold (worst 11.6 and 13.7 uA). The 1 us ramp of the system bench
+hid it. Cause: the VREFH step couples about 0.16 V onto each t node through the leg switches' gate
+capacitance while VDDA is still near 0, and during a slow ramp nothing but subthreshold leakage
+decides the skewed latch, which mismatch at -40 C overturns. Fix: each code shifter has a reset
+device MR on out (W 0.42 / L 0.5, 25 times MP1's strength), driven by the bias enable shifter's
+outb, which is high in power-down and with VDDL at 0 (those three shifters resolved off in all 60
+samples). VREFH current now 31 pA at tt and 16.8 pA in every sample at fs_cold and ss_cold (signoff
+sim vddl_off --samples 30, commit be70c12).
+
+**A false start-up time at cold and 3.6 V.** The startup bench read 246.9 us at ss, -40 C, 3.6 V and
+9.18 us at sf, -40 C, 3.6 V (make crossings, commit a1c6e73). Cause: under the trapezoidal rule the
+current after the en step kept a slowly decaying offset of up to 6% for 250 us while the bias itself
+started in about 50 ns. Fix: Gear integration in the startup deck: 0.048 and 0.040 us there (signoff
+sim startup at those crossings, the tree committed as dc5730a). The crossing stays as the project row
+startup_ss_3v6.
+
+**The planned power-down fault could not move ipd.** Leaving out any single power-down device of the
+buffer or the bias kept ipd far under 1 uA at ff_hot: 0.117 uA without Mpu1 (ib to VDDA), 0.066 uA
+without Mpu2, 0.066 without the bias's MD1, 0.065 without MD2 or the buffer's Mo3, against 0.065 uA
+intact (supply bench at ff_hot on patched copies, scratch runs). Each node left floating is
+diode-connected and charges itself off within the 10 us before the reading. The planted fault
+leaves out MPD, the output switch's pull-down, instead: VOUT then floats at its last value, caught
+by the new project row vout_pd (largest |VOUT| in power-down at most 10 mV) on the supply bench.
+
+**Magic's units broke the transistor generator.** With `units microns` set before the generators
+ran, the NMOS came out wrong (extracted w 12.72, l 0.115). The generators expect Magic's default
+units. Fix: no units command; coordinates carry a `um` suffix.
+
+**Script procedures hid built-in commands.** Procedures named `switch` and `port` replaced Tcl's
+`switch` and Magic's `port`, and the script stopped with "wrong # args". Fix: draw_switch, pin and
+via_at.
+
+**High-voltage implant spacing between switches (hvntm.2).** At 4.5 um pitch with shared guard-ring
+sides, the HV N implants of neighbouring switches were 0.68 um apart against 0.70 um (43 KLayout and
+86 Magic errors). Fix: pitch 4.56 um, rings overlapping, no contacts on the ring sides (generator
+options glc 0 grc 0); the implants are 0.74 um apart.
+
+**Metal1 too short over contacts (m1.4, m1.5).** The metal1 tying the array's guard ring to VSS
+ended flush with its contact strip. Fix: extended 0.2 um past it.
+
+**LVS refused the schematic's capacitors.** LVS failed on the ideal elements C1-C3, the ladder's
+estimated wire loads. Fix: removed from the schematic now that the ladder is drawn and extracted.
+
+**Wrong models in a scratch deck.** The kit's plain sky130.lib.spice outside the HSPICE compatibility
+mode ignores part of the res_high_po model and gave 93.35 kOhm a unit. The model set that signoff
+uses (libs.tech/combined) gives 95.76 kOhm; scratch decks use it.
+
+**Measurements that printed figures for bad input.** Found while writing the measurement tests
+(review MR6): the INL measurement accepted a short staircase (ngspice clamps an index past a
+vector's end, so a run stopped at code 1000 read V(1001) as V(1023) and printed 29.4 mV); `meas avg`
+over a window past the run's end reads 0 without failing (supply printed a mid-scale shift of
+-900 mV on a cut run); settle and wake-up times were printed for a signal that never settles; the
+wakeup measurement had no endpoint check. Fix: each measurement counts its readings, checks that
+the run reaches its last window and that the signal settles, and refuses with "no figures".
