@@ -11,7 +11,10 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
 * ---- Options
 * Gear integration: with the trapezoidal rule the large internal swings of the 63 -> 64 class of
 * steps still ring at the reading, up to 54 uV off the .dc sweep (holds of 2 us, tt); Gear, 4.3 uV.
-.options method=gear
+* KLU and trtol 50: the extracted ladder's coupling capacitors make the matrix dense, and the run
+* took 13 min at tt; with KLU and a looser step control 3.3 times faster, readings within 0.25 uV
+* of the default over codes 0-63 (scratch runs, tt) and the same figures over all codes (design notes).
+.options method=gear klu trtol=50
 
 * ---- Parameters (signoff's corner lines follow and win)
 .param vdd=3.3 vdd_lv=1.8

@@ -9,7 +9,7 @@ ISAVO settle -- full-scale code step up and down into 20 pF, to within 1 LSB
 .include lib/isavo_regout.spice
 
 * ---- Options
-.options itl4=40
+.options itl4=40 klu
 
 * ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8

@@ -9,7 +9,7 @@ ISAVO stability -- buffer loop gain by double injection at the divider tap, code
 .include lib/isavo_regout.spice
 
 * ---- Options
-.options itl1=300
+.options itl1=300 klu
 
 * ---- Parameters (defaults for a hand run; the corner's and the row's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8 cload=20p

@@ -17,6 +17,10 @@ ISAVO system -- the whole macro (sequencer through d_cosim, analog on transistor
 .include lib/isavo_ctrl.spice
 .model isavo_ctrl_so d_cosim simulation="$ROOT/build/cosim/isavo_ctrl.so"
 
+* ---- Options
+* KLU: the extracted ladder's coupling capacitors make the matrix dense; KLU solves it faster
+.options klu
+
 * ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8
 

@@ -10,6 +10,9 @@ ISAVO wakeup -- EN to VOUT within 1 LSB, through the sequencer (d_cosim) and the
 .include lib/isavo_ctrl.spice
 .model isavo_ctrl_so d_cosim simulation="$ROOT/build/cosim/isavo_ctrl.so"
 
+* ---- Options
+.options klu
+
 * ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8
 
