@@ -170,3 +170,14 @@ over a window past the run's end reads 0 without failing (supply printed a mid-s
 -900 mV on a cut run); settle and wake-up times were printed for a signal that never settles; the
 wakeup measurement had no endpoint check. Fix: each measurement counts its readings, checks that
 the run reaches its last window and that the signal settles, and refuses with "no figures".
+
+**The INL bench on the extracted ladder took 13 minutes a run.** At tt the staircase took 13.3 min
+on the extraction against about 5 min on the schematic ladder, with fewer time points (53,792
+against 59,410; signoff sim inl, tt, scratch run folders): the extraction's 1,067 capacitors couple
+the ladder's nets pairwise and make the matrix dense, 17 ms a time point against 7 ms. With 35 INL
+runs (five corners and 30 mismatch samples) CI would have taken about an hour. Fix: KLU for the
+matrix (30% faster, readings identical to 1e-5 uV) and trtol 50 for the step control in the INL
+bench (3.3 times faster in all over codes 0-63, readings within 0.25 uV there); over all codes
+inl_mv moved by 0.025 uV at tt and 0.1 uV at ss_cold, DNL by under 1 uV (signoff sim inl at tt and
+ss_cold with both settings). The other transient and ac benches take KLU only (same figures, 10-25%
+faster: settle, wakeup, stability and system at tt).
