@@ -43,35 +43,15 @@ set num_threads=1
 * fast ramp, then the same die (same mismatch draw) with the slow ramp; each read 5-10 us after
 * VDDA is up
 tran 5n 11u 0 20n uic
-meas tran ih_f avg i(vrefh) from=6u to=11u
-meas tran ia_f avg i(vdda) from=6u to=11u
-meas tran vo_f avg v(VOUT) from=6u to=11u
-* a new run starts a new plot: the readings pass as strings
-set ih_f = "$&ih_f"
-set ia_f = "$&ia_f"
-set vo_f = "$&vo_f"
+set ramp = fast
+set tramp_s = 1e-6
+.include meas/vddl_off_ramp.meas
 alterparam tramp=1m
 reset
 tran 50n 1.01m 0 1u uic
-meas tran ih_s avg i(vrefh) from=1.005m to=1.01m
-meas tran ia_s avg i(vdda) from=1.005m to=1.01m
-meas tran vo_s avg v(VOUT) from=1.005m to=1.01m
-let iref_fast_ua = abs($ih_f) * 1e6
-let iref_slow_ua = abs(ih_s) * 1e6
-* the worse of the two ramps
-let iref_ua = iref_fast_ua
-if iref_slow_ua > iref_ua
-  let iref_ua = iref_slow_ua
-end
-let ivdda_ua = abs($ia_f) * 1e6
-if abs(ia_s) * 1e6 > ivdda_ua
-  let ivdda_ua = abs(ia_s) * 1e6
-end
-let vout_mv = abs($vo_f) * 1e3
-if abs(vo_s) * 1e3 > vout_mv
-  let vout_mv = abs(vo_s) * 1e3
-end
-print iref_fast_ua iref_slow_ua ivdda_ua vout_mv
-print iref_ua
+set ramp = slow
+set tramp_s = 1e-3
+.include meas/vddl_off_ramp.meas
 .endc
+.include meas/vddl_off.meas
 .end

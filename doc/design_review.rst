@@ -120,7 +120,7 @@ the README's results table, with the run that made them.
    * - MR6
      - the benches' measurements had no tests
      - medium
-     - shared measurement files (benches/meas) and 39 known-answer, order and garbled-input cases
+     - shared measurement files (benches/meas) and 43 known-answer, order and garbled-input cases
      - make test (tests/run-meas), run by make check in CI
    * - X1
      - startup bench read 247 us at ss, -40 C, 3.6 V (trapezoidal integration offset)

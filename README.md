@@ -75,12 +75,27 @@ run's own endpoint LSB, (V(1023) - V(0))/1023, from V(0) and V(1023) read in the
 figures": the measurement prints its reason, ending "no figures", and ends ngspice with exit status
 1. A failed ngspice `meas` keeps its old value, so each measured value starts at 1e9 and is checked.
 
-**inl** (rows inl, inl_mismatch). The code steps every tc = 5 us; V(k) is VOUT at k tc.
+**inl** (rows inl, inl_mismatch, and the stretch rows dnl_max, dnl_min). The code steps every
+tc = 5 us; V(k) is VOUT at k tc. meas/inl.meas takes the readings and checks them; the endpoint fit
+(meas/endpoint_fit.meas) is shared with the ladder bench.
 - inl_mv: max over k of |INL(k)|, INL(k) = V(k) - V(0) - k LSB; inl_code: the first k where it is largest.
 - dnl_max_lsb, dnl_min_lsb: the largest and least DNL(k) = (V(k) - V(k-1))/LSB - 1, k = 1 to 1023.
 - lsb_mv: the endpoint LSB.
 - No figures: fewer than 1024 readings of VOUT (no VOUT, or a short run: ngspice clamps an index past
   a vector's end), or V(0) or V(1023) more than 50 mV off the ideal 0.2 V and 1.5986 V.
+
+**ladder** (row ladder_inl, signoff/isavo_ladder.toml). The ladder alone, driven through the 21
+code shifters (reset off) with the references through 10 ohm; a .dc sweep of the code from 0 to
+1023. The same figures as inl from V(vlad), by the same endpoint fit.
+- No figures: fewer than 1024 points, or V(0) or V(1023) more than 25 mV off 0.1 V and 0.7993 V.
+
+**vddl_off** (row vddl_off_mismatch; second review case 1). VDDA ramps from 0 with VDDL and all 24
+lines at 0, references up from t = 0: once in 1 us, then, on the same die, in 1 ms.
+- iref_fast_ua, iref_slow_ua: the mean |VREFH current| over each run's last 5 us, 5-10 us after
+  VDDA is up (meas/vddl_off_ramp.meas after each run); iref_ua: the larger. ivdda_ua and vout_mv:
+  the larger mean |VDDA current| and mean |VOUT| of the two (meas/vddl_off.meas).
+- No figures: a reading missing, a run that ends less than 10 us after its ramp, or a ramp not
+  measured.
 
 **settle** (row settling). Code 0 to 10 us, 1023 to 20 us, 0 to 30 us; the code lines switch 1 ns
 after the CLK edges at 10 and 20 us. Finals: V(1023) is VOUT at 19.99 us, V(0) at 29.99 us.
