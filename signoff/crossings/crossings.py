@@ -198,7 +198,8 @@ def main():
     L.append("")
     L.append("Each block's shortest bench, run once by `signoff sim " + CONFIG + " BENCH --corner "
              "CROSSING --samples 0` at the crossings of process, resistors, supply and "
-             "temperature that the five locked corners leave out; schematics, no mismatch. Each "
+             "temperature that the five locked corners leave out; the extracted ladder with the "
+             "other leaves as schematics, no mismatch. Each "
              "figure is held to its row's limit (the specification's locked rows and the "
              "project's own). A figure in brackets is for the record: its row names other corners "
              "(i_active: typical, 25 C, 3.3 V; i_powerdown: fast and 125 C; system_tt: typical). "
