@@ -102,9 +102,9 @@ the README's results table, with the run that made them.
    * - MR3
      - wake-up overshoot 0.43-0.61 V over the final 1.598 V; full-scale step overshoot 56-155 mV
      - high
-     - wake-up: the output switch closes softly (gates at about 0.13 uA from the bias), 20-31 mV
-       at the five corners (scratch readings of the wakeup deck); step: not removed, the change is
-       a class-AB output stage (design notes)
+     - wake-up: the output switch closes softly (gates at about 0.13 uA from the bias), 19.1-29.6
+       mV at the five corners (CI run of fb06d09); step: not removed (56-151 mV), the change is a
+       class-AB output stage (design notes)
      - figures wakeup.overshoot_mv and settle.overshoot_up_mv / overshoot_dn_mv at every corner
        (printed by CI, no row)
    * - MR4

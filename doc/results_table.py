@@ -5,7 +5,8 @@ Usage: python3 doc/results_table.py RUN_LABEL [CONFIG ...]
 Reads build/signoff/NAME/spec/values.csv of each configuration (default: signoff/isavo.toml and
 signoff/isavo_ladder.toml) and the rows' limits from the configurations and what they include;
 prints a markdown table: each row's limit, its figure at tt, its worst figure with where, the
-netlist that made it (extracted or schematic) and met or missed. A row with no value in the run
+netlists that made it (the extracted ladder, read from the run's cells file, or schematics) and met
+or missed. A row with no value in the run
 is printed as "not run". Nothing is cached; the run's own files are the only input.
 """
 import csv
@@ -42,7 +43,8 @@ def limit_text(row):
     if "corners" in row:
         text += " at " + ", ".join(row["corners"])
     if "at" in row:
-        text += " (" + ", ".join(f"{k} {v}" for k, v in row["at"].items()) + ")"
+        text += " (" + ", ".join(f"{k} " + (", ".join(map(str, v)) if isinstance(v, list) else str(v))
+                                  for k, v in row["at"].items()) + ")"
     if row.get("stretch"):
         text += " (stretch)"
     return text
@@ -55,6 +57,22 @@ def badness(row, value):
     if "min" in row and "max" not in row:
         return -value
     return max(value - row["max"], row["min"] - value)
+
+
+def netlist_text(name, bench, labels):
+    """What the bench simulated: the run's cells file says whether the drawn ladder was in it."""
+    runs = os.path.join(ROOT, "build", "signoff", name, "spec", bench)
+    cells = [os.path.join(runs, d, "cells.spice") for d in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
+    cells = [c for c in cells if os.path.exists(c)]
+    if not cells:
+        sys.exit(f"results_table: no cells file under {runs}")
+    with open(cells[0]) as f:
+        text = f.read()
+    if "layout" in labels:
+        return "extracted ladder, other leaves schematic"
+    if ".subckt isavo_ladder " in text and "Cw" in text.split(".subckt isavo_ladder ", 1)[1].split(".ends", 1)[0]:
+        return "extracted ladder, other leaves schematic"
+    return "schematics"
 
 
 def holds(row, value):
@@ -93,11 +111,13 @@ def main():
             else:
                 tt_text = ", ".join(f"{x:.4g}" for x in at_tt) or "-"
             worst_x, worst_v = max(nums, key=lambda n: badness(row, n[0]))
-            nets = sorted({v["netlist"] for _, v in nums})
+            nets = [netlist_text(name, row["figure"].split(".")[0], {v["netlist"] for _, v in nums})]
             met = all(holds(row, x) for x, _ in nums)
             state = ("met" if met else "missed") + (", printed only" if row.get("stretch") else "")
-            print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {tt_text} {unit} | "
-                  f"{worst_x:.4g} {unit} ({worst_v['where']}) | {', '.join(nets)} | {state} |")
+            tt_cell = f"{tt_text} {unit}".strip()
+            worst_cell = f"{worst_x:.4g} {unit}".strip() + f" ({worst_v['where']})"
+            print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {tt_cell} | {worst_cell} | "
+                  f"{', '.join(nets)} | {state} |")
 
 
 if __name__ == "__main__":

@@ -46,25 +46,64 @@ benches and flow, and the datasheet are milestone three.
 
 ## Results
 
-Figures from `signoff run signoff/isavo.toml` in CI (`bash .ci/run` on a clean clone of commit e188203), all leaves simulated from their schematics; each cell names its bench and corner.
+Figures from `signoff run` in CI: `bash .ci/run` on a clean clone of commit fb06d09 (SIGNOFF OPEN
+for isavo with only the pending rows of milestone three open; SIGNOFF PASS for isavo_ladder). The
+table is printed by `python3 doc/results_table.py "CI run of fb06d09"` from that run's values; the
+netlist column says what each bench simulated: the drawn ladder extracted (capacitance only) with
+the other leaves as schematics, or schematics alone (the startup bench has no ladder).
 
-| row | bench figure | limit | at tt | worst (corner) | state |
-|---|---|---|---|---|---|
-| inl | inl.inl_mv | <= 1.5 mV, every corner | 0.1728 mV | 0.1877 mV (ff_hot) | met, on the schematic |
-| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.265, sigma 0.0427 over 30 samples mV | 0.3658 mV (tt sample 9) | met, on the schematic |
-| wakeup | wakeup.t_wake_us | <= 5 us, every corner | 2.989 us | 3.459 us (ss_cold) | met, on the schematic |
-| settling | settle.t_settle_us | <= 2 us, every corner | 0.574 us | 0.8657 us (ss_cold) | met, on the schematic |
-| phase_margin | stability.pm_deg | >= 55 deg, 5-50 pF, every corner | 85.41 (5p), 77.27 (20p), 63.97 (50p) deg | 62.17 deg (ff_hot cload=50p) | met, on the schematic |
-| i_active | supply.iactive_ua | <= 300 uA at tt | 200.2 uA | 200.2 uA (tt) | met, on the schematic |
-| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.06502 uA (ff_hot) | met, on the schematic |
-| system | system.misses | <= 0 misses, every corner | 0  | 0  (tt) | met, on the schematic |
-| bias_startup | startup.t_start_us | <= 2 us, every corner | 0.1162 us | 0.2499 us (ff_hot) | met, on the schematic |
-| system_tt | system.misses | <= 0 misses at tt (project row) | 0  | 0  (tt) | met, on the schematic |
-| ready_margin | wakeup.ready_margin_us | >= 0.1 us (project row, DR7) | 1.312 us | 0.8416 us (ss_cold) | met, on the schematic |
-| pm_open | stability.pm_open_deg | >= 55 deg (project row, DR9) | 88.75 deg | 87.49 deg (ff_hot) | met, on the schematic |
-| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA (project row, second review case 1) | 3.091e-05 uA | 0.01552 uA (ff_hot) | met, on the schematic |
+| row | figure | limit | at tt | worst (where) | netlist | state |
+|---|---|---|---|---|---|---|
+| inl | inl.inl_mv | <= 1.5 mV | 0.1718 mV | 0.1867 mV (ff_hot) | extracted ladder, other leaves schematic | met |
+| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.2696, sigma 0.0634 over 30 samples mV | 0.4132 mV (tt sample 7) | extracted ladder, other leaves schematic | met |
+| wakeup | wakeup.t_wake_us | <= 5 us | 3.359 us | 3.869 us (ss_cold) | extracted ladder, other leaves schematic | met |
+| settling | settle.t_settle_us | <= 2 us | 0.5704 us | 0.8688 us (ss_cold) | extracted ladder, other leaves schematic | met |
+| phase_margin | stability.pm_deg | >= 55 deg (cload 5p, 20p, 50p) | 85.44, 77.38, 64.06 deg | 62.27 deg (ff_hot cload=50p) | extracted ladder, other leaves schematic | met |
+| i_active | supply.iactive_ua | <= 300 uA at tt | 200.3 uA | 200.3 uA (tt) | extracted ladder, other leaves schematic | met |
+| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.0651 uA (ff_hot) | extracted ladder, other leaves schematic | met |
+| system | system.misses | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
+| bias_startup | startup.t_start_us | <= 2 us | 0.1359 us | 0.2492 us (ff_hot) | schematics | met |
+| model_inl | model.inl_err_lsb | <= 0.3 LSB at tt | - | not run | - | not run in CI run of fb06d09 |
+| fhss_error | fhss.freq_err_khz | <= 25 kHz (stretch) | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_bench | ctrl_bench.failures | <= 0 at tt | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_reset | ctrl_reset.unknown_outputs | <= 0 at tt | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_route | ctrl_flow.route_violations | <= 0 at tt | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_setup_slow | ctrl_flow.setup_slack_slow_ns | >= 0 ns at tt | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_hold_slow | ctrl_flow.hold_slack_slow_ns | >= 0 ns at tt | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_setup_fast | ctrl_flow.setup_slack_fast_ns | >= 0 ns at tt | - | not run | - | not run in CI run of fb06d09 |
+| ctrl_hold_fast | ctrl_flow.hold_slack_fast_ns | >= 0 ns at tt | - | not run | - | not run in CI run of fb06d09 |
+| system_tt | system.misses | <= 0 at tt | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
+| ready_margin | wakeup.ready_margin_us | >= 0.1 us | 0.9415 us | 0.4316 us (ss_cold) | extracted ladder, other leaves schematic | met |
+| pm_open | stability.pm_open_deg | >= 55 deg | 88.75 deg | 87.49 deg (ff_hot) | extracted ladder, other leaves schematic | met |
+| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA | 8.127e-05 uA | 0.01573 uA (ff_hot) | extracted ladder, other leaves schematic | met |
+| dnl_max | inl.dnl_max_lsb | <= 0.5 LSB (stretch) | 0.03603 LSB | 0.03962 LSB (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
+| dnl_min | inl.dnl_min_lsb | >= -0.5 LSB (stretch) | -0.04465 LSB | -0.0521 LSB (fs_hot) | extracted ladder, other leaves schematic | met, printed only |
+| midscale_shift | supply.midscale_shift_mv | >= -1.367 mV, <= 1.367 mV (stretch) | -0.05 mV | -0.1188 mV (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
+| i_active_corners | supply.iactive_ua | <= 300 uA (stretch) | 200.3 uA | 379.6 uA (ff_hot) | extracted ladder, other leaves schematic | missed, printed only |
+| startup_ss_3v6 | startup.t_start_us | <= 2 us at ss_cold (vdd 3.6) | - us | 0.04774 us (ss_cold vdd=3.6) | schematics | met |
+| vout_pd | supply.vout_pd_mv | <= 10 mV | 1.27e-05 mV | 3.321e-05 mV (ff_hot) | extracted ladder, other leaves schematic | met |
+| vddl_off_mismatch | vddl_off.iref_ua | <= 1 uA, each of 30 samples at fs_cold, ss_cold | mean 6.721e-05, sigma 6.88e-10 over 60 samples uA | 6.722e-05 uA (ss_cold sample 6) | extracted ladder, other leaves schematic | met |
+| ladder_inl | ladder.inl_mv | <= 0.75 mV | 0.08603 mV | 0.09516 mV (ff_hot) | extracted ladder, other leaves schematic | met |
 
-Not built yet, each on signoff/pending: the real-number model (model_inl), the stretch row fhss_error, the sequencer's bench, reset test and flow (ctrl_*), the drawn ladder, the datasheet and the four planted faults. The whole CI run took 911 s on 8 cores (same run).
+Printed by the same run, no row (review MR3): the wake-up overshoot (wakeup.overshoot_mv) is 25.9,
+29.6, 28.2, 19.1 and 22.9 mV at tt, ss_cold, ff_hot, fs_cold and fs_hot, down from 0.43-0.61 V
+before the soft-closing output switch; a full-scale up-step still overshoots by 112.3, 55.9, 150.9,
+139.8 and 109.9 mV (settle.overshoot_up_mv), see doc/design-notes.md. The active current is over
+the 300 uA goal at ff_hot (379.6 uA, stretch row i_active_corners); the specification judges it at
+tt only. The crossings (doc/crossings.md, make crossings on 9b7d52e) miss no row; i_active, judged at tt
+only, reads 334.6 uA there at ff, 125 C, 3.0 V.
+
+The drawn ladder (doc/ladder-placement.md has the placement map): 201 x 281 um, 56,469 um2
+(isavo_ladder.area_um2, same run); 15 MSB legs in common centroid in the middle of one row of 52
+unit slots, the R-2R units beside them, a dummy unit at each end, the 44 switches in one row above.
+
+![isavo_ladder layout](doc/isavo_ladder_layout.png)
+
+Not built yet, each on signoff/pending: the real-number model (model_inl), the stretch row
+fhss_error, the sequencer's bench, reset test and flow (ctrl_*), the datasheet and two planted
+faults (ladder_unit, sequencer_order). The whole CI run took 3151 s on 8 cores (same run, with make
+crossings using 3 of the cores for 44 of its 52 minutes), over the 30 minutes that CI aims at:
+pending row ci_time.
 
 ## Measurements
 
