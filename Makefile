@@ -70,13 +70,15 @@ bench-%: netlists cosim layout
 crossings: netlists cosim layout
 	python3 signoff/crossings/crossings.py
 
-# Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp
+# Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp;
+# the sequencer's figure scripts (flow/ctrl_flow_figures.sh, tb/ctrl_*.sh): tests/cases/ctrl_*
 test:
 	python3 tests/run-meas
+	python3 tests/run-ctrl
 
 # The tests and signoff both run; either failing fails the check.
 check: netlists cosim layout
-	@status=0; python3 tests/run-meas || status=1; \
+	@status=0; python3 tests/run-meas || status=1; python3 tests/run-ctrl || status=1; \
 	for c in $(RUNS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -212,6 +212,39 @@ CLK edges at 50 ns + k 100 ns; EN and CODE move 2 ns after an edge. Each failed 
 - No figures: a reading that these checks need is missing (no vector, a READY edge that never
   comes, a run shorter than 154 us).
 
+**The sequencer** (rows ctrl_bench, ctrl_reset, ctrl_route and the four ctrl slack rows; command
+benches run once, no_corners). Files: tb/isavo_ctrl_tb.sv and tb/ctrl_bench.sh, tb/isavo_ctrl_reset_tb.sv
+and tb/ctrl_reset.sh, flow/isavo_ctrl/config.mk, flow/isavo_ctrl/constraint.sdc, flow/ctrl_flow.sh and
+flow/ctrl_flow_figures.sh.
+- ctrl_bench (Verilator, isavo_ctrl driving the real-number model, CLK edges at 50 ns + k 100 ns, inputs
+  2 ns after an edge): failures, the failed checks; checked at every falling edge: buf_en only with
+  bias_en, out_en only with buf_en, ready only with out_en; the code lines equal CODE's decode one
+  edge after an edge where the synchronised EN (a reference synchroniser of the pins) was high, else
+  0, and 0 whenever bias_en is 0; buf_en, out_en and ready 10, 20 and 40 edges after bias_en, which
+  rises on the third edge after EN; READY within 5 us of EN; |VOUT| < 10 mV once out_en has been low
+  1 us; at each READY rise VOUT within 1 LSB of its final (VOUT 5 us later) and that final within
+  2 LSB of 2 (VREFL + (VREFH - VREFL) CODE/1024). Scenarios: reset with CODE moving; wake-up at 1023;
+  eight codes; power-down after activity; EN dropped before and after out_en; an EN glitch between
+  edges and a drop over three edges; codes changing during wake-up; RST_N before and after READY.
+  ready_rises: the READY rises judged (4, all of them, or a failure).
+- ctrl_reset (Icarus, four-state): unknown_outputs, the output bits (25) found X or Z, summed over
+  samples 1 ns after RST_N falls, at each edge while it is low (EN and CODE unknown) and at each
+  edge after its release with known inputs (wake-up, codes, power-down), at power-up and mid-run;
+  samples: how many.
+- ctrl_flow (the stock OpenROAD flow, sky130hd, 10 MHz, in build/flow): route_violations, the
+  detailed router's last count plus the antenna check's net and pin violations; setup and hold
+  slack at slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V): OpenSTA on the routed netlist
+  with its extracted SPEF, one corner's Liberty alone, 5% derate; design_area_um2 and std_cells,
+  OpenROAD's standard-cell line on the routed result (no fill or tap cells).
+- No figures: a build, simulation, flow or OpenSTA run that fails; a bench that does not reach its
+  end; a report line missing (tests/run-ctrl: tests/cases/ctrl_*).
+
+The routed sequencer (signoff sim of ctrl_flow at tt, run folder build/scratch/ctrl_flow, on the
+RTL and flow configuration of commit 7ac181c): 1991.9 um2 of standard cells, 161 cells (logic,
+clock tree and buffers), no route or antenna violation; setup slack 75.816 ns slow and 78.581 ns
+fast, hold slack 0.8468 ns slow and 0.1144 ns fast, 5% derate. The same branch's ctrl_bench read
+failures = 0 with 4 READY rises judged, ctrl_reset unknown_outputs = 0 in 194 samples.
+
 **Tests.** `make test` runs tests/run-meas over tests/cases/meas_*.sp: each a small ngspice deck
 that makes signals with a known answer on the bench's node names and includes the same measurement
 file. They check known answers (tight enough to catch a factor of 2, a swapped edge or sign), both

@@ -181,3 +181,40 @@ bench (3.3 times faster in all over codes 0-63, readings within 0.25 uV there); 
 inl_mv moved by 0.025 uV at tt and 0.1 uV at ss_cold, DNL by under 1 uV (signoff sim inl at tt and
 ss_cold with both settings). The other transient and ac benches take KLU only (same figures, 10-25%
 faster: settle, wakeup, stability and system at tt).
+
+## Milestone three: the sequencer
+
+**The model does not compile in Icarus.** Icarus 13 refused model/isavo_model.sv ("Reference
+ports not supported yet", "Subroutine ports with unpacked dimensions are not yet supported": the
+ladder solver's `ref real g[]` arguments). Fix: ctrl_bench, the bench around the model, runs in
+Verilator 5.046 (`--binary --timing`); ctrl_reset tests the RTL alone, four-state, in Icarus.
+
+**A planted fault in the count parameters would not be caught.** Swapping the defaults of C_BUF and
+C_OUT stops the elaboration at the RTL's check that the counts rise, and a crash is no catch.
+Fix: tests/faults/sequencer_order.patch swaps the two compares that use them (out_en at C_BUF,
+buf_en at C_OUT); ctrl_bench then reads failures = 94 on the patched copy (order, counts, and VOUT
+held at 0 V by the model at every READY), 0 on the clean one.
+
+**The flow's figure script ended silently.** On a route log without the router's violation count
+(test ctrl_flow_no_route_count) flow/ctrl_flow_figures.sh exited 1 with no message: grep's status
+through `set -o pipefail` ended the command substitution before the check. Fix: the grep may find
+nothing, and the check after it prints its "no figures" line.
+
+**Icarus warned about the RTL's missing timescale.** Fix: the reset test compiles its bench first,
+so the RTL takes the bench's 1 ns / 1 ps.
+
+**Which Liberty is slow at 1.60 V.** The kit's sky130_fd_sc_hd has no view at 1.62 V or 125 C. At
+1.60 V the cells are in temperature inversion: inv_1 rises slower at -40 C, nand2_1 falls slower at
+100 C (table values at the same index). OpenSTA on the routed result (the flow of ctrl_flow, 5%
+derate in the SDC, scratch runs on build/flow) gave setup / hold slack in ns: ss_n40C_1v60 75.816 /
+0.847, ss_100C_1v60 76.055 / 0.873, ss_n40C_1v76 76.992 / 0.522, tt_025C_1v80 77.946 / 0.299,
+ff_100C_1v65 78.205 / 0.225, ff_100C_1v95 78.558 / 0.123, ff_n40C_1v95 78.581 / 0.114. Choice:
+slow ss_n40C_1v60 (least setup slack), fast ff_n40C_1v95 (least hold slack); the 5% derate stands
+for 1.60 against 1.62 V and 100 against 125 C.
+
+**A reset left out of the wake-up counter shows at no output.** Removing the counter's reset (a
+hand check of the reset test's bite) left unknown_outputs at 0: the counter is cleared whenever
+the synchronised EN is low, which it is for two edges after every reset, and every output that
+reads it is gated by that EN. The reset test judges outputs, as the specification asks; a reset
+left out of an output flop (tests/faults/reset_ready_unreset.patch, test ctrl_wrap_reset_ready)
+reads unknown_outputs = 9.
