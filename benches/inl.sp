@@ -20,8 +20,11 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
 .param vdd=3.3 vdd_lv=1.8
 .param vrefh=0.8 vrefl=0.1 rref=10
 * tc: hold per code; dl: code n is held over ((n-1) tc + dl, n tc + dl) and read at n tc;
-* tr: edge time of the bit lines (the register outputs)
-.param tc=5u dl=0.1u tr=5n
+* tr: ramp of each register's input; the kit's buf_1 makes the line's own edge from it (1.7 ns
+* rise, 1.1 ns fall at tt against 0.4 / 0.2 ns from a 5 ns ramp). The readings are static: 200 ns
+* halves the run's iterations and moves no reading by more than 0.64 uV (tt, code 64) or 0.09 uV
+* (ff_hot) against 5 ns (scratch runs, design notes).
+.param tc=5u dl=0.1u tr=200n
 .csparam tcs={tc}
 
 * ---- DUT

@@ -182,6 +182,19 @@ inl_mv moved by 0.025 uV at tt and 0.1 uV at ss_cold, DNL by under 1 uV (signoff
 ss_cold with both settings). The other transient and ac benches take KLU only (same figures, 10-25%
 faster: settle, wakeup, stability and system at tt).
 
+**CI still over 30 minutes with 36 INL runs (pending row ci_time).** After KLU and trtol 50 an INL
+run on the extraction took 5.6-6.4 min at tt, and CI runs 36 of them (five corners, 30 mismatch
+samples, and the model bench's own). Two further attempts, each a pair of scratch runs at the
+same corner with the 1024 readings written out:
+- a hold of 2.5 us a code instead of 5 us: 6% faster only (the time points sit after each code's
+  edge, not in the hold), and inl_mv moved by 1.8 uV (0.17003 against 0.17184 mV at tt): not taken;
+- the ramp into each register's buf_1 slowed from 5 ns to 200 ns (the buf_1 still makes the line's
+  edge: 1.7 ns rise and 1.1 ns fall at tt, against 0.4 and 0.2 ns): iterations 102,866 -> 55,038
+  at tt and 106,012 -> 61,611 at ff_hot, 5 min 38 s -> 2 min 43 s at tt, and no reading moved by
+  more than 0.64 uV (tt, code 64, an MSB step) or 0.09 uV (ff_hot); inl_mv 0.17184 -> 0.17185 mV
+  at tt, 0.18673 -> 0.18670 mV at ff_hot. Taken for the INL bench, whose readings are static; the
+  other benches keep 5 ns ramps, since their figures are dynamic.
+
 ## Milestone three: the sequencer
 
 **The model does not compile in Icarus.** Icarus 13 refused model/isavo_model.sv ("Reference
