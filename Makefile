@@ -71,12 +71,14 @@ crossings: netlists cosim layout
 	python3 signoff/crossings/crossings.py
 
 # Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp
+# The model and fhss benches' measurements and the model itself: tests/run-model (tests/cases/model_*)
 test:
 	python3 tests/run-meas
+	python3 tests/run-model
 
 # The tests and signoff both run; either failing fails the check.
 check: netlists cosim layout
-	@status=0; python3 tests/run-meas || status=1; \
+	@status=0; python3 tests/run-meas || status=1; python3 tests/run-model || status=1; \
 	for c in $(RUNS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,0 +1,125 @@
+"""blocks -- the model's block runs at one corner, its parameters, and its run over 1024 codes
+
+Shared by benches/model/model.py and benches/model/fhss.py (each a command bench of
+signoff/isavo.toml; benches share no results, so each runs the blocks itself). Works in
+$SIGNOFF_DIR: corner.spice there includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the project's
+load; .spiceinit there sets ngspice as signoff sets it for plain decks (HSPICE compatibility).
+Any failed simulation or unreadable result raises extract.ModelError.
+"""
+import os
+import re
+import subprocess
+
+import extract
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+HERE = os.path.join(ROOT, "benches", "model")
+MODEL_SV = os.path.join(ROOT, "model", "isavo_model.sv")
+CODES_SV = os.path.join(HERE, "isavo_model_codes.sv")
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+# a line of an ngspice log that voids the run
+NG_ERROR = re.compile(r"error|failed!|not available|no such vector|singular matrix|"
+                      r"timestep too small", re.IGNORECASE)
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise extract.ModelError(f"${name} is not set (run under signoff)")
+    return v
+
+
+def prepare(rundir):
+    """corner.spice and .spiceinit in the run folder."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    for f in (header, netlist):
+        if not os.path.isfile(f):
+            raise extract.ModelError(f"{f}: missing")
+    with open(os.path.join(rundir, "corner.spice"), "w") as f:
+        f.write("* corner.spice -- written by benches/model/blocks.py: the corner's header, the\n"
+                "* cells of the bench (the extracted ladder) and the bench load\n")
+        f.write(f".include {header}\n.include {netlist}\n")
+        f.write(f".include {os.path.join(ROOT, 'benches', 'lib', 'varactor_load.spice')}\n")
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+
+
+def ngspice(rundir, deck, outputs):
+    """Runs one deck in the run folder; the log is NAME.log. Fails on a non-zero exit, an error
+    line in the log, or a missing output file."""
+    name = os.path.splitext(os.path.basename(deck))[0]
+    for o in outputs:
+        p = os.path.join(rundir, o)
+        if os.path.exists(p):
+            os.remove(p)   # wrdata appends: start clean
+    log = os.path.join(rundir, name + ".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=f,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    with open(log, errors="replace") as f:
+        bad = [l.strip() for l in f if NG_ERROR.search(l)]
+    if rc != 0 or bad:
+        raise extract.ModelError(f"ngspice {name}: exit {rc}" + (f", '{bad[0]}'" if bad else "")
+                                 + f" (log {log})")
+    for o in outputs:
+        if not os.path.isfile(os.path.join(rundir, o)):
+            raise extract.ModelError(f"ngspice {name}: wrote no {o} (log {log})")
+    return log
+
+
+def block_params(rundir):
+    """Runs the four block decks; returns (parameters for the model, figures)."""
+    d = lambda n: os.path.join(HERE, n)
+    ngspice(rundir, d("ladder_dc.sp"), ["ladder_dc.txt"])
+    ngspice(rundir, d("buf_dc.sp"), ["buf_op.txt", "buf_ac.txt"])
+    ngspice(rundir, d("buf_step.sp"), ["buf_step.txt"])
+    ngspice(rundir, d("wake.sp"), ["wake.txt"])
+    r = lambda n: os.path.join(rundir, n)
+    params, figs = {}, {}
+    for p, f in (extract.ladder_params(extract.read_rows(r("ladder_dc.txt"), extract.LADDER_COLS, skip=1)),
+                 extract.buffer_params(extract.read_rows(r("buf_op.txt"), 5, skip=1),
+                                       extract.read_rows(r("buf_ac.txt"), 2, skip=1)),
+                 extract.settle_tau(extract.read_rows(r("buf_step.txt"), 2)),
+                 extract.wake_params(extract.read_rows(r("wake.txt"), 3))):
+        params.update(p)
+        figs.update(f)
+    params["r_ref_h"] = 10.0   # the bench's series resistors at the references
+    params["r_ref_l"] = 10.0
+    return params, figs
+
+
+def write_params(path, params, note):
+    with open(path, "w") as f:
+        f.write(f"# isavo_model parameters -- written by benches/model/blocks.py; {note}\n")
+        for k in sorted(params):
+            f.write(f"{k} {params[k]!r}\n")
+
+
+def model_codes(rundir, params_file, out="model_codes.txt"):
+    """Compiles and runs benches/model/isavo_model_codes.sv in Icarus; returns VOUT per code."""
+    vvp = os.path.join(rundir, "isavo_model_codes.vvp")
+    log = os.path.join(rundir, "isavo_model_codes.log")
+    outp = os.path.join(rundir, out)
+    if os.path.exists(outp):
+        os.remove(outp)
+    with open(log, "w") as f:
+        rc = subprocess.run(["iverilog", "-g2012", "-o", vvp, CODES_SV, MODEL_SV], cwd=rundir,
+                            stdout=f, stderr=subprocess.STDOUT).returncode
+        if rc != 0:
+            raise extract.ModelError(f"iverilog: exit {rc} (log {log})")
+        vdda, vddl = env("SIGNOFF_VDD"), os.environ.get("SIGNOFF_VDD_LV", "1.8")
+        rc = subprocess.run(["vvp", "-n", vvp, f"+isavo_params={params_file}", f"+out={outp}",
+                             f"+vdda={vdda}", f"+vddl={vddl}"], cwd=rundir, stdout=f,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    with open(log, errors="replace") as f:
+        fatal = [l.strip() for l in f if "FATAL" in l or "isavo_model:" in l]
+    if rc != 0 or fatal:
+        raise extract.ModelError(f"vvp: exit {rc}" + (f", '{fatal[0]}'" if fatal else "") + f" (log {log})")
+    return extract.read_codes(outp)
+
+
+def print_figures(figs, order=None):
+    for k in (order or sorted(figs)):
+        v = figs[k]
+        print(f"{k} = {v:.10g}" if isinstance(v, float) else f"{k} = {v}")
