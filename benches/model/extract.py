@@ -59,13 +59,70 @@ def _ladder_row(r):
             "n": r[4 + NLEG + NBIT:4 + NLEG + 2 * NBIT], "sx": r[4 + NLEG + 2 * NBIT]}
 
 
+def solve(a, b):
+    """Gaussian elimination with partial pivoting on lists (a square, b a vector)."""
+    n = len(b)
+    a = [row[:] for row in a]
+    b = b[:]
+    for c in range(n):
+        p = max(range(c, n), key=lambda r: abs(a[r][c]))
+        if a[p][c] == 0.0:
+            raise ModelError("ladder: singular system (a unit no configuration carries current through)")
+        a[c], a[p] = a[p], a[c]
+        b[c], b[p] = b[p], b[c]
+        for r in range(c + 1, n):
+            m = a[r][c] / a[c][c]
+            if m:
+                for q in range(c, n):
+                    a[r][q] -= m * a[c][q]
+                b[r] -= m * b[c]
+    x = [0.0] * n
+    for r in range(n - 1, -1, -1):
+        x[r] = (b[r] - sum(a[r][q] * x[q] for q in range(r + 1, n))) / a[r][r]
+    return x
+
+
+# unknowns of the KCL fit: the conductances of every unit pair and unit, leg 0's fixed at 1
+UNITS = ([f"r_leg_{k}" for k in range(NLEG)] + [f"r_bit_{j}" for j in range(NBIT)] +
+         [f"r_ser_{j}" for j in range(NBIT - 1)] + ["r_out", "r_term"])
+
+
+def _kcl_rows(d):
+    """KCL at vlad and at n0..n5 of one configuration, linear in the units' conductances: the
+    currents into each node through its resistors sum to zero. Only resistors meet at these
+    nodes (and the buffer's gate at vlad), so no switch leakage enters them."""
+    col = {u: i for i, u in enumerate(UNITS)}
+    n, sb, st, vl = d["n"], d["sb"], d["st"], d["vlad"]
+    eqs = []
+    e = [0.0] * len(UNITS)
+    for k in range(NLEG):
+        e[col[f"r_leg_{k}"]] += st[k] - vl
+    e[col["r_out"]] += n[NBIT - 1] - vl
+    eqs.append(e)
+    for j in range(NBIT):
+        e = [0.0] * len(UNITS)
+        e[col[f"r_bit_{j}"]] += sb[j] - n[j]
+        if j < NBIT - 1:
+            e[col[f"r_ser_{j}"]] += n[j + 1] - n[j]
+        if j > 0:
+            e[col[f"r_ser_{j - 1}"]] += n[j - 1] - n[j]
+        if j == NBIT - 1:
+            e[col["r_out"]] += vl - n[j]
+        if j == 0:
+            e[col["r_term"]] += d["sx"] - n[j]
+        eqs.append(e)
+    return eqs
+
+
 def ladder_params(rows, vrefh=0.8, vrefl=0.1):
     """Unit and switch resistances from the rows of ladder_dc.sp (cfg numbering there).
 
-    The reference sources' currents, less the junction leakage read with every switch on VREFL
-    (cfg 600), are the currents of the one leg on the other side; the terminator's current (cfg
-    500, all else on VREFH) gives its unit and switch; the R-2R series units and RO follow by
-    KCL along the chain from the bit legs' and the terminator's currents."""
+    The units' ratios come from KCL at vlad and along the R-2R chain (n0..n5) in every
+    configuration, a least-squares fit with leg 0's conductance fixed: those nodes meet only
+    resistors, so the switches' junction and channel leakage (nA at 125 C) does not enter. The
+    scale comes from the VREFH current of each leg alone on VREFH, less the leakage read with
+    every switch on VREFL (cfg 600). Each switch's resistance is its drop over its unit pair's
+    current."""
     cfg = {}
     for r in rows:
         d = _ladder_row(r)
@@ -77,71 +134,58 @@ def ladder_params(rows, vrefh=0.8, vrefl=0.1):
     missing = [c for c in need if c not in cfg]
     if missing:
         raise ModelError(f"ladder: configurations missing: {missing[:5]}")
-    base_h = cfg[600]["ih"]                 # leakage at VREFH, every leg on VREFL
-    base_l = cfg[600]["il"]
-
-    def i_from_h(d):                        # current out of the VREFH source into one leg
-        i = -(d["ih"] - base_h)
-        if i <= 0.0:
-            raise ModelError(f"ladder: cfg {d['cfg']}: no current from VREFH")
-        return i
-
-    def i_into_l(d):                        # current into the VREFL source
-        return d["il"] - base_l
-
-    # the terminator alone on VREFL
-    a = cfg[500]
-    ix = i_into_l(a)
-    if ix <= 0.0:
-        raise ModelError("ladder: cfg 500: no terminator current")
-    ron_x = (a["sx"] - vrefl) / ix
-    r_term = (a["n"][0] - a["sx"]) / ix
-
-    def i_leg_l(d, vnode):                  # one leg's current into VREFL, the terminator's taken off
-        i = i_into_l(d) - (d["sx"] - vrefl) / ron_x
-        if i <= 0.0:
-            raise ModelError(f"ladder: cfg {d['cfg']}: no current into VREFL")
-        return i
-
-    p = {}
+    # ratios: least squares of the KCL rows with g(leg 0) = 1 moved to the right-hand side
+    m = len(UNITS) - 1
+    ata = [[0.0] * m for _ in range(m)]
+    atb = [0.0] * m
+    for c in need:
+        for e in _kcl_rows(cfg[c]):
+            rhs, x = -e[0], e[1:]
+            for i in range(m):
+                if x[i]:
+                    atb[i] += x[i] * rhs
+                    for q in range(m):
+                        ata[i][q] += x[i] * x[q]
+    g = [1.0] + solve(ata, atb)
+    if min(g) <= 0.0:
+        raise ModelError("ladder: a unit with a conductance that is not positive")
+    rel = {u: 1.0 / gi for u, gi in zip(UNITS, g)}      # in units of leg 0's resistance
+    # scale: each leg alone on VREFH carries the VREFH current (less the leakage)
+    base_h = cfg[600]["ih"]
+    scale = []
+    for k in range(NLEG):
+        h = cfg[100 + k]
+        ih = -(h["ih"] - base_h)
+        if ih <= 0.0:
+            raise ModelError(f"ladder: cfg {100 + k}: no current from VREFH")
+        scale.append((h["st"][k] - h["vlad"]) / ih / rel[f"r_leg_{k}"])
+    s = sum(scale) / len(scale)
+    p = {u: s * rel[u] for u in UNITS}
+    # switches: drop over the current of the unit pair in series with each
     ron_h, ron_l = [], []
     for k in range(NLEG):
         h, l = cfg[100 + k], cfg[200 + k]
-        ih = i_from_h(h)
-        il = i_leg_l(l, l["st"][k])
-        ron_h.append((vrefh - h["st"][k]) / ih)
-        ron_l.append((l["st"][k] - vrefl) / il)
-        p[f"r_leg_{k}"] = lsq_ratio([(h["st"][k] - h["vlad"], ih), (l["vlad"] - l["st"][k], il)])
+        r = p[f"r_leg_{k}"]
+        ron_h.append((vrefh - h["st"][k]) / ((h["st"][k] - h["vlad"]) / r))
+        ron_l.append((l["st"][k] - vrefl) / ((l["vlad"] - l["st"][k]) / r))
     for j in range(NBIT):
         h, l = cfg[300 + j], cfg[400 + j]
-        ih = i_from_h(h)
-        il = i_leg_l(l, l["sb"][j])
-        ron_h.append((vrefh - h["sb"][j]) / ih)
-        ron_l.append((l["sb"][j] - vrefl) / il)
-        p[f"r_bit_{j}"] = lsq_ratio([(h["sb"][j] - h["n"][j], ih), (l["n"][j] - l["sb"][j], il)])
-    p["r_term"] = r_term
-    # KCL along the R-2R chain: current down each series unit, then through RO from vlad
-    ser = [[] for _ in range(NBIT - 1)]
-    out = []
-    for c in [300 + j for j in range(NBIT)] + [400 + j for j in range(NBIT)] + [500]:
-        d = cfg[c]
-        i_down = (d["n"][0] - d["sx"]) / r_term          # leaving n0 through the terminator
-        for j in range(NBIT):
-            i_down += (d["n"][j] - d["sb"][j]) / p[f"r_bit_{j}"]   # leaving n_j through bit j
-            if j < NBIT - 1:
-                ser[j].append((d["n"][j + 1] - d["n"][j], i_down))
-        out.append((d["vlad"] - d["n"][NBIT - 1], i_down))
-    for j in range(NBIT - 1):
-        p[f"r_ser_{j}"] = lsq_ratio(ser[j])
-    p["r_out"] = lsq_ratio(out)
+        r = p[f"r_bit_{j}"]
+        ron_h.append((vrefh - h["sb"][j]) / ((h["sb"][j] - h["n"][j]) / r))
+        ron_l.append((l["sb"][j] - vrefl) / ((l["n"][j] - l["sb"][j]) / r))
+    a = cfg[500]
+    ron_x = (a["sx"] - vrefl) / ((a["n"][0] - a["sx"]) / p["r_term"])
     p["ron_h"] = sum(ron_h) / len(ron_h)
     p["ron_l"] = sum(ron_l) / len(ron_l)
     for name in p:
         if not p[name] > 0.0:
             raise ModelError(f"ladder: {name} = {p[name]} is not positive")
     legs = [p[f"r_leg_{k}"] for k in range(NLEG)]
+    units = legs + [p[f"r_bit_{j}"] for j in range(NBIT)] + [p["r_term"]] + \
+        [2.0 * p[f"r_ser_{j}"] for j in range(NBIT - 1)] + [2.0 * p["r_out"]]
     fig = {"r_leg_mean_kohm": sum(legs) / NLEG / 1e3,
            "r_leg_spread_ohm": max(legs) - min(legs),
+           "r_pair_spread_ohm": max(units) - min(units),
            "ron_h_ohm": p["ron_h"], "ron_l_ohm": p["ron_l"],
            "ron_h_spread_ohm": max(ron_h) - min(ron_h),
            "ron_l_spread_ohm": max(ron_l) - min(ron_l),
@@ -330,6 +374,20 @@ def inl_compare(v_model, v_tr):
             "inl_mv": im * 1e3, "inl_code": cm, "inl_tr_mv": it * 1e3, "inl_tr_code": ct,
             "lsb_mv": lsb_m * 1e3, "lsb_tr_mv": lsb_t * 1e3,
             "dnl_max_lsb": max(dnl_m), "dnl_min_lsb": min(dnl_m)}
+
+
+def staircase(rows):
+    """The 1024 readings of the inl bench's staircase from its linearized VOUT (time, v): the
+    first 1024 points of a uniform grid from 0."""
+    if len(rows) < 1024:
+        raise ModelError(f"staircase: {len(rows)} readings, not 1024")
+    step = rows[1][0] - rows[0][0]
+    if rows[0][0] != 0.0 or not step > 0.0:
+        raise ModelError("staircase: the grid does not start at 0 with a positive step")
+    for k in range(1024):
+        if abs(rows[k][0] - k * step) > 1e-6 * step:
+            raise ModelError(f"staircase: reading {k} at {rows[k][0]} s, off the grid of {step} s")
+    return [r[1] for r in rows[:1024]]
 
 
 def read_codes(path):

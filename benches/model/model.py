@@ -29,7 +29,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 def inl_deck(rundir):
     """benches/inl.sp with its title replaced, its includes made absolute, the corner's header
     and cells after its own parameters (so that the corner's win, as under signoff), and a last
-    control block that writes the readings vo that meas/inl.meas made."""
+    control block that writes VOUT on the grid that meas/inl.meas made (linearize, one point a
+    code step): time, v(VOUT)."""
     with open(INL_DECK) as f:
         lines = f.read().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
@@ -42,7 +43,7 @@ def inl_deck(rundir):
             line = f".include {os.path.normpath(os.path.join(base, m.group(1)))}"
         out.append(line)
     out += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            ".control", "set numdgt=15", "set wr_singlescale", "wrdata inl_tr.txt vo", ".endc", ".end"]
+            ".control", "set numdgt=15", "wrdata inl_tr.txt v(VOUT)", ".endc", ".end"]
     path = os.path.join(rundir, "inl_tr.sp")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")
@@ -61,8 +62,7 @@ def main():
     blocks.write_params(pfile, params, f"model bench, corner {corner}")
     v_model = blocks.model_codes(rundir, pfile)
     log = blocks.ngspice(rundir, inl_deck(rundir), ["inl_tr.txt"])
-    rows = extract.read_rows(os.path.join(rundir, "inl_tr.txt"), 2)
-    v_tr = [r[1] for r in rows]
+    v_tr = extract.staircase(extract.read_rows(os.path.join(rundir, "inl_tr.txt"), 2))
     cmp = extract.inl_compare(v_model, v_tr)
     # the inl bench's own figure from the same readings: the two endpoint fits must agree
     with open(log) as f:

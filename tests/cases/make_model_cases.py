@@ -46,8 +46,9 @@ KNOWN = {"unit": 100e3, "leg5": 201e3, "bit2": 199e3, "ser3": 101e3, "out": 99e3
 LEAK_H, LEAK_L = -80e-12, -13e-12     # junction leakage the sources see in every configuration
 
 
-def ladder_point(t, b, k=KNOWN):
-    """Node voltages and source currents for switch states t[15], b[6] (1: on VREFH)."""
+def ladder_point(t, b, k=KNOWN, i_off=0.0):
+    """Node voltages and source currents for switch states t[15], b[6] (1: on VREFH). i_off: the
+    channel leakage of every off switch, from its higher terminal to its lower one."""
     names = ["vlad"] + [f"st{i}" for i in range(15)] + [f"sb{j}" for j in range(6)] + \
             [f"n{j}" for j in range(6)] + ["sx"]
     idx = {n: i for i, n in enumerate(names)}
@@ -76,32 +77,39 @@ def ladder_point(t, b, k=KNOWN):
                     g[idx[p]][idx[q]] -= y
                 else:
                     rhs[idx[p]] += y * fixed[q]
+    # off switches: a leg on VREFL gets i_off from VREFH, a leg on VREFH loses i_off to VREFL
+    sw = [(f"st{i}", t[i]) for i in range(15)] + [(f"sb{j}", b[j]) for j in range(6)]
+    for node, on_h in sw:
+        rhs[idx[node]] += -i_off if on_h else i_off
     x = solve(g, rhs)
     v = dict(zip(names, x))
     v.update(fixed)
     ih = sum((v["H"] - v[p]) / r for p, q, r in branches if q == "H")   # out of the VREFH source
     il = sum((v[p] - v["L"]) / r for p, q, r in branches if q == "L")   # into the VREFL source
+    n_on_h = sum(on_h for _, on_h in sw)
+    ih += (len(sw) - n_on_h) * i_off
+    il += n_on_h * i_off
     return v, -ih + LEAK_H, il + LEAK_L
 
 
-def ladder_row(cfg, t, b):
-    v, ivrh, ivrl = ladder_point(t, b)
+def ladder_row(cfg, t, b, i_off=0.0):
+    v, ivrh, ivrl = ladder_point(t, b, i_off=i_off)
     return ([0.0, float(cfg), ivrh, ivrl, v["vlad"]] + [v[f"st{i}"] for i in range(15)] +
             [v[f"sb{j}"] for j in range(6)] + [v[f"n{j}"] for j in range(6)] + [v["sx"]])
 
 
-def ladder_rows():
+def ladder_rows(i_off=0.0):
     rows = []
     for i in range(15):
-        rows.append(ladder_row(100 + i, [int(m == i) for m in range(15)], [0] * 6))
+        rows.append(ladder_row(100 + i, [int(m == i) for m in range(15)], [0] * 6, i_off))
     for i in range(15):
-        rows.append(ladder_row(200 + i, [int(m != i) for m in range(15)], [1] * 6))
+        rows.append(ladder_row(200 + i, [int(m != i) for m in range(15)], [1] * 6, i_off))
     for j in range(6):
-        rows.append(ladder_row(300 + j, [0] * 15, [int(m == j) for m in range(6)]))
+        rows.append(ladder_row(300 + j, [0] * 15, [int(m == j) for m in range(6)], i_off))
     for j in range(6):
-        rows.append(ladder_row(400 + j, [1] * 15, [int(m != j) for m in range(6)]))
-    rows.append(ladder_row(500, [1] * 15, [1] * 6))
-    rows.append(ladder_row(600, [0] * 15, [0] * 6))
+        rows.append(ladder_row(400 + j, [1] * 15, [int(m != j) for m in range(6)], i_off))
+    rows.append(ladder_row(500, [1] * 15, [1] * 6, i_off))
+    rows.append(ladder_row(600, [0] * 15, [0] * 6, i_off))
     return rows
 
 
@@ -177,6 +185,8 @@ def main():
     rows = ladder_rows()
     write("model_ladder_known.txt", "ladder_dc rows of a known network (legs 200k, leg 5 201k, "
           "bit 2 199k, series 100k, RS3 101k, RO 99k, terminator 200k, ron_h 80, ron_l 50 ohm)", rows)
+    write("model_ladder_leak.txt", "ladder_dc rows of the same network, every off switch leaking "
+          "2 nA from its higher terminal to its lower one", ladder_rows(i_off=2e-9))
     write("model_ladder_short_row.txt", "ladder_dc rows, one row cut short", rows[:7] + [rows[7][:20]] + rows[8:])
     write("model_ladder_no_cfg.txt", "ladder_dc rows without configuration 500", [r for r in rows if r[1] != 500.0])
     flipped = [r[:2] + [-r[2]] + r[3:] if 100 <= r[1] < 200 else r for r in rows]
@@ -216,6 +226,9 @@ def main():
     write("model_codes_short.txt", "model codes: 1023 codes", code_rows(ideal[:1023]))
     write("model_codes_order.txt", "model codes: 511 and 512 swapped",
           [r if r[0] not in (511, 512) else [1023 - r[0], r[1]] for r in code_rows(ideal)])
+    write("model_tr_short.txt", "transistor readings: 1000 of them", tr_rows(ideal[:1000]))
+    write("model_tr_grid.txt", "transistor readings: reading 500 off the 5 us grid",
+          [r if r[0] != 500 * 5e-6 else [r[0] + 1e-6, r[1]] for r in tr_rows(ideal)])
     write("model_tr_off.txt", "transistor readings: V(0) 0.1 V high",
           tr_rows([ideal[0] + 0.1] + ideal[1:]))
     write("model_codes_gain.txt", "model codes: the ideal line with 2 % gain and +10 mV offset",
