@@ -3,9 +3,10 @@
 // Static transfer: the ladder is solved as its network for each code (nodal analysis of nine
 // nodes: the two reference pins behind their 10 ohm, vlad and the six R-2R nodes n0..n5); every
 // leg is its two units plus the on-resistance of the switch on its side; the buffer is a gain of
-// 1/beta with its input offset and the loop gain T(vo); the output switch carries no DC current.
+// 1/beta with its input offset (a function of the input, the pair's common-mode dependence) and
+// the loop gain T(vo); the output switch carries no DC current.
 //
-//   VOUT_final = (vlad - vos) / beta * T(vo) / (1 + T(vo))
+//   VOUT_final = (vlad - vos(vlad)) / beta * T(vo) / (1 + T(vo))
 //
 // Dynamics on a fixed 10 ns step: code changes settle as one pole, tau_settle; after out_en rises
 // with the buffer ready, the soft-closing switch conducts after t_dead and VOUT then settles with
@@ -31,7 +32,7 @@ module isavo_model (
   localparam real DT_NS = 10.0;     // fixed time step of the dynamics
   localparam real VDDA_MIN = 2.5;   // below this the analog side is off (pin low)
   localparam real VDDL_MIN = 0.9;   // below this every shifter resolves off (plan: enables PD dominant)
-  localparam int  NLG = 8;          // loop gain grid: vo = 0.2, 0.4, ... 1.6 V
+  localparam int  NLG = 15;         // buffer grid: vo = 0.2 + 0.1 i V (T), vin = 0.1 + 0.05 i V (vos)
 
   // ---- parameters (SI units)
   real r_leg [0:14];  // MSB leg k: its two units RT_kA + RT_kB, ohm
@@ -44,8 +45,8 @@ module isavo_model (
   real r_ref_h;       // the bench's series resistance at VREFH, ohm
   real r_ref_l;       // the bench's series resistance at VREFL, ohm
   real beta;          // feedback divider ratio Rg / (Rf + Rg)
-  real vos;           // buffer input offset, V (vo = (vin - vos) / beta at infinite gain)
-  real loop_gain [0:NLG-1];  // loop gain T at vo = 0.2 (i + 1) V, V/V
+  real vos [0:NLG-1];        // buffer input offset at vin = 0.1 + 0.05 i V, V (the pair's CMRR)
+  real loop_gain [0:NLG-1];  // loop gain T at vo = 0.2 + 0.1 i V, V/V
   real tau_settle;    // small-step settling constant into 20 pF, s
   real t_wake;        // out_en rising to VOUT within 1 LSB of full scale, s
   real t_bias;        // bias_en rising to the bias settled, s
@@ -64,7 +65,7 @@ module isavo_model (
     r_ref_h = 10.0;
     r_ref_l = 10.0;
     beta    = 0.5;
-    vos     = 0.0;
+    for (int i = 0; i < NLG; i++) vos[i] = 0.0;
     for (int i = 0; i < NLG; i++) loop_gain[i] = 1.0e5;
     tau_settle = 80e-9;
     t_wake     = 1.1e-6;
@@ -85,13 +86,12 @@ module isavo_model (
     else if (name == "r_ref_h")    r_ref_h = v;
     else if (name == "r_ref_l")    r_ref_l = v;
     else if (name == "beta")       beta = v;
-    else if (name == "vos")        vos = v;
     else if (name == "tau_settle") tau_settle = v;
     else if (name == "t_wake")     t_wake = v;
     else if (name == "t_bias")     t_bias = v;
     else if (name == "tau_pd")     tau_pd = v;
     else begin
-      // indexed names: r_leg_K, r_bit_J, r_ser_J, loop_gain_I (one or two decimal digits)
+      // indexed names: r_leg_K, r_bit_J, r_ser_J, loop_gain_I, vos_I (one or two decimal digits)
       set_param = 0;
       u = -1;
       for (int n = name.len() - 1; n > 0; n--) begin ch = name[n]; if (ch == 8'h5f) begin u = n; break; end end
@@ -108,6 +108,7 @@ module isavo_model (
           else if (stem == "r_bit" && idx < 6)        begin r_bit[idx] = v; set_param = 1; end
           else if (stem == "r_ser" && idx < 5)        begin r_ser[idx] = v; set_param = 1; end
           else if (stem == "loop_gain" && idx < NLG)  begin loop_gain[idx] = v; set_param = 1; end
+          else if (stem == "vos" && idx < NLG)        begin vos[idx] = v; set_param = 1; end
         end
       end
     end
@@ -202,11 +203,21 @@ module isavo_model (
     return x[VL];
   endfunction
 
-  // ---- the buffer: vo = (vin - vos) / beta * T / (1 + T), T(vo) linear between grid points
-  function automatic real loop_gain_at(input real vo);
+  // ---- the buffer: vo = (vin - vos(vin)) / beta * T / (1 + T), T(vo); each linear on its grid
+  function automatic real vos_at(input real vin);   // vin = 0.1 + 0.05 i V
     real u;
     int i;
-    u = vo / 0.2 - 1.0;
+    u = (vin - 0.1) / 0.05;
+    if (u <= 0.0) return vos[0];
+    if (u >= NLG - 1) return vos[NLG-1];
+    i = int'($floor(u));
+    return vos[i] + (u - i) * (vos[i+1] - vos[i]);
+  endfunction
+
+  function automatic real loop_gain_at(input real vo);   // vo = 0.2 + 0.1 i V
+    real u;
+    int i;
+    u = (vo - 0.2) / 0.1;
     if (u <= 0.0) return loop_gain[0];
     if (u >= NLG - 1) return loop_gain[NLG-1];
     i = int'($floor(u));
@@ -214,11 +225,12 @@ module isavo_model (
   endfunction
 
   function automatic real buffer_out(input real vin);
-    real vo, tl;
-    vo = (vin - vos) / beta;
+    real vo, tl, e;
+    e = vin - vos_at(vin);
+    vo = e / beta;
     for (int it = 0; it < 4; it++) begin   // T depends on vo; it varies slowly, so 4 passes suffice
       tl = loop_gain_at(vo);
-      vo = (vin - vos) / beta * tl / (1.0 + tl);
+      vo = e / beta * tl / (1.0 + tl);
     end
     return vo;
   endfunction

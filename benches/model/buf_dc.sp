@@ -2,7 +2,7 @@ ISAVO model buf_dc -- the buffer's divider, offset and loop gain over its output
 * Run by benches/model/model.py in its run folder: corner.spice there holds the corner's header,
 * the cells and benches/lib/varactor_load.spice. Bias, buffer and output switch enabled by ideal
 * sources (the enable shifters switch rail to rail), vin from an ideal source.
-* At vin = 0.1 (i + 1) V, i = 0..7 (vo = 0.2 .. 1.6 V): one operating point, then an ac point at
+* At vin = 0.1 + 0.05 i V, i = 0..14 (vo = 0.2 .. 1.6 V): one operating point, then an ac point at
 * 0.1 Hz with 1 V injected in series at the loop's break (Vstb, divider tap fb to the input gate
 * fbg); there the gate draws nothing, so the loop gain is T = -v(fb)/v(fbg). wrdata appends one
 * row a point to buf_op.txt:  i  vin  v(vo)  v(xbuf.fb)  v(VOUT),  and to buf_ac.txt:  i  T
@@ -33,8 +33,8 @@ set numdgt=15
 set wr_singlescale
 set appendwrite
 alter @v.xbuf.vstb[acmag] = 1
-foreach i 0 1 2 3 4 5 6 7
-  let vset = 0.1 * ($i + 1)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let vset = 0.1 + 0.05 * $i
   alter vin dc = $&vset
   op
   let pt = $i

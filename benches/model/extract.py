@@ -194,12 +194,12 @@ def ladder_params(rows, vrefh=0.8, vrefl=0.1):
 
 
 # ---------------------------------------------------------------- the buffer (buf_dc.sp)
-NLG = 8   # loop gain grid of the model: vo = 0.2 (i + 1) V
+NLG = 15   # the model's buffer grid: vin = 0.1 + 0.05 i V, vo = 0.2 + 0.1 i V
 
 
 def buffer_params(op_rows, ac_rows):
-    """beta, vos and the loop gain at vo = 0.2 .. 1.6 V from buf_dc.sp's rows
-    (op: i vin vo vfb vout; ac: i T). vin - vos = vo beta (1 + 1/T) at each point."""
+    """beta, the input offset at each vin and the loop gain at each vo from buf_dc.sp's rows
+    (op: i vin vo vfb vout; ac: i T): vin - vos = vo beta (1 + 1/T) at each point."""
     if len(op_rows) != NLG or len(ac_rows) != NLG:
         raise ModelError(f"buffer: {len(op_rows)} and {len(ac_rows)} points, not {NLG}")
     pts = []
@@ -207,21 +207,21 @@ def buffer_params(op_rows, ac_rows):
         if int(round(o[0])) != i or int(round(a[0])) != i:
             raise ModelError(f"buffer: point {i} out of order")
         vin, vo, vfb, t = o[1], o[2], o[3], a[1]
-        if abs(vo - 0.2 * (i + 1)) > 0.02:
-            raise ModelError(f"buffer: vo = {vo} V at point {i}, not near {0.2 * (i + 1):.1f} V")
+        if abs(vin - (0.1 + 0.05 * i)) > 1e-6 or abs(vo - (0.2 + 0.1 * i)) > 0.02:
+            raise ModelError(f"buffer: vin = {vin} V, vo = {vo} V at point {i}, not near "
+                             f"{0.1 + 0.05 * i:.2f} V and {0.2 + 0.1 * i:.1f} V")
         if not t > 1.0:
             raise ModelError(f"buffer: loop gain {t} at point {i}")
         pts.append((vin, vo, vfb, t))
     beta = sum(vfb / vo for _, vo, vfb, _ in pts) / NLG
     off = [vin - vo * beta * (1.0 + 1.0 / t) for vin, vo, _, t in pts]
-    vos = sum(off) / NLG
-    p = {"beta": beta, "vos": vos}
+    p = {"beta": beta}
     for i, (_, _, _, t) in enumerate(pts):
         p[f"loop_gain_{i}"] = t
-    tmin = min(t for *_, t in pts)
-    fig = {"loop_gain_db": 20.0 * math.log10(tmin),
-           "loop_gain_max_db": 20.0 * math.log10(max(t for *_, t in pts)),
-           "buf_gain": 1.0 / beta, "buf_vos_uv": vos * 1e6,
+        p[f"vos_{i}"] = off[i]
+    tl = [t for *_, t in pts]
+    fig = {"loop_gain_db": 20.0 * math.log10(min(tl)), "loop_gain_max_db": 20.0 * math.log10(max(tl)),
+           "buf_gain": 1.0 / beta, "buf_vos_uv": sum(off) / NLG * 1e6,
            "buf_vos_spread_uv": (max(off) - min(off)) * 1e6}
     return p, fig
 

@@ -114,10 +114,12 @@ def ladder_rows(i_off=0.0):
 
 
 # ---------------------------------------------------------------- the buffer
-def buffer_rows(tl, vos=1.0e-4, beta=0.5):
+def buffer_rows(tl, beta=0.5):
+    """Points at vin = 0.1 + 0.05 i V with loop gains tl and the offset 100 uV + 1 uV i^2."""
     op, ac = [], []
     for i, t in enumerate(tl):
-        vin = 0.1 * (i + 1)
+        vin = 0.1 + 0.05 * i
+        vos = 1.0e-4 + 1.0e-6 * i * i
         vo = (vin - vos) / beta * t / (1.0 + t)
         op.append([3.3, float(i), vin, vo, beta * vo, vo])
         ac.append([0.1, float(i), t])
@@ -192,14 +194,14 @@ def main():
     flipped = [r[:2] + [-r[2]] + r[3:] if 100 <= r[1] < 200 else r for r in rows]
     write("model_ladder_sign.txt", "ladder_dc rows with the sign of i(vrh) swapped in the legs' rows", flipped)
 
-    low_first = [2e4, 5e4, 1e5, 2e5, 3e5, 4e5, 5e5, 6e5]
+    low_first = [2e4] + [5e4 * (i + 1) for i in range(14)]
     for name, tl in (("low_first", low_first), ("low_last", low_first[::-1]),
-                     ("low_middle", [6e5, 5e5, 4e5, 2e4, 3e5, 2e5, 1e5, 5e4])):
+                     ("low_middle", low_first[7:] + [2e4] + low_first[1:7])):
         op, ac = buffer_rows(tl)
-        write(f"model_buf_op_{name}.txt", f"buf_dc op rows, vos 100 uV, beta 0.5, loop gains {tl}", op)
+        write(f"model_buf_op_{name}.txt", f"buf_dc op rows, vos 100 uV + 1 uV i^2, beta 0.5, loop gains {tl}", op)
         write(f"model_buf_ac_{name}.txt", f"buf_dc ac rows, loop gains {tl}", ac)
     op, ac = buffer_rows(low_first)
-    write("model_buf_op_seven.txt", "buf_dc op rows, one point missing", op[:7])
+    write("model_buf_op_short.txt", "buf_dc op rows, one point missing", op[:14])
     write("model_buf_op_off.txt", "buf_dc op rows, vo 0.1 V off at point 3",
           [r if r[1] != 3.0 else r[:3] + [r[3] + 0.1] + r[4:] for r in op])
 
