@@ -18,8 +18,8 @@
 // devices and the model latches the pin at 0 V until out_en falls again, with a warning; a
 // correct value never appears in that case.
 //
-// Parameters: built-in defaults stand for the design's tt figures (set_defaults says where each
-// came from); +isavo_params=FILE replaces any of them from "name value" lines (SI units, # comments).
+// Parameters: built-in defaults are the design's tt figures (set_defaults names the run);
+// +isavo_params=FILE replaces any of them from "name value" lines (SI units, # comments).
 // An unknown name, a garbled line or an unreadable file is $fatal.
 `timescale 1ns/1ps
 module isavo_model (
@@ -53,24 +53,26 @@ module isavo_model (
   real tau_pd;        // pull-down time constant of the pin, s
 
   task automatic set_defaults;
-    // First estimates from the plan and the design notes (unit about 96 kOhm at tt, switch
-    // rule, buffer and wake-up figures), to be replaced by the model bench's tt figures.
-    for (int k = 0; k < 15; k++) r_leg[k] = 192.46e3;
-    for (int j = 0; j < 6; j++)  r_bit[j] = 192.46e3;
-    for (int j = 0; j < 5; j++)  r_ser[j] = 96.23e3;
-    r_out   = 96.23e3;
-    r_term  = 192.46e3;
-    ron_h   = 90.0;
-    ron_l   = 60.0;
-    r_ref_h = 10.0;
+    // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt (run folder
+    // build/scratch/model_tt, tree of commit 99b9c7d; isavo_params.txt there, rounded).
+    real lg [0:NLG-1] = '{1.3207e+05, 2.6751e+05, 3.6629e+05, 4.3153e+05, 4.7466e+05, 5.0336e+05, 5.2222e+05, 5.3402e+05, 5.4054e+05, 5.4294e+05, 5.4199e+05, 5.3824e+05, 5.3208e+05, 5.2378e+05, 5.1352e+05};
+    real os [0:NLG-1] = '{88.344e-6, 88.882e-6, 89.144e-6, 89.332e-6, 89.493e-6, 89.640e-6, 89.783e-6, 89.924e-6, 90.064e-6, 90.206e-6, 90.349e-6, 90.495e-6, 90.643e-6, 90.793e-6, 90.946e-6};
+    // every unit pair (res_high_po W 1.41 L 415 as two extracted 207.5 um segments) is equal
+    for (int k = 0; k < 15; k++) r_leg[k] = 192072.6;
+    for (int j = 0; j < 6; j++)  r_bit[j] = 192072.6;
+    for (int j = 0; j < 5; j++)  r_ser[j] = 96036.3;
+    r_out   = 96036.3;
+    r_term  = 192072.6;
+    ron_h   = 70.655;
+    ron_l   = 53.926;
+    r_ref_h = 10.0;      // the bench's series resistors, not extracted
     r_ref_l = 10.0;
-    beta    = 0.5;
-    for (int i = 0; i < NLG; i++) vos[i] = 0.0;
-    for (int i = 0; i < NLG; i++) loop_gain[i] = 1.0e5;
-    tau_settle = 80e-9;
-    t_wake     = 1.1e-6;
-    t_bias     = 0.15e-6;
-    tau_pd     = 50e-9;
+    beta    = 0.5;       // 0.499999999983: Rf = Rg
+    for (int i = 0; i < NLG; i++) begin loop_gain[i] = lg[i]; vos[i] = os[i]; end
+    tau_settle = 97.99e-9;
+    t_wake     = 1.0582e-6;
+    t_bias     = 144.5e-9;
+    tau_pd     = 28.84e-9;
   endtask
 
   // ---- parameter file: "name value" lines
