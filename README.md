@@ -223,6 +223,64 @@ mode, as the benches do under signoff. The runner prints a line a case and ends 
 `meas: N passed, N failed`; a case listed in tests/misses with its reason prints as a listed miss
 and does not fail. `make check` runs the tests, then signoff, and fails if either fails.
 
+**model** (row model_inl; milestone three). A command bench (benches/model/model.py) with the
+real-number model model/isavo_model.sv. At the run's corner it simulates, through the corner's
+header and the cells (the ladder is its extraction), four block decks of benches/model, takes the
+model's parameters from them (benches/model/extract.py), writes them to isavo_params.txt in the
+run folder, runs the model over all 1024 codes in Icarus (benches/model/isavo_model_codes.sv, each
+code held 3 us, VOUT read at its end), and runs benches/inl.sp and its measurement unchanged at the
+same corner for the transistors' 1024 readings.
+- ladder_dc: 44 operating points of the ladder, its switch gates at VDDA or 0 and ideal references:
+  each leg alone on VREFH and alone on VREFL, each R-2R bit the same, everything on VREFH, everything
+  on VREFL. The units' ratios are a least-squares fit of KCL at vlad and n0-n5 (nodes that meet
+  only resistors, so the switches' leakage is not in them); their scale is the VREFH current of each
+  leg alone on VREFH less the current with every switch on VREFL; each switch's resistance is its
+  drop over its unit pair's current. r_leg_mean_kohm, r_leg_spread_ohm, r_pair_spread_ohm (every
+  pair of units, series and output units doubled), ron_h_ohm, ron_l_ohm (the means the model uses),
+  ron_h_spread_ohm, ron_l_spread_ohm, ron_term_ohm. The model adds the bench's 10 ohm at each reference.
+- buf_dc: bias, buffer and output switch at vin = 0.1 to 0.8 V; at each point the divider ratio
+  v(fb)/v(vo), and the loop gain T = -v(fb)/v(fbg) at 0.1 Hz with the buffer's own break source
+  Vstb injecting; the offset vos = vin - vo beta (1 + 1/T), averaged. loop_gain_db: the least T over
+  the eight points, loop_gain_max_db the largest; buf_gain = 1/beta; buf_vos_uv; buf_vos_spread_uv
+  (its spread over the points, the input pair's common-mode dependence, which the model leaves out).
+- buf_step: ladder, bias, buffer, switch and the 20 pF load woken in the sequencer's order, code 512
+  to 520 at 8 us: tau_settle_us, the error's area over the step (tau for one pole).
+- wake: the same blocks with the sequencer's counts (bias_en at 1 us, buf_en 1 us and out_en 2 us
+  later), code 1023 to 13 us, code 0 to 23 us, then out_en low. t_wake_us: from out_en's rise to
+  VOUT staying within 1 LSB (the run's (V(1023) - V(0))/1023) of V(1023), interpolated at the last
+  crossing; t_bias_us: bias_en to the bias current into the buffer staying within 5% of its value
+  before buf_en; tau_pd_ns: the pin's area after out_en falls over its value then. ibias_ua, wake_lsb_mv.
+- inl_err_lsb: the largest |INL_model(k) - INL_tr(k)| over all codes in the transistors' endpoint
+  LSB, each INL with its own endpoint fit; err_code: the first code where it is largest. inl_mv,
+  inl_code, lsb_mv, dnl_max_lsb, dnl_min_lsb: the model's; inl_tr_mv, inl_tr_code, lsb_tr_mv: the
+  transistors' (checked against the inl bench's own inl_mv in the same run). inl_codes.csv in the
+  run folder: code, vout_model_v, vout_tr_v.
+- No figures: an ngspice run with a non-zero exit or an error line in its log, a data file missing,
+  short or garbled, a configuration missing, an endpoint off (as in inl), a step, wake-up or
+  pull-down that does not settle in its run, the model refusing its parameter file.
+
+**fhss** (stretch row fhss_error). A command bench (benches/model/fhss.py): the same block runs and
+the model over 1024 codes at the run's corner, then the one table (benches/model/tank.py): the tank
+of the plan, L = 4.1 nH, C = Cfix + Cj0/sqrt(1 + V/0.7 V); each of the 64 channels 910.20 + 0.15 k
+MHz goes to the code nearest its voltage on the ideal line 0.2 V + 1.4 V code/1023. The corner's
+model transfer is aligned on its two endpoints (V(0) to 0.2 V, V(1023) to 1.6 V) and the reached
+frequency is the tank's at the aligned voltage of the table's code.
+- freq_err_khz: the largest |reached - target| over the channels; err_channel: where. quant_err_khz:
+  the same table on the ideal line (its own rounding, 6.67 kHz at channel 11). model_inl_mv,
+  model_inl_code, model_dnl_max_lsb, model_dnl_min_lsb, model_lsb_mv: the model's own transfer.
+  fhss_channels.csv in the run folder: channel, f_target_mhz, code, f_reached_mhz, err_khz.
+- No figures: as for model, and a transfer that does not rise from code 0 to 1023.
+
+**Tests of the model benches.** tests/run-model (also run by `make test` and `make check`) feeds
+tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py (a nodal
+solution of a known ladder network, with and without switch leakage; synthetic buffer points,
+steps, wake-ups and transfers), to each extraction of benches/model/extract.py, to the table of
+benches/model/tank.py, and to the model in Icarus (an ideal parameter set, and the 10 ohm reference
+INL against an independent nodal solution); the worst-of figures in both orders (the least loop
+gain first, middle and last; the largest INL difference and frequency error first and last);
+garbled input refused (a short row, a missing configuration or file, a swapped current, a short or
+off-grid staircase, an unknown or garbled model parameter). It ends with `model: N passed, N failed`.
+
 ## Commands
 
     make          # netlists from xschem, the Verilator object for d_cosim, then the system bench at tt

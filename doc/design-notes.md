@@ -181,3 +181,40 @@ bench (3.3 times faster in all over codes 0-63, readings within 0.25 uV there); 
 inl_mv moved by 0.025 uV at tt and 0.1 uV at ss_cold, DNL by under 1 uV (signoff sim inl at tt and
 ss_cold with both settings). The other transient and ac benches take KLU only (same figures, 10-25%
 faster: settle, wakeup, stability and system at tt).
+
+## Milestone three: the model
+
+**Switch leakage read as unit resistance.** The first extraction took each unit pair from the
+reference sources' currents, less the current with every switch on VREFL. At ff_hot that current
+is 15.7 nA, and the off switches' channel leakage moves between configurations, so the R-2R units
+came out 0.03 to 0.11% away from the legs (terminator -190 ohm, bit 0 -45 ohm, series units +-0.04%)
+although every pair is the same drawn unit; the model's INL read 0.2245 mV against the transistors'
+0.1867 mV (signoff sim fhss --corner ff_hot on commit a60d7b6; the inl bench's figure in the README). Fix: the units' ratios
+are a least-squares fit of KCL at vlad and n0-n5, which meet only resistors, and only the common
+scale comes from the VREFH currents. Every pair then agrees within 3.3 micro-ohm at ff_hot and the
+model's INL is 0.1993 mV there (signoff sim model --corner ff_hot on commit f0f073a).
+
+**One input offset for the buffer.** With a single offset the model and the transistors still
+differed by 0.0092 LSB (12.6 uV) at ff_hot, code 160: the difference rose over codes 0-64 and fell
+slowly above. The buffer's input offset moves by 8.3 uV between vin 0.1 and 0.2 V and by 0.8 uV per
+0.1 V above (the PMOS pair near its headroom at 0.1 V, design review DR5), and the 8-point loop-gain
+grid could not carry it. Fix: the offset is a function of the input on a 15-point grid (vin 0.1 to
+0.8 V), the loop gain on the same grid; the difference is 0.0017 LSB (2.3 uV, code 28) at ff_hot and
+0.0002 LSB (0.27 uV, code 32) at tt (signoff sim model at each corner, build/scratch/model_CORNER,
+commit 99b9c7d).
+
+**Vectors lost between analyses.** In the buffer deck, the values saved with let after the
+operating point were gone after the ac analysis ("no such vector": ngspice makes a new current
+plot). Fix: each analysis writes its own file (buf_op.txt, buf_ac.txt).
+
+**wrdata on a sliced vector.** The transistors' readings were first written from the slice that
+meas/inl.meas makes (vo = v(VOUT)[0,1023]): with wr_singlescale ngspice refused ("Option
+'singlescale' not possible") after the 3-minute run, and without it a scratch deck showed wrdata
+writing values past the slice's end. Fix: the deck writes the linearized v(VOUT) itself, and the
+script takes its first 1024 points after checking that they lie on the uniform grid from 0.
+
+**Icarus and strings.** A case statement on a string name gave "VVP ERROR: %cmp/u operand width
+mismatch" at run time and let an unknown parameter name through silently; Icarus has no string
+getc and no unpacked-array subroutine ports. Fix: an if-else chain of string compares, byte
+indexing, and one interpolation function a table; tests/run-model checks that an unknown name, a
+garbled line and a missing file are fatal.
