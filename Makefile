@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout layout-doc test check crossings bench-% clean
+.PHONY: all netlists cosim layout layout-doc model-doc test check crossings bench-% clean
 all: netlists cosim layout
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -60,6 +60,16 @@ layout:
 layout-doc: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_ladder.gds doc/isavo_ladder_layout.png
 	cp build/layout/ladder-placement.md doc/ladder-placement.md
+
+# The model's plots in doc/ from fresh runs: the fhss bench at the five corners and the model
+# bench at tt (about 8 minutes, one simulation at a time), then doc/model_plots.py (matplotlib).
+MODEL_DOC := build/model-doc
+model-doc: netlists cosim layout
+	rm -rf $(MODEL_DOC) && mkdir -p $(MODEL_DOC)
+	for c in tt ss_cold ff_hot fs_cold fs_hot; do \
+	  signoff sim signoff/isavo.toml fhss --corner $$c --samples 0 -j 1 --out $(MODEL_DOC)/fhss_$$c || exit 1; done
+	signoff sim signoff/isavo.toml model --corner tt --samples 0 -j 1 --out $(MODEL_DOC)/model_tt
+	python3 doc/model_plots.py $(MODEL_DOC) doc
 
 # One bench at tt while designing, without the mismatch samples: make bench-inl
 bench-%: netlists cosim layout
