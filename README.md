@@ -271,6 +271,29 @@ frequency is the tank's at the aligned voltage of the table's code.
   fhss_channels.csv in the run folder: channel, f_target_mhz, code, f_reached_mhz, err_khz.
 - No figures: as for model, and a transfer that does not rise from code 0 to 1023.
 
+**Model figures** (signoff sim model and fhss at each corner, --samples 0, tree of commit 99b9c7d,
+scratch runs; CI's figures will replace them in the results table). The model agrees with the
+transistors within 0.0017 LSB at every code and corner; the rest is the buffer offset's curvature
+between its grid points at the lowest input (codes 0-64) and, at tt, the staircase's reading noise.
+
+| corner | model.inl_err_lsb (code) | model.inl_mv | model.inl_tr_mv | fhss.freq_err_khz (channel) | fhss.model_inl_mv |
+|---|---|---|---|---|---|
+| tt | 0.00020 (32) | 0.17186 | 0.17184 | 5.625 (11) | 0.17186 |
+| ss_cold | 0.00112 (8) | 0.15282 | 0.15262 | 5.742 (11) | 0.15282 |
+| ff_hot | 0.00168 (28) | 0.18672 | 0.18673 | 5.721 (15) | 0.18672 |
+| fs_cold | 0.00031 (2) | 0.18166 | 0.18164 | 5.697 (15) | 0.18166 |
+| fs_hot | 0.00079 (40) | 0.17481 | 0.17453 | 5.815 (11) | 0.17481 |
+
+At tt the parameters are: unit pair 192.07 kOhm (all 28 equal within 1 micro-ohm), ron_h 70.66 ohm,
+ron_l 53.93 ohm, loop gain 102.4 dB least (vo 0.2 V) to 114.7 dB, offset 88.3-90.9 uV, tau_settle
+98.0 ns, t_wake 1.058 us from out_en, t_bias 0.145 us, tau_pd 28.8 ns. The table's own rounding
+is 6.67 kHz (quant_err_khz, channel 11); with each corner's INL the largest error is 5.62-5.82 kHz.
+`make model-doc` draws doc/model_inl.png and doc/fhss_error.png from fresh runs (the two below: make
+model-doc on commit 9b8db2f, the same figures as the table).
+
+![model and transistor INL at tt](doc/model_inl.png)
+![residual frequency error per channel](doc/fhss_error.png)
+
 **Tests of the model benches.** tests/run-model (also run by `make test` and `make check`) feeds
 tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py (a nodal
 solution of a known ladder network, with and without switch leakage; synthetic buffer points,
