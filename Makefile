@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout layout-doc test check crossings bench-% clean
+.PHONY: all netlists cosim layout layout-doc model-doc test check crossings bench-% clean
 all: netlists cosim layout
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -61,6 +61,16 @@ layout-doc: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_ladder.gds doc/isavo_ladder_layout.png
 	cp build/layout/ladder-placement.md doc/ladder-placement.md
 
+# The model's plots in doc/ from fresh runs: the fhss bench at the five corners and the model
+# bench at tt (about 8 minutes, one simulation at a time), then doc/model_plots.py (matplotlib).
+MODEL_DOC := build/model-doc
+model-doc: netlists cosim layout
+	rm -rf $(MODEL_DOC) && mkdir -p $(MODEL_DOC)
+	for c in tt ss_cold ff_hot fs_cold fs_hot; do \
+	  signoff sim signoff/isavo.toml fhss --corner $$c --samples 0 -j 1 --out $(MODEL_DOC)/fhss_$$c || exit 1; done
+	signoff sim signoff/isavo.toml model --corner tt --samples 0 -j 1 --out $(MODEL_DOC)/model_tt
+	python3 doc/model_plots.py $(MODEL_DOC) doc
+
 # One bench at tt while designing, without the mismatch samples: make bench-inl
 bench-%: netlists cosim layout
 	signoff sim signoff/isavo.toml $* --corner tt --samples 0
@@ -71,15 +81,27 @@ crossings: netlists cosim layout
 	python3 signoff/crossings/crossings.py
 
 # Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp;
-# the sequencer's figure scripts (flow/ctrl_flow_figures.sh, tb/ctrl_*.sh): tests/cases/ctrl_*
+# the sequencer's figure scripts (flow/ctrl_flow_figures.sh, tb/ctrl_*.sh): tests/cases/ctrl_*;
+# the model and fhss benches' measurements and the model itself: tests/run-model (tests/cases/model_*)
 test:
 	python3 tests/run-meas
 	python3 tests/run-ctrl
+	python3 tests/run-model
 
-# The tests and signoff both run; either failing fails the check.
+# The tests and signoff both run; either failing fails the check. isavo.toml runs in front; the
+# other configurations (the drawn ladder's, a few minutes) run beside it from the start, each into
+# build/check/NAME.log, printed after it: the check then does not wait for them after isavo's run.
+MAIN_RUN  := signoff/isavo.toml
+SIDE_RUNS := $(filter-out $(MAIN_RUN),$(RUNS))
 check: netlists cosim layout
 	@status=0; python3 tests/run-meas || status=1; python3 tests/run-ctrl || status=1; \
-	for c in $(RUNS); do signoff run $$c || status=1; done; \
+	python3 tests/run-model || status=1; \
+	rm -rf build/check && mkdir -p build/check; \
+	for c in $(SIDE_RUNS); do n=$$(basename $$c .toml); \
+	  { signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc; } & done; \
+	signoff run $(MAIN_RUN) || status=1; wait; \
+	for c in $(SIDE_RUNS); do n=$$(basename $$c .toml); cat build/check/$$n.log; \
+	  [ "$$(cat build/check/$$n.rc 2>/dev/null)" = 0 ] || { echo "check: signoff run $$c failed"; status=1; }; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
