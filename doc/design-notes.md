@@ -197,10 +197,14 @@ same corner with the 1024 readings written out:
 
 ## Milestone three: the sequencer
 
-**The model does not compile in Icarus.** Icarus 13 refused model/isavo_model.sv ("Reference
-ports not supported yet", "Subroutine ports with unpacked dimensions are not yet supported": the
-ladder solver's `ref real g[]` arguments). Fix: ctrl_bench, the bench around the model, runs in
-Verilator 5.046 (`--binary --timing`); ctrl_reset tests the RTL alone, four-state, in Icarus.
+**The first model did not compile in Icarus.** Icarus 13 refused model/isavo_model.sv as first
+written (commit f16d3cc: "Reference ports not supported yet", "Subroutine ports with unpacked
+dimensions are not yet supported", from the ladder solver's `ref real g[]` arguments). Fix:
+ctrl_bench, the bench around the model, was built in Verilator 5.046 (`--binary --timing`), and
+stays there; ctrl_reset tests the RTL alone, four-state, in Icarus. The model's later form (no
+reference or unpacked-array ports, see "Icarus and strings" below) compiles in Icarus too, which the
+model bench uses; the same bench built with iverilog -g2012 also reads failures = 0 (scratch run on
+commit 2fa083f).
 
 **A planted fault in the count parameters would not be caught.** Swapping the defaults of C_BUF and
 C_OUT stops the elaboration at the RTL's check that the counts rise, and a crash is no catch.
