@@ -4,7 +4,7 @@ ISAVO design review record
 The project's one record of the review findings: the design review of the plan (DR1-DR11, "ISAVO
 design review of the plan"), the second review of the plan (cases 1 and 2), the review of
 milestone one (MR1-MR6, "Review of milestone one"), and the findings of this project's own
-corner work (X1-X3). Each names its failing case, its severity (high: a binding row or the pin's
+corner work (X1-X3) and of milestone three's model and sequencer (M1-M4). Each names its failing case, its severity (high: a binding row or the pin's
 safety could fail unseen; medium: a figure or a margin is wrong or unguarded; low: form), the fix or
 the reason for none, and the test or run that covers it. The figures that the rows print are in
 the README's results table, with the run that made them.
@@ -23,7 +23,8 @@ the README's results table, with the run that made them.
        (code 171), over its 0.20 mV share
      - high
      - unit R >= 80 kOhm at ff_hot (W 1.41 x L 415 um, 87.4 kOhm there)
-     - row inl at every corner on the extracted ladder (prints inl_code); row ladder_inl
+     - row inl at every corner on the extracted ladder (prints inl_code); row ladder_inl; the
+       model's nodal solve with the 10 ohm references (row model_inl, project row inl_model)
    * - DR2
      - example unit 1.41 x 250 um: sigma 0.111 % and 49 kOhm at res low
      - high
@@ -54,7 +55,8 @@ the README's results table, with the run that made them.
      - READY at a fixed count could rise before VOUT is within 1 LSB
      - high
      - the system bench counts it as a miss; READY one clock or more after VOUT settles
-     - row system (phases C, G); project row ready_margin
+     - row system (phases C, G); project row ready_margin; row ctrl_bench (every READY rise judged
+       against the model's VOUT, within 1 LSB of final)
    * - DR8
      - power-down current read only in the operating point's power-down
      - medium
@@ -140,3 +142,30 @@ the README's results table, with the run that made them.
      - none: every unit sees the same ends above and below; a dummy row there would be a row of
        heads with nothing to match
      - LVS and DRC of isavo_ladder.toml; rows inl and inl_mismatch on the extraction
+   * - M1
+     - the model's first parameter extraction took each unit pair from the reference currents, so
+       the off switches' leakage at ff_hot read as unit resistance (R-2R units 0.03-0.11 % off,
+       model INL 0.2245 against the transistors' 0.1867 mV)
+     - medium
+     - unit ratios from KCL at vlad and n0-n5, which meet only resistors; the scale alone from the
+       VREFH currents (design notes, Milestone three: the model)
+     - row model_inl; project row inl_model at every corner; tests tests/run-model (leakage case)
+   * - M2
+     - a ladder unit of the wrong value in schematic and layout alike passes DRC and LVS
+     - high
+     - none needed in the design: the model takes each leg's resistance from the block runs on the
+       extraction, so its INL moves (14.25 mV at tt with one MSB unit doubled, against 0.17 mV)
+     - planted fault ladder_unit, caught by project row inl_model; row inl on the transistors
+   * - M3
+     - a sequencer that closes the output switch before the buffer is enabled passes every
+       per-output count check that looks at one enable alone
+     - high
+     - ctrl_bench checks the order bias, buffer, switch, READY on every wake-up, and the model
+       holds the pin at 0 V when the switch closes on an unenabled buffer
+     - row ctrl_bench; planted fault sequencer_order (94 failures on the patched copy)
+   * - M4
+     - swapping the count parameters to plant that fault stops the elaboration (a crash is no
+       catch)
+     - low
+     - the planted patch swaps the two compares instead
+     - planted fault sequencer_order
