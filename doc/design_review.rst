@@ -157,8 +157,8 @@ the README's results table, with the run that made them.
        extraction, so its INL moves (14.25 mV at tt with one MSB unit doubled, against 0.17 mV)
      - planted fault ladder_unit, caught by project row inl_model; row inl on the transistors
    * - M3
-     - a sequencer that closes the output switch before the buffer is enabled passes every
-       per-output count check that looks at one enable alone
+     - a sequencer that closes the output switch before the buffer is enabled connects the pin
+       to an unbiased buffer at wake-up
      - high
      - ctrl_bench checks the order bias, buffer, switch, READY on every wake-up, and the model
        holds the pin at 0 V when the switch closes on an unenabled buffer
