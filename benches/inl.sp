@@ -83,5 +83,10 @@ tran $&tcs $&tstop 0 $&tcs
 .endc
 .include meas/inl.meas
 .include meas/endpoint_fit.meas
+* ---- Plot data (make plots): the readings, code n at n tc, into the run folder (working directory)
+.control
+set wr_singlescale
+wrdata inl_vout.txt v(VOUT)
+.endc
 
 .end

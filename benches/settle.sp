@@ -49,5 +49,10 @@ set num_threads=1
 tran 2n 30u 0 5n
 .endc
 .include meas/settle.meas
+* ---- Plot data (make plots): the step waveform, into the run folder (working directory)
+.control
+set wr_singlescale
+wrdata settle_vout.txt v(VOUT)
+.endc
 
 .end

@@ -84,6 +84,9 @@ foreach state 1 0
     alter @i.xdut.xbuf.istb[acmag] = 1
     ac dec 20 0.1 1g
     .include meas/stability_pair.meas
+    * plot data (make plots): |T| in dB and its phase, into the run folder (working directory)
+    set wr_singlescale
+    wrdata loop_s{$state}c{$c}.txt tdb tph
     destroy all
   end
 end

@@ -48,10 +48,15 @@ xana vdda vddl 0 VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_
 xload VOUT 0 varactor_load
 
 * ---- Probe / Control
-.save v(VOUT) v(ready)
+.save v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l)
 .control
 set num_threads=1
 tran 2n 22.1u 0 10n
 .endc
 .include meas/wakeup.meas
+* ---- Plot data (make plots): VOUT, READY, EN and the three enables, into the run folder
+.control
+set wr_singlescale
+wrdata wakeup_wave.txt v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l)
+.endc
 .end
