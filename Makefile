@@ -80,5 +80,48 @@ check: netlists cosim layout
 	for c in $(RUNS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
+# ---- Datasheet (make plots, make datasheet-tables)
+# make plots: fresh signoff sim runs for the datasheet's plots, one folder each in build/plots (two
+# at a time); doc/plots.py (python3 with matplotlib: PLOT_PYTHON) draws doc/isavo_*.png from them,
+# and make layout-doc draws the layout.
+# NAME.ok beside a run folder says that signoff sim ended with status 0. A run that fails, or the
+# fhss bench missing from signoff/isavo.toml, leaves its plot undrawn and make plots fails.
+PLOT_CORNERS := tt ss_cold ff_hot fs_cold fs_hot
+PLOT_PYTHON ?= python3
+PLOT_RUNS := $(PLOT_CORNERS:%=build/plots/inl_%) build/plots/stability_tt build/plots/fhss \
+  $(PLOT_CORNERS:%=build/plots/settle_%) $(PLOT_CORNERS:%=build/plots/wakeup_%)
+PLOT_SIM = rm -rf $@ $@.ok && mkdir -p build/plots && \
+  signoff sim signoff/isavo.toml $(1) --samples 0 -j 1 --out $@ > $@.log 2>&1 && touch $@.ok \
+  || { tail -5 $@.log; echo "make plots: signoff sim $(1) failed (log $@.log)"; exit 1; }
+
+.PHONY: plots plot-runs datasheet-tables plot-force
+plots: netlists cosim layout-doc
+	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  { echo "make plots: $(PLOT_PYTHON) has no matplotlib (pip install matplotlib)"; exit 1; }
+	@status=0; $(MAKE) --no-print-directory -k -j2 plot-runs || status=1; \
+	$(PLOT_PYTHON) doc/plots.py build/plots doc || status=1; exit $$status
+
+plot-runs: $(PLOT_RUNS)
+build/plots/inl_%: plot-force
+	@$(call PLOT_SIM,inl --corner $*)
+build/plots/settle_%: plot-force
+	@$(call PLOT_SIM,settle --corner $*)
+build/plots/wakeup_%: plot-force
+	@$(call PLOT_SIM,wakeup --corner $*)
+build/plots/stability_%: plot-force
+	@$(call PLOT_SIM,stability --corner $*)
+build/plots/fhss: plot-force
+	@rm -rf $@ $@.ok; grep -q '^name = "fhss"' signoff/isavo.toml || \
+	  { echo "make plots: signoff/isavo.toml has no bench fhss (the model's command bench): isavo_fhss.png not drawn"; exit 1; }
+	@$(call PLOT_SIM,fhss)
+plot-force:
+
+# The datasheet's generated tables from a signoff run's values: by default this clone's
+# build/signoff/isavo and build/signoff/isavo_ladder after make check;
+# make datasheet-tables RUN="CI run of abc1234" [RUN_DIRS="folder ..."]
+datasheet-tables:
+	@test -n "$(RUN)" || { echo 'make datasheet-tables: name the run, RUN="CI run of <commit>"'; exit 1; }
+	python3 doc/datasheet_tables.py "$(RUN)" $(RUN_DIRS)
+
 clean:
 	rm -rf build
