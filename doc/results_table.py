@@ -59,9 +59,10 @@ def badness(row, value):
     return max(value - row["max"], row["min"] - value)
 
 
-def netlist_text(name, bench, labels):
-    """What the bench simulated: the run's cells file says whether the drawn ladder was in it."""
-    runs = os.path.join(ROOT, "build", "signoff", name, "spec", bench)
+def netlist_text(name, bench, labels, spec_dir=None):
+    """What the bench simulated: the run's cells file says whether the drawn ladder was in it.
+    spec_dir: the run's spec folder (default build/signoff/NAME/spec of this project)."""
+    runs = os.path.join(spec_dir or os.path.join(ROOT, "build", "signoff", name, "spec"), bench)
     cells = [os.path.join(runs, d, "cells.spice") for d in sorted(os.listdir(runs))] if os.path.isdir(runs) else []
     cells = [c for c in cells if os.path.exists(c)]
     if not cells:
