@@ -94,7 +94,7 @@ PLOT_SIM = rm -rf $@ $@.ok && mkdir -p build/plots && \
   signoff sim signoff/isavo.toml $(1) --samples 0 -j 1 --out $@ > $@.log 2>&1 && touch $@.ok \
   || { tail -5 $@.log; echo "make plots: signoff sim $(1) failed (log $@.log)"; exit 1; }
 
-.PHONY: plots plot-runs datasheet-tables plot-force
+.PHONY: plots plot-runs datasheet-tables plot-force test-doc
 plots: netlists cosim layout-doc
 	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || \
 	  { echo "make plots: $(PLOT_PYTHON) has no matplotlib (pip install matplotlib)"; exit 1; }
@@ -115,6 +115,10 @@ build/plots/fhss: plot-force
 	  { echo "make plots: signoff/isavo.toml has no bench fhss (the model's command bench): isavo_fhss.png not drawn"; exit 1; }
 	@$(call PLOT_SIM,fhss)
 plot-force:
+
+# The tests of the datasheet's scripts (known answers, orders, garbled and missing input)
+test-doc:
+	python3 tests/run-doc
 
 # The datasheet's generated tables from a signoff run's values: by default this clone's
 # build/signoff/isavo and build/signoff/isavo_ladder after make check;
