@@ -181,3 +181,14 @@ bench (3.3 times faster in all over codes 0-63, readings within 0.25 uV there); 
 inl_mv moved by 0.025 uV at tt and 0.1 uV at ss_cold, DNL by under 1 uV (signoff sim inl at tt and
 ss_cold with both settings). The other transient and ac benches take KLU only (same figures, 10-25%
 faster: settle, wakeup, stability and system at tt).
+
+## Milestone three: the datasheet and its plots
+
+**A wrdata file name cut short.** In the stability bench's loop, `wrdata loop-s$state-c$c.txt`
+wrote a file named `loop-s` (a scratch deck of an RC, ngspice 45): the minus sign ends the word
+that ngspice reads as the file name. Fix: `loop_s{$state}c{$c}.txt`, with the variables in braces.
+
+**The plots' Python had no matplotlib.** `make plots` first ran doc/plots.py with $(PYTHON_EXE),
+which this machine sets to the kit tools' Python (it has the klayout module for layout_png.py, but
+no matplotlib), and the script stopped on its import. Fix: the plots run under PLOT_PYTHON
+(python3 by default, matplotlib from pip), and make plots checks the import first and says so.
