@@ -111,8 +111,9 @@ build/plots/wakeup_%: plot-force
 build/plots/stability_%: plot-force
 	@$(call PLOT_SIM,stability --corner $*)
 build/plots/fhss: plot-force
-	@rm -rf $@ $@.ok; grep -q '^name = "fhss"' signoff/isavo.toml || \
-	  { echo "make plots: signoff/isavo.toml has no bench fhss (the model's command bench): isavo_fhss.png not drawn"; exit 1; }
+	@rm -rf $@ $@.ok; mkdir -p build/plots; grep -q '^name = "fhss"' signoff/isavo.toml || \
+	  { echo "make plots: signoff/isavo.toml has no bench fhss (the model's command bench): isavo_fhss.png not drawn" \
+	  | tee $@.log; exit 1; }
 	@$(call PLOT_SIM,fhss)
 plot-force:
 

@@ -85,9 +85,9 @@ def columns(path, n):
     return list(zip(*rows))
 
 
-def close(fig, out, foot):
+def close(fig, out, foot, dpi=100):
     fig.text(0.01, 0.005, foot, fontsize=6, color="0.4", ha="left", va="bottom")
-    fig.savefig(out, dpi=100)
+    fig.savefig(out, dpi=dpi)
     plt.close(fig)
     size = os.path.getsize(out)
     if size > MAX_BYTES:
@@ -129,7 +129,8 @@ def plot_inl(runs, out, foot):
     for ax in (ax_t, ax_i, ax_d):
         ax.grid(lw=0.3)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    close(fig, out, foot + "; signoff sim inl --corner C --samples 0, build/plots/inl_C")
+    # 1024 codes at five corners in three panels: 90 dpi keeps the file near 100 kB
+    close(fig, out, foot + "; signoff sim inl --corner C --samples 0, build/plots/inl_C", dpi=90)
 
 
 def plot_step(runs, out, foot):
@@ -175,7 +176,7 @@ def plot_wakeup(runs, out, foot):
     ax_v.axvline(5, color="0.5", ls="--", lw=0.8)
     ax_v.set_ylabel("VOUT (V), code 1023")
     ax_v.set_title("Wake-up from EN (2 ns after a CLK edge), 10 MHz clock, 20 pF", fontsize=9)
-    ax_v.legend(fontsize=7, loc="lower right", title="limit 5 us (dashed)", title_fontsize=7)
+    ax_v.legend(fontsize=7, loc="upper left", title="limit 5 us (dashed)", title_fontsize=7)
     ax_v.grid(lw=0.3)
     ax_l.set_yticks([])
     ax_l.set_xlabel("time from EN rising (us)")
@@ -200,14 +201,14 @@ def plot_loop(runs, out, foot):
             ax_p.semilogx(f, tph, color=colours[cl], ls=styles[code], lw=0.8)
     ax_m.axhline(0, color="0.5", lw=0.6)
     ax_m.set_ylabel("|T| (dB)")
-    ax_m.set_ylim(-60, 120)
+    ax_m.set_ylim(-60, 130)
     ax_m.set_title("Buffer loop gain T at tt, switch closed (double injection at the divider tap)",
                    fontsize=9)
     ax_m.legend(fontsize=6, ncol=3)
     ax_p.set_ylabel("phase of T (deg)")
     ax_p.set_xlabel("frequency (Hz)")
-    ax_p.set_xlim(1e2, 1e9)
-    ax_p.set_ylim(-270, 0)
+    ax_p.set_xlim(0.1, 1e9)
+    ax_p.set_ylim(-270, 30)
     ax_p.axhline(-180, color="0.5", lw=0.6)
     ax_p.axhline(-125, color="0.5", ls="--", lw=0.6)
     for ax in (ax_m, ax_p):
