@@ -168,6 +168,14 @@ def state_text(rows, names, values_of):
     return "; ".join(parts) or "-"
 
 
+def short_netlist(runs, bench):
+    """'extracted ladder' (the other leaves schematic) or 'schematics', from the run's cells file."""
+    if bench not in runs.spec_dir:
+        return "-"
+    text = netlist_text("", bench, set(), runs.spec_dir[bench])
+    return "extracted ladder" if text.startswith("extracted") else text
+
+
 def corner_table(runs, rows, lines):
     head = "| figure | unit | " + " | ".join(CORNERS) + " | limit | state | netlist |"
     out = [head, "|" + "---|" * (len(CORNERS) + 5)]
@@ -180,10 +188,7 @@ def corner_table(runs, rows, lines):
 
         limits = "; ".join(limit_text(rows[n]) for n in names) or "-"
         state = state_text(rows, names, values_of)
-        if bench in runs.spec_dir:
-            net = netlist_text("", bench, set(), runs.spec_dir[bench])
-        else:
-            net = "-"
+        net = short_netlist(runs, bench)
         out.append(f"| {label} | {unit} | " + " | ".join(cells) + f" | {limits} | {state} | {net} |")
     return out
 
@@ -201,7 +206,7 @@ def mismatch_table(runs, rows):
         xs = [x for x, _ in vals]
         worst_x, worst_w = max(vals)
         state = "met" if all(holds(row, x) for x in xs) else "missed"
-        net = netlist_text("", bench, set(), runs.spec_dir[bench])
+        net = short_netlist(runs, bench)
         out.append(f"| {name} | {row['figure']} | {len(xs)} | {number(statistics.mean(xs))} | "
                    f"{statistics.stdev(xs):.3g} | {number(min(xs))} | {number(worst_x)} ({worst_w}) | "
                    f"{limit_text(row)} | {state} | {net} |")
