@@ -63,6 +63,7 @@ LOOP = [
 ]
 SUPPLY = [
     ("VDDA current, enabled, code 512", "supply", "", "iactive_ua", "uA", ["i_active", "i_active_corners"]),
+    ("bias current into the buffer (ib1), en step", "startup", "", "ibias_ua", "uA", []),
     ("VDDA current, power-down after activity", "supply", "", "ipd_ua", "uA", ["i_powerdown"]),
     ("VOUT in power-down, largest", "supply", "", "vout_pd_mv", "mV", ["vout_pd"]),
     ("VREFH current, VDDA up with VDDL at 0", "system", "", "iref_vddl_off_ua", "uA", ["vddl_off_iref"]),
