@@ -235,7 +235,7 @@ and does not fail. `make check` runs the tests, then signoff, and fails if eithe
     make layout-doc   # doc/isavo_ladder_layout.png and doc/ladder-placement.md from a fresh drawing
     make crossings    # outside CI: each block's shortest bench at the crossings, table in doc/crossings.md
 
-    make plots        # the datasheet's plots from fresh signoff sim runs in build/plots (16 min, two at a time)
+    make plots        # the datasheet's plots from fresh signoff sim runs in build/plots (9.4 min, two at a time)
     make datasheet-tables RUN="CI run of <commit>"   # the datasheet's tables from build/signoff/isavo and isavo_ladder
     make test-doc     # the tests of doc/datasheet_tables.py and doc/plots.py (tests/run-doc)
 

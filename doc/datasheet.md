@@ -1,0 +1,394 @@
+# ISAVO datasheet
+
+10-bit voltage-output tuning DAC hard macro, SKY130, 0.2-1.6 V into a 20 pF varactor.
+
+This is the macro's reference manual. Its tables of measured figures are generated from signoff
+runs' values files by `python3 doc/datasheet_tables.py RUN_LABEL [FOLDER ...]` (`make
+datasheet-tables RUN=...`), which rewrites each block between its `begin generated` and `end
+generated` comments and names the run in the block; the plots (doc/isavo_*.png) are drawn by
+`make plots` from fresh `signoff sim` runs, each footed with its commit and run folders. Every
+figure says whether it comes from the extracted ladder with the other leaves as schematics, from
+schematics alone, or from the real-number model.
+
+## General description
+
+ISAVO turns a 10-bit code in the 1.8 V domain into a voltage of 0.2 to 1.6 V at VOUT, for the
+varactor of a directly modulated LC oscillator in a frequency-hopping transmitter. Its main figure
+is integral nonlinearity within 1.5 mV over all 1024 codes, endpoint fit and untrimmed, so that one
+pre-distortion table computed from the varactor's C-V curve serves every die after a two-point
+endpoint alignment (E. Lopelli, J. D. van der Tang, A. H. M. van Roermund, "A 1 mA Ultra-Low-Power
+FHSS TX Front-End Utilizing Direct Modulation With Digital Pre-Distortion", IEEE Journal of
+Solid-State Circuits, vol. 42, no. 10, 2007, section III-A).
+
+The macro is isavo_ctrl (SystemVerilog on sky130_fd_sc_hd: EN and reset synchronisers, the code
+register with a 4-to-15 thermometer decoder, the wake-up sequencer) and isavo_analog on 3.3 V
+g5v0d10v5 devices:
+
+- isavo_bias: a self-biased beta multiplier on a res_high_po resistor, with a start-up that draws
+  nothing once started; two equal outputs, the current into the buffer in the table Supply and
+  power-down.
+- isavo_ls (24): skewed cross-coupled 1.8-to-3.3 V level shifters, 15 thermometer, 6 binary and 3
+  enables; the 21 code shifters are reset by the bias enable, so every leg sits on VREFL in
+  power-down and with VDDL at 0.
+- isavo_ladder: sixteen equal 2R branches at vlad, 15 thermometer legs and a 6-bit voltage-mode
+  R-2R section, one res_high_po unit (W 1.41 x L 415 um, about 96 kOhm at tt) everywhere, switched
+  by 44 NMOS switches between VREFH and VREFL; drawn in Magic, common-centroid MSB units, dummies.
+- isavo_buf: a PMOS-input folded-cascode first stage and a Miller second stage, non-inverting gain
+  of two with a matched res_high_po divider; the loop closes at vo, before the output switch.
+- isavo_outsw: the series switch from vo to VOUT, closing slowly (gates driven at about 0.13 uA
+  from the bias) so that the buffer is not pulled down at wake-up, and a pull-down that holds VOUT
+  low in power-down.
+
+## Features
+
+Each figure below is a row of the specification; the tables under Electrical characteristics give
+the value at each corner and the run that made it.
+
+- 10 bits, straight binary, sampled on CLK; all 21 switch lines from flops on one CLK edge.
+- 0.2 to 1.5986 V nominal at VOUT from 0.1 and 0.8 V references (gain of two).
+- INL within 1.5 mV (about 1.1 LSB), endpoint fit, untrimmed, at every corner on the extracted
+  ladder (table Static characteristics), and in every sample of the mismatch run (table Mismatch).
+- Full-scale step into 20 pF settled to 1 LSB within 2 us; wake-up from EN to 1 LSB within 5 us;
+  READY raised a fixed count after EN, at least one clock after VOUT is within 1 LSB (table
+  Settling, wake-up and start-up).
+- Buffer phase margin of at least 55 deg with 5 to 50 pF, and with the output switch open (table
+  Buffer loop).
+- 300 uA or less from VDDA at mid-scale (tt, 25 C, 3.3 V); 1 uA or less in power-down at ff,
+  125 C; VOUT held under 10 mV in power-down and with VDDL off; no reference current in power-down
+  (table Supply and power-down).
+
+## Pins
+
+| pin | direction | level | notes |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply (g5v0d10v5 devices) |
+| VSS | supply | 0 V | one ground for both domains |
+| VDDL | supply | 1.62 to 1.98 V | logic supply; 1.8 V at tt, 1.62 V at ss_cold, fs_cold and fs_hot, 1.98 V at ff_hot |
+| VREFH | input | 0.8 V | upper ladder reference; characterised through 10 ohm |
+| VREFL | input | 0.1 V | lower ladder reference; characterised through 10 ohm; all legs sit on it in power-down |
+| CLK | input | VDDL CMOS | 10 MHz; samples CODE and runs the sequencer |
+| RST_N | input | VDDL CMOS | active low, asynchronous assert, released through two flops; low forces power-down |
+| EN | input | VDDL CMOS | 1 active, 0 power-down; asynchronous, synchronised by two flops |
+| CODE[9:0] | input | VDDL CMOS | straight binary, sampled on CLK while awake |
+| READY | output | VDDL CMOS | high a fixed count after wake-up began (see Wake-up sequence and READY) |
+| VOUT | output | 0 to 1.6 V | into the varactor (20 pF characterised, 5-50 pF stable); held under 10 mV in power-down |
+
+## Operating conditions
+
+The five corners at which every figure below is characterised (locked in the sign-off
+configuration). Resistors and capacitors are at the kit's typical values unless named.
+
+| corner | process (g5v0d10v5) | VDDA | VDDL | temperature | resistors, capacitors |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.8 V | 25 C | typical |
+| ss_cold | slow | 3.0 V | 1.62 V | -40 C | high |
+| ff_hot | fast | 3.6 V | 1.98 V | 125 C | low |
+| fs_cold | slow NMOS, fast PMOS | 3.6 V | 1.62 V | -40 C | typical |
+| fs_hot | slow NMOS, fast PMOS | 3.0 V | 1.62 V | 125 C | typical |
+
+References 0.8 V and 0.1 V, each through 10 ohm; load on VOUT a linear 20 pF with a reverse
+n+/p-well junction of 2025 um2 for the varactor's leakage (the stability figures replace the
+capacitor with 5, 20 and 50 pF); CLK 10 MHz. Eleven further crossings of process, resistors, supply
+and temperature are run outside CI (`make crossings`, ISAVO crossings).
+
+## Transfer function and LSB
+
+    V(VOUT) = 2 x (VREFL + (VREFH - VREFL) x CODE / 1024)
+
+nominally 0.2 V at code 0 and 1.5986 V at code 1023. The LSB is the endpoint LSB of the same run,
+LSB = (V(1023) - V(0)) / 1023, about 1.367 mV. With V(k) the settled output at code k:
+
+- INL(k) = V(k) - V(0) - k LSB, and INL = max over k of |INL(k)| (endpoint fit);
+- DNL(k) = (V(k) - V(k-1)) / LSB - 1, k = 1 to 1023;
+- "within 1 LSB of final": |VOUT - V_final| <= LSB, where the final value is read at the end of a
+  segment held at least 10 us.
+
+The ladder alone gives half of VOUT at vlad (0.1 to 0.7993 V); the buffer's gain of two is set by
+matched units, so its gain error cancels in the endpoint fit.
+
+## Electrical characteristics
+
+Conditions: the operating conditions above; no mismatch except in the table Mismatch. Netlist:
+"extracted ladder" is the drawn ladder extracted (capacitance only) with the other leaves as
+schematics; "schematics" is the schematics alone. The limit and state columns give each row that
+judges the figure, with its corners: the specification's rows, the project's own rows, and, marked
+"stretch", goals for figures that are characterised and reported only. A line without a row is
+printed by the same bench for the record. The definitions of each figure are in the README's
+section Measurements.
+
+### Static characteristics
+
+![Transfer, INL and DNL against code at the five corners](isavo_inl.png)
+
+Plot: make plots, `signoff sim` inl at each corner without mismatch (build/plots/inl_CORNER),
+extracted ladder with the other leaves as schematics; commit in the plot's foot.
+
+<!-- begin generated: static -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+| figure | unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | limit | state | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| INL at VOUT, endpoint fit, 1024 codes | mV | 0.1718 | 0.1526 | 0.1867 | 0.1816 | 0.1745 | <= 1.5 mV | inl: met | extracted ladder |
+| code of the largest INL |  | 171 | 171 | 171 | 171 | 789 | - | - | extracted ladder |
+| DNL, greatest | LSB | 0.03603 | 0.03197 | 0.03962 | 0.03691 | 0.03414 | <= 0.5 LSB (stretch) | dnl_max: met (goal, printed only) | extracted ladder |
+| DNL, least | LSB | -0.04465 | -0.04008 | -0.05158 | -0.04196 | -0.0521 | >= -0.5 LSB (stretch) | dnl_min: met (goal, printed only) | extracted ladder |
+| endpoint LSB | mV | 1.367 | 1.367 | 1.367 | 1.367 | 1.367 | - | - | extracted ladder |
+| INL at vlad, ladder alone | mV | 0.08603 | 0.07643 | 0.09516 | 0.09085 | 0.08741 | <= 0.75 mV | ladder_inl: met | extracted ladder |
+| mid-scale shift, VDDA 3.0 to 3.6 V | mV | -0.05 | -0.0464 | -0.1188 | -0.0411 | -0.0671 | >= -1.367 mV, <= 1.367 mV (stretch) | midscale_shift: met (goal, printed only) | extracted ladder |
+<!-- end generated: static -->
+
+### Mismatch
+
+Fixed-seed mismatch runs on transistors, every resistor unit and device drawing its own sample.
+
+<!-- begin generated: mismatch -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+| row | figure | samples | mean | sigma | least | largest (where) | limit | state | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| inl_mismatch | inl.inl_mv | not run | | | | | <= 1.5 mV, each of 30 samples at tt | not run | - |
+| vddl_off_mismatch | vddl_off.iref_ua | not run | | | | | <= 1 uA, each of 30 samples at fs_cold, ss_cold | not run | - |
+<!-- end generated: mismatch -->
+
+### Settling, wake-up and start-up
+
+![Full-scale step up and down into 20 pF at the five corners](isavo_step.png)
+
+Plot: make plots, `signoff sim` settle at each corner (build/plots/settle_CORNER), extracted
+ladder with the other leaves as schematics. The code lines switch 1 ns after the CLK edge at 0.
+
+<!-- begin generated: dynamic -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+| figure | unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | limit | state | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| full-scale step to 1 LSB, worse direction | us | 0.5704 | 0.8688 | 0.3678 | 0.6913 | 0.4952 | <= 2 us | settling: met | extracted ladder |
+| full-scale step up, overshoot | mV | 112.3 | 55.93 | 150.9 | 139.8 | 109.9 | - | - | extracted ladder |
+| full-scale step down, undershoot | mV | 0.0163 | 0.01492 | 0.01053 | 0.01591 | 0.01207 | - | - | extracted ladder |
+| wake-up, EN to 1 LSB of final (code 1023) | us | 3.359 | 3.869 | 2.954 | 3.719 | 3.269 | <= 5 us | wakeup: met | extracted ladder |
+| READY after EN | us | 4.301 | 4.301 | 4.301 | 4.301 | 4.301 | - | - | extracted ladder |
+| READY after VOUT within 1 LSB | us | 0.9415 | 0.4316 | 1.347 | 0.5816 | 1.032 | >= 0.1 us | ready_margin: met | extracted ladder |
+| wake-up overshoot | mV | 25.89 | 29.56 | 28.2 | 19.11 | 22.94 | - | - | extracted ladder |
+| bias start-up (worst of en step, 1 us and 1 ms ramps) | us | 0.1359 | 0.1134 | 0.2492 | 0.05226 | 0.1928 | <= 2 us | bias_startup: met | schematics |
+<!-- end generated: dynamic -->
+
+### Buffer loop
+
+Loop gain T by double injection at the divider tap (voltage and current), at codes 0, 512 and
+1023; each margin is the least of the three codes.
+
+![Loop gain and phase at tt with 5, 20 and 50 pF](isavo_loop.png)
+
+Plot: make plots, `signoff sim` stability at tt (build/plots/stability_tt), extracted ladder with
+the other leaves as schematics.
+
+<!-- begin generated: loop -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+| figure | unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | limit | state | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| phase margin, 5 pF (least of codes 0, 512, 1023) | deg | 85.44 | 86.21 | 84.48 | 84.94 | 85.16 | >= 55 deg (cload 5p, 20p, 50p) | phase_margin: met | extracted ladder |
+| phase margin, 20 pF | deg | 77.38 | 78.37 | 75.9 | 76.49 | 77.12 | >= 55 deg (cload 5p, 20p, 50p) | phase_margin: met | extracted ladder |
+| phase margin, 50 pF | deg | 64.06 | 66.1 | 62.27 | 62.79 | 64.43 | >= 55 deg (cload 5p, 20p, 50p) | phase_margin: met | extracted ladder |
+| phase margin, output switch open | deg | 88.75 | 89.54 | 87.49 | 88.55 | 88.67 | >= 55 deg | pm_open: met | extracted ladder |
+| unity-gain frequency, 5 pF (least) | MHz | 2.255 | 1.71 | 2.768 | 2.262 | 2.235 | - | - | extracted ladder |
+| unity-gain frequency, 20 pF | MHz | 2.234 | 1.696 | 2.744 | 2.239 | 2.213 | - | - | extracted ladder |
+| unity-gain frequency, 50 pF | MHz | 2.121 | 1.613 | 2.607 | 2.122 | 2.096 | - | - | extracted ladder |
+| gain margin, 50 pF (least) | dB | 19.45 | 21.4 | 18.53 | 19.26 | 21.58 | - | - | extracted ladder |
+| loop gain at 0.1 Hz, 20 pF (least of the three codes) | dB | 102.4 | 108.4 | 81.51 | 109.3 | 91.87 | - | - | extracted ladder |
+<!-- end generated: loop -->
+
+### Supply and power-down
+
+Currents are means over windows of one transient, never an operating point: enabled at code 512
+over 15-20 us; power-down over 30.1-40.1 us, 10 us after EN fell from activity.
+
+<!-- begin generated: supply -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+| figure | unit | tt | ss_cold | ff_hot | fs_cold | fs_hot | limit | state | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| VDDA current, enabled, code 512 | uA | 200.3 | 114.6 | 379.6 | 150.2 | 273.8 | <= 300 uA at tt; <= 300 uA (stretch) | i_active: met; i_active_corners: missed at ff_hot (goal, printed only) | extracted ladder |
+| bias current into the buffer (ib1), en step | uA | 5.383 | 3.143 | 9.981 | 3.966 | 7.322 | - | - | schematics |
+| VDDA current, power-down after activity | uA | 0.0009795 | 0.0008508 | 0.0651 | 0.0009399 | 0.007493 | <= 1 uA at ff_hot | i_powerdown: met | extracted ladder |
+| VOUT in power-down, largest | mV | 1.27e-05 | 1.232e-05 | 3.321e-05 | 1.116e-05 | 2.482e-05 | <= 10 mV | vout_pd: met | extracted ladder |
+| VREFH current, VDDA up with VDDL at 0 | uA | 8.127e-05 | 6.72e-05 | 0.01573 | 6.719e-05 | 0.004478 | <= 1 uA | vddl_off_iref: met | extracted ladder |
+| whole-macro checks missed (system bench) |  | 0 | 0 | 0 | 0 | 0 | <= 0; <= 0 at tt | system: met; system_tt: met | extracted ladder |
+<!-- end generated: supply -->
+
+## Wake-up sequence and READY
+
+isavo_ctrl counts CLK edges from the synchronised EN and releases the analog blocks in order:
+the bias, then the buffer (the output switch still open), then the output switch, then READY. The
+counts are parameters of the RTL: C_BUF = 10, C_OUT = 20, C_READY = 40. With EN rising 2 ns after a
+CLK edge (the longest synchroniser wait) at 10 MHz:
+
+| event | CLK edge after EN | time after EN |
+|---|---|---|
+| EN through the two synchroniser flops | 2 | 0.2 us |
+| bias_en (bias and code lines released) | 3 | 0.3 us |
+| buf_en (buffer biased, switch open) | 3 + C_BUF = 13 | 1.3 us |
+| out_en (output switch closes, slowly) | 3 + C_OUT = 23 | 2.3 us |
+| READY | 3 + C_READY = 43 | 4.3 us |
+
+    EN      ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    bias_en ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    buf_en  _______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    out_en  ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    VOUT    0 V ____________________/‾‾‾ (1 LSB of final) ‾‾‾‾‾‾
+    READY   __________________________________________/‾‾‾‾‾‾
+            0      0.3      1.3      2.3              4.3 us after EN (not to scale)
+
+VOUT's rise starts after out_en and reaches 1 LSB of final at the time given for each corner in
+the table Settling, wake-up and start-up. EN arriving up to 100 ns earlier in the clock period
+shortens each time by as much. READY is a
+count, not a comparator: it is set from the worst corner so that it never rises before VOUT is
+within 1 LSB of final (design review DR7); the table Settling, wake-up and start-up gives the margin
+at each corner, and the system bench counts a miss if VOUT is not within 1 LSB at READY's edge.
+CODE may change during wake-up: the code lines follow it with the switch open, and READY's time
+does not move. EN falling during wake-up returns everything to power-down on one edge once the
+synchroniser has passed it.
+
+![Wake-up from EN at code 1023: VOUT at the five corners, the sequencer's lines at tt](isavo_wakeup.png)
+
+Plot: make plots, `signoff sim` wakeup at each corner (build/plots/wakeup_CORNER): the sequencer
+through d_cosim on its Verilator build, the extracted ladder, the other leaves as schematics.
+
+## Power-down
+
+EN low (after its two synchroniser flops) opens the output switch, drops READY and sets every
+code line to 0 on one CLK edge, so every ladder leg sits on VREFL and the references carry no
+current; the buffer and the bias follow one edge later (break before make). RST_N low forces the
+same state at once. The output pull-down holds VOUT under 10 mV with the varactor's leakage at
+125 C. With VDDA up and VDDL at 0 (logic unpowered), the three enable shifters resolve off and the
+21 code shifters are held by the bias enable's reset, so the pin stays low, nothing is biased and
+the references carry no current (rows vddl_off_iref and vddl_off_mismatch). Power-down current and
+VOUT in power-down are in the table Supply and power-down.
+
+## Application notes
+
+- **References.** Drive VREFH and VREFL from low-impedance sources; the INL figures hold with 10 ohm
+  in each. The ladder's code-dependent reference current through that resistance is the largest
+  share of the systematic INL budget: at VOUT about 17.4 V-ohm divided by the unit resistance with
+  10 ohm in each reference (design review DR1), and in proportion to the reference impedance.
+  Decoupling at the reference pins is the user's choice; no bench includes it.
+- **Power sequencing.** Turn the macro off with EN before VDDL goes down: the sequencer then opens
+  the output switch one edge before the buffer and the bias turn off. RST_N low and VDDL falling
+  while the macro is awake both drop the three enables together, without that order; RST_N low is
+  characterised (system bench, phase H), VDDL falling while awake is not. With VDDL
+  already at 0, VDDA may ramp in 1 us or 1 ms with the pin held low (vddl_off bench).
+- **Up-step overshoot.** A full-scale code step upwards overshoots its final value by tens to over
+  a hundred millivolts before settling (table Settling, wake-up and start-up, and the plot): the
+  class-A second stage slews with its driver cut off. The oscillator's frequency follows, so allow
+  the settling time before transmitting after a large upward hop. Downward steps and wake-up
+  overshoot far less. The change that removes it, a class-AB output stage, is not made (design
+  notes, milestone two).
+- **Load.** Settling and wake-up are characterised with 20 pF only; the loop with 5, 20 and 50 pF
+  and with the switch open (table Buffer loop).
+- **Codes.** CODE is sampled on every CLK edge while awake; hold it steady across the edge. READY
+  does not fall on a code change.
+
+## Layout and area
+
+The ladder and its 44 switches are drawn in Magic Tcl with the kit's device generators (make
+layout): one row of 52 unit slots, the 15 MSB legs in common centroid in the middle, the R-2R
+units beside them, a dummy unit tied to VSS at each end, the switches in one row above, VREFH and
+VREFL on metal4 buses (ladder placement map: isavo_ladder placement). The drawn cell's bounding
+box is 201.24 x 280.61 um (the GDS of make layout, read with KLayout), the area that the ladder's
+sign-off records in the table below. The bias, the shifters, the buffer, the output switch and the logic are not drawn yet (later work in
+the specification); their figures here come from schematics.
+
+![isavo_ladder layout](isavo_ladder_layout.png)
+
+Plot: make layout-doc (also run by make plots), from a fresh drawing by make layout.
+
+<!-- begin generated: layout -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+| figure | value |
+|---|---|
+| isavo_ladder.area_um2 | 56,469 um2 |
+| isavo_ladder.wiring_fF (capacitance extracted) | 1253 fF |
+| DRC | pass: no violation |
+| LVS | pass: 94 devices and 46 ports match |
+| verdict of the ladder's configuration | PASS |
+<!-- end generated: layout -->
+
+## The real-number model
+
+The real-number SystemVerilog model (model/isavo_model.sv, milestone three) has the macro's
+ports. It solves the actual ladder network from per-unit resistances, the switch resistances on
+the VREFH and VREFL sides, the buffer's loop gain over its output range, a settling time constant and the wake-up
+time, each taken from block runs at the same corner. Its INL is compared with the extracted
+transistors at every code at tt (row model_inl, within 0.3 LSB). The FHSS stretch row uses it: one
+table maps the 64 channels (910.20 + 0.15 k MHz) to codes through the typical varactor curve
+(L = 4.1 nH, C = 7.0501 pF + 0.46170 pF / sqrt(1 + V / 0.7 V)); each corner's model INL, after the
+two-point endpoint alignment, gives the frequency reached; the row is the largest error over the
+channels (limit 25 kHz).
+
+![FHSS residual frequency error against channel at each corner (model)](isavo_fhss.png)
+
+Plot: make plots, `signoff sim` fhss (build/plots/fhss), from the bench's per-channel table
+(channel, target, code, frequency reached, error); the model, no transistors. Not drawn until the
+fhss bench is in the sign-off configuration: make plots fails for it until then.
+
+<!-- begin generated: model -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+- model: not run (the model's command benches).
+- fhss: not run (the model's command benches).
+<!-- end generated: model -->
+
+## The logic
+
+isavo_ctrl (rtl/isavo_ctrl.sv) runs in every transistor bench through d_cosim on a Verilator build.
+Its self-checking bench, its Icarus reset test and the kit's stock OpenROAD flow print the figures
+below (flow area, cell count, routing violations, setup and hold slack at the slow and fast corners
+with a 5% derate).
+
+<!-- begin generated: logic -->
+Generated by `python3 doc/datasheet_tables.py` from signoff sim runs without mismatch samples on branch h-doc, circuits as in the CI run of fb06d09 (make plots on 3fa5b89 in build/plots, the other benches and corners in build/dsruns); the ladder's row, area, DRC and LVS from the CI run of fb06d09; do not edit.
+
+- ctrl_bench: not run (the logic's command benches).
+- ctrl_reset: not run (the logic's command benches).
+- ctrl_flow: not run (the logic's command benches).
+<!-- end generated: logic -->
+
+## Characterisation status
+
+- On the extracted ladder with the other leaves as schematics: INL, DNL, the mismatch run, settling,
+  wake-up, READY's margin, loop stability, currents, the mid-scale shift, the whole-macro system
+  checks and the VDDL-off checks; the ladder's own INL at vlad.
+- On schematics alone: the bias start-up (the startup bench has no ladder). The buffer, bias,
+  shifters, output switch and logic are not drawn, so no figure includes their wiring.
+- On the model: the FHSS residual error, and the model's agreement with the transistors (row
+  model_inl); neither has run for this page yet (blocks The real-number model and The logic).
+- The generated tables name their runs. At this commit they come from `signoff sim` runs without
+  mismatch samples (`signoff sim signoff/isavo.toml BENCH --corner C --samples 0 -j 1`: make plots'
+  runs, and stability at the four other corners, supply, startup and system at all five), because
+  the macro's values from the CI run of fb06d09 are no longer on disk; only the ladder's
+  configuration from that run is. Their circuits are those of fb06d09 (the benches add plot-data
+  lines only); the value at tt and the worst value of each row of the README's results table from
+  that run, where these runs have the row, agree to their four digits, and so do the overshoots it
+  quotes. The mismatch table therefore reads "not run": the README's results (CI run of fb06d09) give
+  inl_mismatch as mean 0.2696 mV, sigma 0.0634 mV, worst 0.4132 mV over 30 samples at tt, until the
+  tables are refreshed from a CI run (make datasheet-tables).
+- Open items, from the pending list at this commit: the model and its row
+  model_inl; the sequencer's bench, reset test and flow (rows ctrl_*); the stretch row
+  fhss_error; the planted faults ladder_unit and sequencer_order; the CI run's time over its 30
+  minute aim (ci_time). The active current over the 300 uA goal at ff_hot is a stretch row,
+  reported only: the specification judges it at tt.
+- Design findings and their state are in the review record (ISAVO design review record); design
+  failures with their causes and fixes in the design notes (ISAVO design notes).
+
+## How this page is made
+
+- `make plots`: runs `signoff sim` for inl, settle and wakeup at the five corners, stability at tt
+  and fhss (two at a time, build/plots/NAME), then doc/plots.py draws isavo_inl.png, isavo_step.png,
+  isavo_wakeup.png, isavo_loop.png and isavo_fhss.png from the data that the benches write into
+  their run folders, and make layout-doc draws isavo_ladder_layout.png. A missing or failed run
+  leaves its plot undrawn and fails the target. It took 9.4 min (18.6 CPU-minutes) on 3fa5b89,
+  the commit in the plots' foot, with the machine shared.
+- `make datasheet-tables RUN="CI run of <commit>"`: the generated blocks from this clone's
+  build/signoff/isavo and build/signoff/isavo_ladder after `make check`; `RUN_DIRS="..."` names
+  other run folders (signoff run or signoff sim --out folders).
