@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
-"""model_plots -- the model's INL against the transistors', and the residual frequency error
+"""model_plots -- the model's INL against the transistors' at tt
 
-Usage: python3 doc/model_plots.py RUNS OUTDIR   (make model-doc runs the benches into RUNS first)
-Reads RUNS/model_tt/spec/model/tt/inl_codes.csv and RUNS/fhss_CORNER/spec/fhss/CORNER/
-fhss_channels.csv for the five corners; writes OUTDIR/model_inl.png and OUTDIR/fhss_error.png.
-Exits 1, writing nothing, when a file is missing or short. Imports matplotlib.
+Usage: python3 doc/model_plots.py RUNS OUTDIR   (make model-doc runs the model bench into RUNS first)
+Reads RUNS/model_tt/spec/model/tt/inl_codes.csv; writes OUTDIR/model_inl.png (the residual frequency
+error per channel is doc/plots.py's isavo_fhss.png). Exits 1, writing nothing, when the file is
+missing or short. Imports matplotlib.
 """
 import csv
 import os
 import sys
-
-CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "fs_hot"]
-
 
 def rows(path, n):
     if not os.path.isfile(path):
@@ -30,8 +27,6 @@ def endpoint_inl(v):
 
 def main(runs, out):
     inl = rows(os.path.join(runs, "model_tt", "spec", "model", "tt", "inl_codes.csv"), 1024)
-    fh = {c: rows(os.path.join(runs, f"fhss_{c}", "spec", "fhss", c, "fhss_channels.csv"), 64)
-          for c in CORNERS}
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -52,21 +47,6 @@ def main(runs, out):
     b.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "model_inl.png"), dpi=90)
-
-    fig, a = plt.subplots(figsize=(7, 3.6))
-    for c in CORNERS:
-        a.plot([int(r["channel"]) for r in fh[c]], [float(r["err_khz"]) for r in fh[c]],
-               marker=".", lw=0.8, label=c)
-    a.axhline(25, color="k", lw=0.8, ls="--")
-    a.axhline(-25, color="k", lw=0.8, ls="--")
-    a.set_xlabel("channel (910.20 + 0.15 k MHz)")
-    a.set_ylabel("residual error (kHz)")
-    a.set_title("One table, each corner's model transfer after endpoint alignment")
-    a.legend(fontsize=8, ncol=5, loc="upper center")
-    a.set_ylim(-30, 30)
-    a.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "fhss_error.png"), dpi=90)
 
 
 if __name__ == "__main__":

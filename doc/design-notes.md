@@ -272,3 +272,14 @@ mismatch" at run time and let an unknown parameter name through silently; Icarus
 getc and no unpacked-array subroutine ports. Fix: an if-else chain of string compares, byte
 indexing, and one interpolation function a table; tests/run-model checks that an unknown name, a
 garbled line and a missing file are fatal.
+
+## Milestone three: the datasheet and its plots
+
+**A wrdata file name cut short.** In the stability bench's loop, `wrdata loop-s$state-c$c.txt`
+wrote a file named `loop-s` (a scratch deck of an RC, ngspice 45): the minus sign ends the word
+that ngspice reads as the file name. Fix: `loop_s{$state}c{$c}.txt`, with the variables in braces.
+
+**The plots' Python had no matplotlib.** `make plots` first ran doc/plots.py with $(PYTHON_EXE),
+which this machine sets to the kit tools' Python (it has the klayout module for layout_png.py, but
+no matplotlib), and the script stopped on its import. Fix: the plots run under PLOT_PYTHON
+(python3 by default, matplotlib from pip), and make plots checks the import first and says so.
