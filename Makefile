@@ -80,11 +80,13 @@ crossings: netlists cosim layout
 
 # Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp;
 # the sequencer's figure scripts (flow/ctrl_flow_figures.sh, tb/ctrl_*.sh): tests/cases/ctrl_*;
-# the model and fhss benches' measurements and the model itself: tests/run-model (tests/cases/model_*)
+# the model and fhss benches' measurements and the model itself: tests/run-model (tests/cases/model_*);
+# the datasheet's table script: tests/run-doc (tests/cases/doc_*)
 test:
 	python3 tests/run-meas
 	python3 tests/run-ctrl
 	python3 tests/run-model
+	python3 tests/run-doc
 
 # The tests and signoff both run; either failing fails the check. isavo.toml runs in front; the
 # other configurations (the drawn ladder's, a few minutes) run beside it from the start, each into
@@ -93,7 +95,7 @@ MAIN_RUN  := signoff/isavo.toml
 SIDE_RUNS := $(filter-out $(MAIN_RUN),$(RUNS))
 check: netlists cosim layout
 	@status=0; python3 tests/run-meas || status=1; python3 tests/run-ctrl || status=1; \
-	python3 tests/run-model || status=1; \
+	python3 tests/run-model || status=1; python3 tests/run-doc || status=1; \
 	rm -rf build/check && mkdir -p build/check; \
 	for c in $(SIDE_RUNS); do n=$$(basename $$c .toml); \
 	  { signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc; } & done; \
