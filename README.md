@@ -6,12 +6,15 @@ within 1.5 mV untrimmed (endpoint fit), power-down with the pin held low, and a 
 sequence with a READY flag. The analog supply is 3.0-3.6 V on g5v0d10v5 devices, the logic runs
 at 1.62-1.98 V from a 10 MHz clock, and the two ladder references are 0.8 V and 0.1 V.
 
-Milestone two (this state): the whole macro at transistor level (five xschem leaf cells wired by a
-hand-written SPICE level, control logic in SystemVerilog through d_cosim on a Verilator build) meets
-every built row at the five corners and their crossings; the ladder and its 44 switches are drawn in
-Magic Tcl (common-centroid MSB units, dummies), DRC- and LVS-clean, and every bench simulates the
-extracted ladder with the other leaves as schematics. The real-number model, the sequencer's own
-benches and flow, and the datasheet are milestone three.
+Milestone three (this state): the whole macro at transistor level (five xschem leaf cells wired by
+a hand-written SPICE level, control logic in SystemVerilog through d_cosim on a Verilator build)
+meets every built row at the five corners and their crossings; the ladder and its 44 switches are
+drawn in Magic Tcl (common-centroid MSB units, dummies), DRC- and LVS-clean, and every bench
+simulates the extracted ladder with the other leaves as schematics. A real-number SystemVerilog
+model (model/isavo_model.sv) takes its parameters from block runs at each corner and agrees with
+the extracted transistors' INL; the sequencer has its self-checking bench around the model, an
+Icarus reset test and the stock OpenROAD flow; the datasheet is doc/datasheet.md. Later work is
+the layout of the buffer and the sequencer.
 
 ## Block diagram
 
@@ -117,7 +120,8 @@ figures": the measurement prints its reason, ending "no figures", and ends ngspi
 1. A failed ngspice `meas` keeps its old value, so each measured value starts at 1e9 and is checked.
 
 **inl** (rows inl, inl_mismatch, and the stretch rows dnl_max, dnl_min). The code steps every
-tc = 5 us; V(k) is VOUT at k tc. meas/inl.meas takes the readings and checks them; the endpoint fit
+tc = 5 us (each register's buf_1 driven by a 200 ns ramp: the readings are static); V(k) is VOUT
+at k tc. meas/inl.meas takes the readings and checks them; the endpoint fit
 (meas/endpoint_fit.meas) is shared with the ladder bench.
 - inl_mv: max over k of |INL(k)|, INL(k) = V(k) - V(0) - k LSB; inl_code: the first k where it is largest.
 - dnl_max_lsb, dnl_min_lsb: the largest and least DNL(k) = (V(k) - V(k-1))/LSB - 1, k = 1 to 1023.
@@ -341,14 +345,15 @@ off-grid staircase, an unknown or garbled model parameter). It ends with `model:
 ## Commands
 
     make          # netlists from xschem, the Verilator object for d_cosim, then the system bench at tt
-    make test     # the measurement tests (tests/run-meas)
-    make check    # CI's check: build, the measurement tests, signoff run on every configuration in signoff/, print signoff/pending
+    make test     # the tests of every figure script: tests/run-meas, run-ctrl, run-model, run-doc
+    make check    # CI's check: build, the tests, signoff run on every configuration in signoff/, print signoff/pending
 
     make layout       # the ladder's .mag and GDS under build/layout (Magic, the kit's generators)
     make layout-doc   # doc/isavo_ladder_layout.png and doc/ladder-placement.md from a fresh drawing
     make crossings    # outside CI: each block's shortest bench at the crossings, table in doc/crossings.md
 
-    make plots        # the datasheet's plots from fresh signoff sim runs in build/plots (9.4 min, two at a time)
+    make plots        # the datasheet's plots from fresh signoff sim runs in build/plots (9.4 min, two at a time), and make model-doc
+    make model-doc    # doc/model_inl.png: the model's INL against the transistors' at tt, from a fresh model run
     make datasheet-tables RUN="CI run of <commit>"   # the datasheet's tables from build/signoff/isavo and isavo_ladder
     make test-doc     # the tests of doc/datasheet_tables.py and doc/plots.py (tests/run-doc)
 
@@ -358,7 +363,8 @@ off-grid staircase, an unknown or garbled model parameter). It ends with `model:
 ## Tools
 
 The project needs `signoff` (the project's sign-off command, installed on this machine kind),
-ngspice 45, xschem, Verilator, Magic (with Netgen and KLayout for signoff's LVS and DRC) and the
-sky130A kit under $PDK_ROOT. signoff's last line is its
+ngspice 45, xschem, Verilator, Icarus Verilog (iverilog, vvp), Magic (with Netgen and KLayout for
+signoff's LVS and DRC), OpenROAD-flow-scripts under $FLOW_HOME with Yosys, OpenROAD and OpenSTA
+(sta), and the sky130A kit under $PDK_ROOT; matplotlib for `make plots` only. signoff's last line is its
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending
 list (signoff/pending), which CI prints.
