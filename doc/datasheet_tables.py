@@ -7,9 +7,8 @@ build/signoff/isavo_ladder after signoff run (the default), or a folder made by 
 Each row's value comes from values.csv; the figures that no row judges (overshoots, the worst code,
 READY's time, UGF, gain margin, the model's and the flow's figures) from the same runs' logs,
 spec/BENCH/WHERE/run.log (a command bench's command.log), as printed ("name = number"); limits
-from signoff/isavo.toml,
-signoff/isavo_ladder.toml and what they include; the netlist from each run's cells file; area, DRC
-and LVS from the ladder's report.json. Rewrites each block of doc/datasheet.md between its marker
+from signoff/isavo.toml, signoff/isavo_ladder.toml and what they include; the netlist from each
+run's cells file; area, DRC and LVS from the ladder's report.json. Rewrites each block of doc/datasheet.md between its marker
 comments and names RUN_LABEL in it. A row value that its log contradicts, a block's marker missing,
 or a bench run twice at one corner stops it with status 1; a figure absent from every folder is
 written as "not run".
