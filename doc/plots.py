@@ -57,9 +57,15 @@ def run_dir(runs, name, bench, where):
     return d
 
 
+def run_log(d):
+    """A deck's run prints into run.log, a command bench's into command.log."""
+    log = os.path.join(d, "run.log")
+    return log if os.path.exists(log) else os.path.join(d, "command.log")
+
+
 def figures(d):
     figs = {}
-    with open(os.path.join(d, "run.log")) as f:
+    with open(run_log(d)) as f:
         for line in f:
             m = FIGURE.match(line)
             if m:
@@ -239,8 +245,8 @@ def plot_fhss(runs, out, foot):
         except ValueError as e:
             raise Missing(f"{path}: {e}")
         wdir = os.path.join(top, "spec", "fhss", where)
-        if not os.path.exists(os.path.join(wdir, "run.log")):
-            raise Missing(f"{wdir}: no run.log beside the channel table")
+        if not os.path.exists(run_log(wdir)):
+            raise Missing(f"{wdir}: no run.log or command.log beside the channel table")
         printed = figures(wdir).get("freq_err_khz")
         if printed is None or abs(printed - max(map(abs, err))) > 0.01:
             raise Missing(f"{path}: largest |err_khz| {max(map(abs, err)):.3f}, printed freq_err_khz {printed}")

@@ -69,6 +69,8 @@ def netlist_text(name, bench, labels, spec_dir=None):
         sys.exit(f"results_table: no cells file under {runs}")
     with open(cells[0]) as f:
         text = f.read()
+    if ".subckt" not in text:
+        return "no SPICE cells (logic)"
     if "layout" in labels:
         return "extracted ladder, other leaves schematic"
     if ".subckt isavo_ladder " in text and "Cw" in text.split(".subckt isavo_ladder ", 1)[1].split(".ends", 1)[0]:

@@ -182,7 +182,7 @@ inl_mv moved by 0.025 uV at tt and 0.1 uV at ss_cold, DNL by under 1 uV (signoff
 ss_cold with both settings). The other transient and ac benches take KLU only (same figures, 10-25%
 faster: settle, wakeup, stability and system at tt).
 
-**CI still over 30 minutes with 36 INL runs (pending row ci_time).** After KLU and trtol 50 an INL
+**CI over 30 minutes with 36 INL runs (the former pending row ci_time).** After KLU and trtol 50 an INL
 run on the extraction took 5.6-6.4 min at tt, and CI runs 36 of them (five corners, 30 mismatch
 samples, and the model bench's own). Two further attempts, each a pair of scratch runs at the
 same corner with the 1024 readings written out:
@@ -194,6 +194,10 @@ same corner with the 1024 readings written out:
   more than 0.64 uV (tt, code 64, an MSB step) or 0.09 uV (ff_hot); inl_mv 0.17184 -> 0.17185 mV
   at tt, 0.18673 -> 0.18670 mV at ff_hot. Taken for the INL bench, whose readings are static; the
   other benches keep 5 ns ramps, since their figures are dynamic.
+With the slower ramps, and the ladder's configuration run beside isavo's in `make check`, the CI
+run of 030c3fc (`bash .ci/run` on a clean clone, the machine otherwise idle) took 1791 s on 8 cores
+with the model, fhss, logic and flow benches and their three faults added; its 35 INL runs ended
+about 22 minutes in. That is 9 s inside the 30-minute aim, so any further bench will need room.
 
 ## Milestone three: the sequencer
 
@@ -283,3 +287,10 @@ that ngspice reads as the file name. Fix: `loop_s{$state}c{$c}.txt`, with the va
 which this machine sets to the kit tools' Python (it has the klayout module for layout_png.py, but
 no matplotlib), and the script stopped on its import. Fix: the plots run under PLOT_PYTHON
 (python3 by default, matplotlib from pip), and make plots checks the import first and says so.
+
+**The FHSS plot and the model's figures looked for a deck's log.** doc/plots.py and
+doc/datasheet_tables.py read each run's run.log, which a plain deck writes; a command bench (model,
+fhss, the logic's) prints into command.log, so the first make plots after the merge left
+isavo_fhss.png undrawn ("no run.log beside the channel table") and the tables would have shown the
+model and the logic as not run. Fix: both read command.log where there is no run.log; the FHSS plot
+was then drawn by doc/plots.py from the same make plots runs (build/plots/fhss, tree of 21e3dbc).
