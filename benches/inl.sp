@@ -86,9 +86,11 @@ tran $&tcs $&tstop 0 $&tcs
 .endc
 .include meas/inl.meas
 .include meas/endpoint_fit.meas
-* ---- Plot data (make plots): the readings, code n at n tc, into the run folder (working directory)
+* ---- The readings, code n at n tc, into the run folder (working directory), for make plots and
+* the model bench; 15 digits, since the model bench compares them at the uV level
 .control
 set wr_singlescale
+set numdgt=15
 wrdata inl_vout.txt v(VOUT)
 .endc
 

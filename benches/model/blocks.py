@@ -108,7 +108,7 @@ def model_codes(rundir, params_file, out="model_codes.txt"):
                             stdout=f, stderr=subprocess.STDOUT).returncode
         if rc != 0:
             raise extract.ModelError(f"iverilog: exit {rc} (log {log})")
-        vdda, vddl = env("SIGNOFF_VDD"), os.environ.get("SIGNOFF_VDD_LV", "1.8")
+        vdda, vddl = env("SIGNOFF_VDD"), env("SIGNOFF_VDD_LV")
         rc = subprocess.run(["vvp", "-n", vvp, f"+isavo_params={params_file}", f"+out={outp}",
                              f"+vdda={vdda}", f"+vddl={vddl}"], cwd=rundir, stdout=f,
                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
@@ -117,6 +117,19 @@ def model_codes(rundir, params_file, out="model_codes.txt"):
     if rc != 0 or fatal:
         raise extract.ModelError(f"vvp: exit {rc}" + (f", '{fatal[0]}'" if fatal else "") + f" (log {log})")
     return extract.read_codes(outp)
+
+
+def model_at_corner(bench):
+    """The part that the model and fhss benches share: the block runs at signoff's corner, the
+    model's parameters from them (isavo_params.txt in $SIGNOFF_DIR) and the model over all codes.
+    Returns (run folder, the block runs' figures, VOUT per code)."""
+    rundir = env("SIGNOFF_DIR")
+    corner = env("SIGNOFF_CORNER")
+    prepare(rundir)
+    params, figs = block_params(rundir)
+    pfile = os.path.join(rundir, "isavo_params.txt")
+    write_params(pfile, params, f"{bench} bench, corner {corner}")
+    return rundir, figs, model_codes(rundir, pfile)
 
 
 def print_figures(figs, order=None):

@@ -25,13 +25,7 @@ import tank     # noqa: E402
 
 
 def main():
-    rundir = blocks.env("SIGNOFF_DIR")
-    corner = blocks.env("SIGNOFF_CORNER")
-    blocks.prepare(rundir)
-    params, _ = blocks.block_params(rundir)
-    pfile = os.path.join(rundir, "isavo_params.txt")
-    blocks.write_params(pfile, params, f"fhss bench, corner {corner}")
-    v = blocks.model_codes(rundir, pfile)
+    rundir, _, v = blocks.model_at_corner("fhss")
     extract.check_transfer(v, "model")
     inl, lsb, dnl = extract.endpoint_inl(v)
     inl_max, inl_code = extract.worst(inl)

@@ -6,7 +6,7 @@
    from them (benches/model/extract.py), written to isavo_params.txt in $SIGNOFF_DIR.
 2. The model (model/isavo_model.sv) over all 1024 codes in Icarus.
 3. The transistors' INL: benches/inl.sp and its measurement, run as they are with the corner's
-   header and cells added, and the 1024 readings written out (inl_tr.txt).
+   header and cells added; its own readings (inl_vout.txt, written by the bench).
 4. Figures: inl_err_lsb, the largest difference at any code between the two INL curves (each
    with its own endpoint fit) in the transistors' endpoint LSB, and err_code, where; the model's
    and the transistors' INL; the extracted parameters. Definitions: README, Measurements (model).
@@ -28,9 +28,9 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 def inl_deck(rundir):
     """benches/inl.sp with its title replaced, its includes made absolute, the corner's header
-    and cells after its own parameters (so that the corner's win, as under signoff), and a last
-    control block that writes VOUT on the grid that meas/inl.meas made (linearize, one point a
-    code step): time, v(VOUT)."""
+    and cells after its own parameters (so that the corner's win, as under signoff). The bench
+    writes VOUT on the grid that meas/inl.meas made (linearize, one point a code step) to
+    inl_vout.txt: time, v(VOUT)."""
     with open(INL_DECK) as f:
         lines = f.read().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
@@ -43,7 +43,7 @@ def inl_deck(rundir):
             line = f".include {os.path.normpath(os.path.join(base, m.group(1)))}"
         out.append(line)
     out += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            ".control", "set numdgt=15", "wrdata inl_tr.txt v(VOUT)", ".endc", ".end"]
+            ".end"]
     path = os.path.join(rundir, "inl_tr.sp")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")
@@ -54,15 +54,9 @@ FIG = re.compile(r"^\s*inl_mv\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def main():
-    rundir = blocks.env("SIGNOFF_DIR")
-    corner = blocks.env("SIGNOFF_CORNER")
-    blocks.prepare(rundir)
-    params, figs = blocks.block_params(rundir)
-    pfile = os.path.join(rundir, "isavo_params.txt")
-    blocks.write_params(pfile, params, f"model bench, corner {corner}")
-    v_model = blocks.model_codes(rundir, pfile)
-    log = blocks.ngspice(rundir, inl_deck(rundir), ["inl_tr.txt"])
-    v_tr = extract.staircase(extract.read_rows(os.path.join(rundir, "inl_tr.txt"), 2))
+    rundir, figs, v_model = blocks.model_at_corner("model")
+    log = blocks.ngspice(rundir, inl_deck(rundir), ["inl_vout.txt"])
+    v_tr = extract.staircase(extract.read_rows(os.path.join(rundir, "inl_vout.txt"), 2))
     cmp = extract.inl_compare(v_model, v_tr)
     # the inl bench's own figure from the same readings: the two endpoint fits must agree
     with open(log) as f:
