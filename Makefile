@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES   := isavo_ls isavo_bias isavo_ladder isavo_buf isavo_outsw
+LEAVES   := isavo_ls isavo_bias isavo_ladder isavo_buf isavo_outsw isavo_mon
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))

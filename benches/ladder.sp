@@ -53,28 +53,28 @@ xreg VDDL VSS therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l
 + bin_l1 bin_l0 0 0 0 therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q therm_l9_q
 + therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q therm_l1_q
 + therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q ben_q buf_q oen_q isavo_regout
-* one level shifter per line, as in the macro (spice/isavo_analog.spice); reset off (macro awake)
-xls_t14 VDDA VDDL VSS therm_l14_q t14 tb14 VSS isavo_ls
-xls_t13 VDDA VDDL VSS therm_l13_q t13 tb13 VSS isavo_ls
-xls_t12 VDDA VDDL VSS therm_l12_q t12 tb12 VSS isavo_ls
-xls_t11 VDDA VDDL VSS therm_l11_q t11 tb11 VSS isavo_ls
-xls_t10 VDDA VDDL VSS therm_l10_q t10 tb10 VSS isavo_ls
-xls_t9  VDDA VDDL VSS therm_l9_q  t9  tb9 VSS isavo_ls
-xls_t8  VDDA VDDL VSS therm_l8_q  t8  tb8 VSS isavo_ls
-xls_t7  VDDA VDDL VSS therm_l7_q  t7  tb7 VSS isavo_ls
-xls_t6  VDDA VDDL VSS therm_l6_q  t6  tb6 VSS isavo_ls
-xls_t5  VDDA VDDL VSS therm_l5_q  t5  tb5 VSS isavo_ls
-xls_t4  VDDA VDDL VSS therm_l4_q  t4  tb4 VSS isavo_ls
-xls_t3  VDDA VDDL VSS therm_l3_q  t3  tb3 VSS isavo_ls
-xls_t2  VDDA VDDL VSS therm_l2_q  t2  tb2 VSS isavo_ls
-xls_t1  VDDA VDDL VSS therm_l1_q  t1  tb1 VSS isavo_ls
-xls_t0  VDDA VDDL VSS therm_l0_q  t0  tb0 VSS isavo_ls
-xls_b5  VDDA VDDL VSS bin_l5_q b5 bb5 VSS isavo_ls
-xls_b4  VDDA VDDL VSS bin_l4_q b4 bb4 VSS isavo_ls
-xls_b3  VDDA VDDL VSS bin_l3_q b3 bb3 VSS isavo_ls
-xls_b2  VDDA VDDL VSS bin_l2_q b2 bb2 VSS isavo_ls
-xls_b1  VDDA VDDL VSS bin_l1_q b1 bb1 VSS isavo_ls
-xls_b0  VDDA VDDL VSS bin_l0_q b0 bb0 VSS isavo_ls
+* one level shifter per line, as in the macro (spice/isavo_analog.spice); reset off and footer on (macro awake)
+xls_t14 VDDA VDDL VSS therm_l14_q t14 tb14 VSS VDDA isavo_ls
+xls_t13 VDDA VDDL VSS therm_l13_q t13 tb13 VSS VDDA isavo_ls
+xls_t12 VDDA VDDL VSS therm_l12_q t12 tb12 VSS VDDA isavo_ls
+xls_t11 VDDA VDDL VSS therm_l11_q t11 tb11 VSS VDDA isavo_ls
+xls_t10 VDDA VDDL VSS therm_l10_q t10 tb10 VSS VDDA isavo_ls
+xls_t9  VDDA VDDL VSS therm_l9_q  t9  tb9 VSS VDDA isavo_ls
+xls_t8  VDDA VDDL VSS therm_l8_q  t8  tb8 VSS VDDA isavo_ls
+xls_t7  VDDA VDDL VSS therm_l7_q  t7  tb7 VSS VDDA isavo_ls
+xls_t6  VDDA VDDL VSS therm_l6_q  t6  tb6 VSS VDDA isavo_ls
+xls_t5  VDDA VDDL VSS therm_l5_q  t5  tb5 VSS VDDA isavo_ls
+xls_t4  VDDA VDDL VSS therm_l4_q  t4  tb4 VSS VDDA isavo_ls
+xls_t3  VDDA VDDL VSS therm_l3_q  t3  tb3 VSS VDDA isavo_ls
+xls_t2  VDDA VDDL VSS therm_l2_q  t2  tb2 VSS VDDA isavo_ls
+xls_t1  VDDA VDDL VSS therm_l1_q  t1  tb1 VSS VDDA isavo_ls
+xls_t0  VDDA VDDL VSS therm_l0_q  t0  tb0 VSS VDDA isavo_ls
+xls_b5  VDDA VDDL VSS bin_l5_q b5 bb5 VSS VDDA isavo_ls
+xls_b4  VDDA VDDL VSS bin_l4_q b4 bb4 VSS VDDA isavo_ls
+xls_b3  VDDA VDDL VSS bin_l3_q b3 bb3 VSS VDDA isavo_ls
+xls_b2  VDDA VDDL VSS bin_l2_q b2 bb2 VSS VDDA isavo_ls
+xls_b1  VDDA VDDL VSS bin_l1_q b1 bb1 VSS VDDA isavo_ls
+xls_b0  VDDA VDDL VSS bin_l0_q b0 bb0 VSS VDDA isavo_ls
 xlad VREFH VREFL VSS
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0

@@ -39,7 +39,7 @@ xreg VDDL VSS cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl cl bia
 xdut VDDA VDDL VSS VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
 + therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
 + therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
-+ buf_en_l_q out_en_l_q isavo_analog
++ buf_en_l_q out_en_l_q pok_l isavo_analog
 xload VOUT VSS varactor_load cload=20p
 
 * ---- Probe / Control

@@ -57,7 +57,7 @@ bc1 code1 0 v = v(vddl) * (floor(v(codev)/2 + 1e-6) - 2*floor(v(codev)/4 + 1e-6)
 bc0 code0 0 v = v(vddl) * (floor(v(codev) + 1e-6) - 2*floor(v(codev)/2 + 1e-6))
 
 * ---- DUT: the macro, isavo_ctrl + isavo_analog
-xctrl vddl 0 clk rst_n en code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+xctrl vddl 0 clk rst_n pok_l en code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7 therm_l6 therm_l5
 + therm_l4 therm_l3 therm_l2 therm_l1 therm_l0 bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0
 + bias_en_l buf_en_l out_en_l ready isavo_ctrl_x
@@ -71,7 +71,7 @@ xreg vddl 0 therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 
 xana vdda vddl 0 VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
 + therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
 + therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
-+ buf_en_l_q out_en_l_q isavo_analog
++ buf_en_l_q out_en_l_q pok_l isavo_analog
 xload VOUT 0 varactor_load
 
 * ---- Probe / Control

@@ -2,7 +2,7 @@
 // Outputs: each the Q of a flop on the same CLK edge (no decode skew at the ladder).
 // Wake-up, in CLK edges from bias_en: buf_en at C_BUF, out_en at C_OUT, ready at C_READY.
 // Power-down: out_en, ready and the code lines on the first edge; buf_en and bias_en one later.
-// RST_N: asynchronous assert, release through a two-flop synchroniser.
+// RST_N and POK: either low asserts reset asynchronously; release through a two-flop synchroniser.
 
 module isavo_ctrl #(
   parameter int unsigned C_BUF   = 10,  // counts of 100 ns: bias start-up (<= 1 us budget)
@@ -11,6 +11,7 @@ module isavo_ctrl #(
 ) (
   input  logic        clk,
   input  logic        rst_n,     // asynchronous assert, synchronous release
+  input  logic        pok,       // from the analog core: VDDA good and VDDL present; low clears as rst_n
   input  logic        en,        // asynchronous; 1 = active, 0 = power-down
   input  logic [9:0]  code,      // sampled on clk; binary, straight
   output logic [14:0] therm,     // therm[i] = code[9:6] > i, MSB legs to VREFH
@@ -29,10 +30,12 @@ module isavo_ctrl #(
     $error("isavo_ctrl: the counts must rise, 0 < C_BUF < C_OUT < C_READY");
   end
 
-  // ---- Reset synchroniser: cleared at once by rst_n, released two edges after rst_n rises.
-  logic rst_meta, rst_sync_n;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
+  // ---- Reset synchroniser: cleared at once by rst_n or pok, released two edges after both are high.
+  // pok low means VDDA out of range or VDDL just returned (the flops lost their state with it).
+  logic rst_in_n, rst_meta, rst_sync_n;
+  assign rst_in_n = rst_n & pok;
+  always_ff @(posedge clk or negedge rst_in_n) begin
+    if (!rst_in_n) {rst_sync_n, rst_meta} <= 2'b00;
     else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
   end
 

@@ -16,7 +16,7 @@ module isavo_ctrl_reset_tb;
   logic [5:0]  bin;
   logic        bias_en, buf_en, out_en, ready;
 
-  isavo_ctrl dut (.clk, .rst_n, .en, .code, .therm, .bin, .bias_en, .buf_en, .out_en, .ready);
+  isavo_ctrl dut (.clk, .rst_n, .pok(1'b1), .en, .code, .therm, .bin, .bias_en, .buf_en, .out_en, .ready);
 
   initial begin #50; forever #(T_CLK / 2) clk = ~clk; end   // rising edges at 50 + k 100 ns
 

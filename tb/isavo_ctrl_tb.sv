@@ -31,7 +31,7 @@ module isavo_ctrl_tb;
   logic        bias_en, buf_en, out_en, ready;
   real         vout;
 
-  isavo_ctrl dut (.clk, .rst_n, .en, .code, .therm, .bin, .bias_en, .buf_en, .out_en, .ready);
+  isavo_ctrl dut (.clk, .rst_n, .pok(1'b1), .en, .code, .therm, .bin, .bias_en, .buf_en, .out_en, .ready);
   isavo_model model (.VDDA(3.3), .VDDL(1.8), .VSS(0.0), .VREFH(VREFH), .VREFL(VREFL), .VOUT(vout),
                      .therm_l(therm), .bin_l(bin), .bias_en_l(bias_en), .buf_en_l(buf_en),
                      .out_en_l(out_en));

@@ -7,11 +7,11 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 # CODE is synchronous to CLK: it may change from the edge itself (min 0) to 20% of the period.
 set_input_delay  -max 20.0 -clock clk [get_ports {code[*]}]
 set_input_delay  -min  0.0 -clock clk [get_ports {code[*]}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {code[*] en rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {code[*] en rst_n pok}]
 
-# EN and RST_N are asynchronous: each enters a two-flop synchroniser (RST_N also clears it at
-# once), so no path from them has a timing relation to CLK.
-set_false_path -from [get_ports {en rst_n}]
+# EN, RST_N and POK (the analog core's supply monitor) are asynchronous: each enters a two-flop
+# synchroniser (RST_N and POK also clear it at once), so no path from them has a timing relation to CLK.
+set_false_path -from [get_ports {en rst_n pok}]
 
 # The 24 outputs drive the level shifters of the analog level (each line one shifter input: an
 # inverter and an NMOS gate, a few fF) over a route to the macro's edge: 20 fF, timed with the

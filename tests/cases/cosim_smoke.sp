@@ -23,7 +23,8 @@ ISAVO cosim smoke -- isavo_ctrl alone through d_cosim: wake-up counts, code line
 .param tclk=100n tedge=1n
 
 * ---- DUT
-xctrl VDDL 0 clk rst_n en code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+* pok tied to VDDL: no analog core here, its supplies taken as good
+xctrl VDDL 0 clk rst_n VDDL en code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
 + therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
 + bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l ready isavo_ctrl_x

@@ -294,3 +294,41 @@ fhss, the logic's) prints into command.log, so the first make plots after the me
 isavo_fhss.png undrawn ("no run.log beside the channel table") and the tables would have shown the
 model and the logic as not run. Fix: both read command.log where there is no run.log; the FHSS plot
 was then drawn by doc/plots.py from the same make plots runs (build/plots/fhss, tree of 21e3dbc).
+
+## Issue: supply loss and supply order
+
+**A resistive or single-device load is too strong for the monitor's current budget.** The first
+sizing of the VDDL-presence inverter took one W 0.42 / L 20 PMOS (gate on VDDL) as its load: a
+scratch run of single devices read 0.1 uA at tt and 0.5 uA at fs_cold with VDDL up, against a
+budget of a few tens of nA from VDDA (the i_powerdown row at ff_hot). Fix: ten in series (L 200),
+6-59 nA over the corners; the VDDA-good comparator's sink is a 1/19 mirror of a reference drawn
+from VDDL, so it adds 5-20 nA from VDDA only. ipd_ua at ff_hot: 0.112 (0.065 before).
+
+**pok_l came out inverted.** The first output stage fed the inverse of the delay node d into the
+VDDL NAND with oka: pok_l rose at once when VDDL returned and fell as d charged (scratch run of the
+cell at tt). Cause: one inverter too few between d and the NAND. Fix: two inverters (MO1, MO5).
+
+**The delay node kept its charge when VDDA fell.** With VDDA taken to 0 and VDDL up, pok_l stayed
+high for 13 us at ss_cold: MND, which empties d, is driven from VDDA and has no gate drive once
+VDDA is gone. Fix: oka enters the VDDL-domain NAND of the output stage (thick-oxide MO3P and MO3N),
+so pok_l drops with VDDA whatever d holds.
+
+**The monitor's own current peak during the 100 us fall.** The first cell (no hysteresis, nl read
+by an L 1 inverter) drew peaks of 9-109 uA from VDDA during the 100 us fall over the corners, as nl
+crept through the inverter's threshold. Fix: hysteresis (MPH shorts half the load once lok falls,
+so nl snaps) and a long first inverter (L 4). The cell's peak is still 13-88 uA over the corners,
+but only about 10 ns wide, at lok's own edge (fs_cold: 48 uA for 10 ns; scratch runs of the cell).
+
+**The hysteresis was too strong at first.** MPH from VDDA straight to nl (W 0.42 / L 20) made VDDL
+climb to 1.62 V at fs_cold before lok rose again, so the monitor could stay tripped at the low end
+of VDDL. Fix: MPH shorts the upper five of the ten load devices instead; VDDL now returns lok at
+1.16-1.39 V and trips it at 0.72-1.07 V on the way down.
+
+**pok_l followed VDDL up while VDDL returned at ss_cold.** In the supply_order bench at ss_cold and
+fs_cold the sequencer's READY and pok_l rose with VDDL at 27.5 us, before the monitor had held the
+sequencer cleared: with VDDL below about 1 V, the thick-oxide PMOS of the output NAND (gate on
+oka, at 0) is not yet on, the NAND's output floats low and the output inverter passes VDDL to
+pok_l (0.83 V with VDDL at 0.83 V, a scratch run of the cell). The d_cosim bridge then read pok as
+high, and the sequencer kept the state it had before the loss. Fix: MO6N, a thick-oxide NMOS from
+pok_l to VSS gated by okb (high from VDDA while VDDL is lost or low), holds pok_l at 0 until the
+monitor releases it; supply_order at ss_cold then read pok_hold_us 2.43 and no order miss.
