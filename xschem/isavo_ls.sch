@@ -97,4 +97,4 @@ C {lab_pin.sym} 920 470 0 1 {name=l47 lab=ft}
 C {lab_pin.sym} 880 500 0 0 {name=l48 lab=ok}
 C {lab_pin.sym} 920 530 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 920 500 0 1 {name=l50 lab=VSS}
-T {MF W 12 / L 0.5: footer of MN1 and MN2 (only one conducts at a time); its gate at VDDA, twice MN1's width: adds little to the shifter's delay} 960 480 0 0 0.2 0.2 {}
+T {MF W 12 / L 0.5: footer of MN1 and MN2 (only one conducts at a time); its gate at VDDA, twice MN1's width: with it the shifter delays 3.2-6.6 ns (out rising) and 0.5-0.7 ns (falling) over the corners, scratch run} 960 480 0 0 0.2 0.2 {}
