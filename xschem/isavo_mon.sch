@@ -9,6 +9,7 @@ T {lok also gates the footer of every shifter's input pull-downs, so a reset dur
 T {pok_l (VDDL level): VDDA good and VDDL present, held low 1.3-3.3 us after VDDL returns; it clears the sequencer as RST_N does (design review P5, MR13).} -400 -450 0 0 0.25 0.25 {}
 T {VDDL present: ratioed inverter, gate on VDDL, with hysteresis. VDDA good: VDDA above VDDL + |Vtp| (2.37-2.83 V over the corners), against a nA sink mirrored from VDDL.} -400 -415 0 0 0.25 0.25 {}
 T {Static VDDA current with VDDL up: the L 200 load and the sink, 6-59 nA over the corners (scratch run of this cell, from a transient).} -400 -380 0 0 0.25 0.25 {}
+T {A dip of VDDL to 0 V and straight back (1 us down, 1 us up) still holds pok_l low 1.3-3.2 us after VDDL is back (scratch run of this cell over the corners).} -400 -345 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VDDL}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSS}
