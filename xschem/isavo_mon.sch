@@ -7,7 +7,7 @@ E {}
 T {isavo_mon: supply monitor. lok (VDDA level): VDDL present; lokb its complement, the enable shifters' reset and (through bias_enb) the code shifters'.} -400 -520 0 0 0.35 0.35 {}
 T {lok also gates the footer of every shifter's input pull-downs, so a reset during a slow VDDL fall meets no fight (design review P4).} -400 -485 0 0 0.25 0.25 {}
 T {pok_l (VDDL level): VDDA good and VDDL present, held low 1.3-3.3 us after VDDL returns; it clears the sequencer as RST_N does (design review P5, MR13).} -400 -450 0 0 0.25 0.25 {}
-T {VDDL present: ratioed inverter, gate on VDDL, with hysteresis. VDDA good: VDDA above VDDL + |Vtp| (2.37-2.83 V over the corners), against a nA sink mirrored from VDDL.} -400 -415 0 0 0.25 0.25 {}
+T {VDDL present: ratioed inverter, gate on VDDL, with hysteresis. VDDA good: VDDA above gsh (VDDL less a follower) + |Vtp|: 2.09-2.66 V over the corners and VDDL 1.62-1.98 V, against a nA sink mirrored from VDDL.} -400 -415 0 0 0.25 0.25 {}
 T {Static VDDA current with VDDL up: the L 200 load and the sink, 6-59 nA over the corners (scratch run of this cell, from a transient).} -400 -380 0 0 0.25 0.25 {}
 T {A dip of VDDL to 0 V and straight back (1 us down, 1 us up) still holds pok_l low 1.3-3.2 us after VDDL is back (scratch run of this cell over the corners).} -400 -345 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
@@ -147,163 +147,177 @@ C {lab_pin.sym} 1480 800 0 0 {name=l74 lab=nb}
 C {lab_pin.sym} 1520 830 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 800 0 1 {name=l76 lab=VSS}
 T {MNB W 0.42 / L 8: 1/19 of MNR: a 5-20 nA sink on ag, drawn from VDDA only while VDDA is good} 1560 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 800 0 0 {name=MPB L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNF L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 770 0 1 {name=l77 lab=VDDA}
+C {lab_pin.sym} 2120 770 0 1 {name=l77 lab=VDDL}
 C {lab_pin.sym} 2080 800 0 0 {name=l78 lab=VDDL}
-C {lab_pin.sym} 2120 830 0 1 {name=l79 lab=ag}
-C {lab_pin.sym} 2120 800 0 1 {name=l80 lab=VDDA}
-T {MPB W 2 / L 4: VDDA good: beats the sink once VDDA exceeds VDDL by about |Vtp|: 2.37-2.83 V over the corners (ss_cold: 2.80 V against 3.0 V)} 2160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1000 0 0 {name=MG1P L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 2120 830 0 1 {name=l79 lab=gsh}
+C {lab_pin.sym} 2120 800 0 1 {name=l80 lab=VSS}
+T {MNF W 4 / L 0.15: source follower from VDDL, near threshold at MNS's few nA: gsh about 0.65 V below VDDL, so that VDDA good does not follow VDDL one for one (VDDA 3.0 V with VDDL 1.98 V must hold)} 2160 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1000 0 0 {name=MNS L=8 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 970 0 1 {name=l81 lab=VDDA}
-C {lab_pin.sym} 280 1000 0 0 {name=l82 lab=ag}
-C {lab_pin.sym} 320 1030 0 1 {name=l83 lab=okb}
-C {lab_pin.sym} 320 1000 0 1 {name=l84 lab=VDDA}
-T {MG1P-MG2N W 0.42 / L 1: NAND: okb low only with VDDL present (lok) and VDDA good (ag)} 360 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1000 0 0 {name=MG2P L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 320 970 0 1 {name=l81 lab=gsh}
+C {lab_pin.sym} 280 1000 0 0 {name=l82 lab=nb}
+C {lab_pin.sym} 320 1030 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 320 1000 0 1 {name=l84 lab=VSS}
+T {MNS W 0.42 / L 8: as MNB: the follower's 5-20 nA, from VDDL} 360 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1000 0 0 {name=MPB L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 970 0 1 {name=l85 lab=VDDA}
-C {lab_pin.sym} 880 1000 0 0 {name=l86 lab=lok}
-C {lab_pin.sym} 920 1030 0 1 {name=l87 lab=okb}
+C {lab_pin.sym} 880 1000 0 0 {name=l86 lab=gsh}
+C {lab_pin.sym} 920 1030 0 1 {name=l87 lab=ag}
 C {lab_pin.sym} 920 1000 0 1 {name=l88 lab=VDDA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1000 0 0 {name=MG1N L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {MPB W 0.42 / L 20: VDDA good: beats the sink once VDDA exceeds gsh by about |Vtp|: 2.09-2.66 V over the corners at VDDL 1.62-1.98 V (scratch run), at least 0.34 V under the lowest VDDA, 3.0 V} 960 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1000 0 0 {name=MG1P L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 970 0 1 {name=l89 lab=okb}
+C {lab_pin.sym} 1520 970 0 1 {name=l89 lab=VDDA}
 C {lab_pin.sym} 1480 1000 0 0 {name=l90 lab=ag}
-C {lab_pin.sym} 1520 1030 0 1 {name=l91 lab=nx}
-C {lab_pin.sym} 1520 1000 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1000 0 0 {name=MG2N L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 1520 1030 0 1 {name=l91 lab=okb}
+C {lab_pin.sym} 1520 1000 0 1 {name=l92 lab=VDDA}
+T {MG1P-MG2N W 0.42 / L 1: NAND: okb low only with VDDL present (lok) and VDDA good (ag)} 1560 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1000 0 0 {name=MG2P L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 970 0 1 {name=l93 lab=nx}
+C {lab_pin.sym} 2120 970 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 2080 1000 0 0 {name=l94 lab=lok}
-C {lab_pin.sym} 2120 1030 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2120 1000 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=MI3P L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 2120 1030 0 1 {name=l95 lab=okb}
+C {lab_pin.sym} 2120 1000 0 1 {name=l96 lab=VDDA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1200 0 0 {name=MG1N L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1170 0 1 {name=l97 lab=VDDA}
-C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=okb}
-C {lab_pin.sym} 320 1230 0 1 {name=l99 lab=oka}
-C {lab_pin.sym} 320 1200 0 1 {name=l100 lab=VDDA}
-T {MI3P, MI3N W 0.42 / L 1: oka, high when VDDA and VDDL are both good; 0 V with VDDA at 0} 360 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1200 0 0 {name=MI3N L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 320 1170 0 1 {name=l97 lab=okb}
+C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=ag}
+C {lab_pin.sym} 320 1230 0 1 {name=l99 lab=nx}
+C {lab_pin.sym} 320 1200 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1200 0 0 {name=MG2N L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1170 0 1 {name=l101 lab=oka}
-C {lab_pin.sym} 880 1200 0 0 {name=l102 lab=okb}
+C {lab_pin.sym} 920 1170 0 1 {name=l101 lab=nx}
+C {lab_pin.sym} 880 1200 0 0 {name=l102 lab=lok}
 C {lab_pin.sym} 920 1230 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 920 1200 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1200 0 0 {name=MPC1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1200 0 0 {name=MI3P L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1170 0 1 {name=l105 lab=VDDL}
-C {lab_pin.sym} 1480 1200 0 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 1520 1230 0 1 {name=l107 lab=c1}
-C {lab_pin.sym} 1520 1200 0 1 {name=l108 lab=VDDL}
-T {MPC1-MPC3 W 0.42 / L 20 each, in series: charge d from VDDL, about 0.1 uA: pok_l rises 1.3-3.3 us after VDDL returns (two CLK edges are 0.2 us)} 1560 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1200 0 0 {name=MPC2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 1520 1170 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} 1480 1200 0 0 {name=l106 lab=okb}
+C {lab_pin.sym} 1520 1230 0 1 {name=l107 lab=oka}
+C {lab_pin.sym} 1520 1200 0 1 {name=l108 lab=VDDA}
+T {MI3P, MI3N W 0.42 / L 1: oka, high when VDDA and VDDL are both good; 0 V with VDDA at 0} 1560 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1200 0 0 {name=MI3N L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1170 0 1 {name=l109 lab=c1}
-C {lab_pin.sym} 2080 1200 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 2120 1230 0 1 {name=l111 lab=c2}
-C {lab_pin.sym} 2120 1200 0 1 {name=l112 lab=VDDL}
-T {as MPC1} 2160 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=MPC3 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 2120 1170 0 1 {name=l109 lab=oka}
+C {lab_pin.sym} 2080 1200 0 0 {name=l110 lab=okb}
+C {lab_pin.sym} 2120 1230 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2120 1200 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=MPC1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1370 0 1 {name=l113 lab=c2}
+C {lab_pin.sym} 320 1370 0 1 {name=l113 lab=VDDL}
 C {lab_pin.sym} 280 1400 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 320 1430 0 1 {name=l115 lab=c}
+C {lab_pin.sym} 320 1430 0 1 {name=l115 lab=c1}
 C {lab_pin.sym} 320 1400 0 1 {name=l116 lab=VDDL}
-T {as MPC1} 360 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1400 0 0 {name=MNP L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {MPC1-MPC3 W 0.42 / L 20 each, in series: charge d from VDDL, about 0.1 uA: pok_l rises 1.3-3.3 us after VDDL returns (two CLK edges are 0.2 us)} 360 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1400 0 0 {name=MPC2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1370 0 1 {name=l117 lab=d}
-C {lab_pin.sym} 880 1400 0 0 {name=l118 lab=oka}
-C {lab_pin.sym} 920 1430 0 1 {name=l119 lab=c}
-C {lab_pin.sym} 920 1400 0 1 {name=l120 lab=VSS}
-T {MNP W 0.42 / L 0.5: passes the charge only with oka high: with VDDA at 0, d stays at 0} 960 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1400 0 0 {name=MND L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 920 1370 0 1 {name=l117 lab=c1}
+C {lab_pin.sym} 880 1400 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 920 1430 0 1 {name=l119 lab=c2}
+C {lab_pin.sym} 920 1400 0 1 {name=l120 lab=VDDL}
+T {as MPC1} 960 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1400 0 0 {name=MPC3 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1370 0 1 {name=l121 lab=d}
-C {lab_pin.sym} 1480 1400 0 0 {name=l122 lab=okb}
-C {lab_pin.sym} 1520 1430 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1520 1400 0 1 {name=l124 lab=VSS}
-T {MND W 0.42 / L 0.5: empties d whenever VDDL is lost or VDDA is low (okb high)} 1560 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1400 0 0 {name=MCD L=10 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 1520 1370 0 1 {name=l121 lab=c2}
+C {lab_pin.sym} 1480 1400 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 1520 1430 0 1 {name=l123 lab=c}
+C {lab_pin.sym} 1520 1400 0 1 {name=l124 lab=VDDL}
+T {as MPC1} 1560 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1400 0 0 {name=MNP L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1370 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 2080 1400 0 0 {name=l126 lab=d}
-C {lab_pin.sym} 2120 1430 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 2120 1370 0 1 {name=l125 lab=d}
+C {lab_pin.sym} 2080 1400 0 0 {name=l126 lab=oka}
+C {lab_pin.sym} 2120 1430 0 1 {name=l127 lab=c}
 C {lab_pin.sym} 2120 1400 0 1 {name=l128 lab=VSS}
-T {MCD W 10 / L 10: gate capacitance of d, about 0.3 pF} 2160 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=MO1P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MNP W 0.42 / L 0.5: passes the charge only with oka high: with VDDA at 0, d stays at 0} 2160 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1600 0 0 {name=MND L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1570 0 1 {name=l129 lab=VDDL}
-C {lab_pin.sym} 280 1600 0 0 {name=l130 lab=d}
-C {lab_pin.sym} 320 1630 0 1 {name=l131 lab=e}
-C {lab_pin.sym} 320 1600 0 1 {name=l132 lab=VDDL}
-T {MO1P, MO1N W 0.42 / L 1: reads the slow ramp on d; long to limit the VDDL crossing current} 360 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MO1N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 1570 0 1 {name=l129 lab=d}
+C {lab_pin.sym} 280 1600 0 0 {name=l130 lab=okb}
+C {lab_pin.sym} 320 1630 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 320 1600 0 1 {name=l132 lab=VSS}
+T {MND W 0.42 / L 0.5: empties d whenever VDDL is lost or VDDA is low (okb high)} 360 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1600 0 0 {name=MCD L=10 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1570 0 1 {name=l133 lab=e}
+C {lab_pin.sym} 920 1570 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 880 1600 0 0 {name=l134 lab=d}
 C {lab_pin.sym} 920 1630 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 920 1600 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MO5P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MCD W 10 / L 10: gate capacitance of d, about 0.3 pF} 960 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MO1P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 1570 0 1 {name=l137 lab=VDDL}
-C {lab_pin.sym} 1480 1600 0 0 {name=l138 lab=e}
-C {lab_pin.sym} 1520 1630 0 1 {name=l139 lab=e2}
+C {lab_pin.sym} 1480 1600 0 0 {name=l138 lab=d}
+C {lab_pin.sym} 1520 1630 0 1 {name=l139 lab=e}
 C {lab_pin.sym} 1520 1600 0 1 {name=l140 lab=VDDL}
-T {MO5P, MO5N minimum: restores d's sense} 1560 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MO5N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MO1P, MO1N W 0.42 / L 1: reads the slow ramp on d; long to limit the VDDL crossing current} 1560 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MO1N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1570 0 1 {name=l141 lab=e2}
-C {lab_pin.sym} 2080 1600 0 0 {name=l142 lab=e}
+C {lab_pin.sym} 2120 1570 0 1 {name=l141 lab=e}
+C {lab_pin.sym} 2080 1600 0 0 {name=l142 lab=d}
 C {lab_pin.sym} 2120 1630 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 2120 1600 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=MO2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=MO5P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1770 0 1 {name=l145 lab=VDDL}
-C {lab_pin.sym} 280 1800 0 0 {name=l146 lab=e2}
-C {lab_pin.sym} 320 1830 0 1 {name=l147 lab=f}
+C {lab_pin.sym} 280 1800 0 0 {name=l146 lab=e}
+C {lab_pin.sym} 320 1830 0 1 {name=l147 lab=e2}
 C {lab_pin.sym} 320 1800 0 1 {name=l148 lab=VDDL}
-T {MO2P-MO3N: NAND of d and oka in the VDDL domain: pok_l drops at once when VDDA falls, without waiting for d} 360 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1800 0 0 {name=MO3P L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {MO5P, MO5N minimum: restores d's sense} 360 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MO5N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1770 0 1 {name=l149 lab=VDDL}
-C {lab_pin.sym} 880 1800 0 0 {name=l150 lab=oka}
-C {lab_pin.sym} 920 1830 0 1 {name=l151 lab=f}
-C {lab_pin.sym} 920 1800 0 1 {name=l152 lab=VDDL}
-T {MO3P W 0.42 / L 0.5: thick oxide, its gate at VDDA level} 960 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=MO2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 920 1770 0 1 {name=l149 lab=e2}
+C {lab_pin.sym} 880 1800 0 0 {name=l150 lab=e}
+C {lab_pin.sym} 920 1830 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 920 1800 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=MO2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1770 0 1 {name=l153 lab=f}
+C {lab_pin.sym} 1520 1770 0 1 {name=l153 lab=VDDL}
 C {lab_pin.sym} 1480 1800 0 0 {name=l154 lab=e2}
-C {lab_pin.sym} 1520 1830 0 1 {name=l155 lab=g}
-C {lab_pin.sym} 1520 1800 0 1 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1800 0 0 {name=MO3N L=0.5 W=0.84 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 1520 1830 0 1 {name=l155 lab=f}
+C {lab_pin.sym} 1520 1800 0 1 {name=l156 lab=VDDL}
+T {MO2P-MO3N: NAND of d and oka in the VDDL domain: pok_l drops at once when VDDA falls, without waiting for d} 1560 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1800 0 0 {name=MO3P L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1770 0 1 {name=l157 lab=g}
+C {lab_pin.sym} 2120 1770 0 1 {name=l157 lab=VDDL}
 C {lab_pin.sym} 2080 1800 0 0 {name=l158 lab=oka}
-C {lab_pin.sym} 2120 1830 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 2120 1800 0 1 {name=l160 lab=VSS}
-T {MO3N W 0.84 / L 0.5: thick oxide, its gate at VDDA level} 2160 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2000 0 0 {name=MO4P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2120 1830 0 1 {name=l159 lab=f}
+C {lab_pin.sym} 2120 1800 0 1 {name=l160 lab=VDDL}
+T {MO3P W 0.42 / L 0.5: thick oxide, its gate at VDDA level} 2160 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MO2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1970 0 1 {name=l161 lab=VDDL}
-C {lab_pin.sym} 280 2000 0 0 {name=l162 lab=f}
-C {lab_pin.sym} 320 2030 0 1 {name=l163 lab=pok_l}
-C {lab_pin.sym} 320 2000 0 1 {name=l164 lab=VDDL}
-T {MO4P, MO4N: pok_l, one input of the sequencer} 360 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MO4N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 1970 0 1 {name=l161 lab=f}
+C {lab_pin.sym} 280 2000 0 0 {name=l162 lab=e2}
+C {lab_pin.sym} 320 2030 0 1 {name=l163 lab=g}
+C {lab_pin.sym} 320 2000 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2000 0 0 {name=MO3N L=0.5 W=0.84 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1970 0 1 {name=l165 lab=pok_l}
-C {lab_pin.sym} 880 2000 0 0 {name=l166 lab=f}
+C {lab_pin.sym} 920 1970 0 1 {name=l165 lab=g}
+C {lab_pin.sym} 880 2000 0 0 {name=l166 lab=oka}
 C {lab_pin.sym} 920 2030 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 920 2000 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2000 0 0 {name=MO6N L=0.5 W=0.84 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {MO3N W 0.84 / L 0.5: thick oxide, its gate at VDDA level} 960 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=MO4P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1970 0 1 {name=l169 lab=pok_l}
-C {lab_pin.sym} 1480 2000 0 0 {name=l170 lab=okb}
-C {lab_pin.sym} 1520 2030 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 1520 2000 0 1 {name=l172 lab=VSS}
-T {MO6N W 0.84 / L 0.5: holds pok_l low from VDDA while okb is high: the VDDL gates above are not yet working while VDDL ramps back (at ss_cold pok_l followed VDDL to 0.83 V without it)} 1560 1980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1970 0 1 {name=l169 lab=VDDL}
+C {lab_pin.sym} 1480 2000 0 0 {name=l170 lab=f}
+C {lab_pin.sym} 1520 2030 0 1 {name=l171 lab=pok_l}
+C {lab_pin.sym} 1520 2000 0 1 {name=l172 lab=VDDL}
+T {MO4P, MO4N: pok_l, one input of the sequencer} 1560 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2000 0 0 {name=MO4N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1970 0 1 {name=l173 lab=pok_l}
+C {lab_pin.sym} 2080 2000 0 0 {name=l174 lab=f}
+C {lab_pin.sym} 2120 2030 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 2120 2000 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2200 0 0 {name=MO6N L=0.5 W=0.84 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 2170 0 1 {name=l177 lab=pok_l}
+C {lab_pin.sym} 280 2200 0 0 {name=l178 lab=okb}
+C {lab_pin.sym} 320 2230 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 320 2200 0 1 {name=l180 lab=VSS}
+T {MO6N W 0.84 / L 0.5: holds pok_l low from VDDA while okb is high: the VDDL gates above are not yet working while VDDL ramps back (at ss_cold pok_l followed VDDL to 0.83 V without it)} 360 2180 0 0 0.2 0.2 {}

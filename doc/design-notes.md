@@ -332,3 +332,15 @@ pok_l (0.83 V with VDDL at 0.83 V, a scratch run of the cell). The d_cosim bridg
 high, and the sequencer kept the state it had before the loss. Fix: MO6N, a thick-oxide NMOS from
 pok_l to VSS gated by okb (high from VDDA while VDDL is lost or low), holds pok_l at 0 until the
 monitor releases it; supply_order at ss_cold then read pok_hold_us 2.43 and no order miss.
+
+**VDDA good followed VDDL one for one.** The first comparator (MPB W 2 / L 4, gate on VDDL) tripped
+at VDDA = VDDL + |Vtp| + a little: 2.37-2.83 V with each corner's own VDDL, but 2.99 V (tt), 3.01 V
+(fs_cold) and 3.14 V (ss_cold) with VDDL at 1.98 V (scratch runs of the cell, VDDA ramped against
+a fixed VDDL). The specification lets VDDA sit at 3.0 V while VDDL is at 1.98 V (the crossing
+x_fs_cold_3v0_l198): pok_l would have held the sequencer in reset in normal operation. Cause: the
+reference was VDDL itself, and |Vtp| at -40 C is nearly the whole 1.02 V between the two supplies.
+Fix: MPB's gate on gsh, VDDL less an NMOS follower at a few nA (MNF, MNS; about 0.65 V), and MPB
+weakened to W 0.42 / L 20 to lift the trip back up: 2.09-2.66 V over the corners at VDDL 1.62 and
+1.98 V, at least 0.34 V under 3.0 V. A wider MPB alone (W 10 to 40 / L 0.5) gained only 0.2 V
+(2.95 V at ss_cold, VDDL 1.98 V), and a divider of four thin PMOS diodes was too weak at -40 C to
+hold its tap against MPB's gate coupling.
