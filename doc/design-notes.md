@@ -344,3 +344,8 @@ weakened to W 0.42 / L 20 to lift the trip back up: 2.09-2.66 V over the corners
 1.98 V, at least 0.34 V under 3.0 V. A wider MPB alone (W 10 to 40 / L 0.5) gained only 0.2 V
 (2.95 V at ss_cold, VDDL 1.98 V), and a divider of four thin PMOS diodes was too weak at -40 C to
 hold its tap against MPB's gate coupling.
+Found on the way, left as it is: with the follower, VDDA good is asserted late. In supply_order at
+tt, ag rose 1.4 us after VDDA reached 3.3 V (READY 7.4 us after VDDA in range, 5.9 us before the
+change; 11.0 us at ss_cold): VDDA's ramp couples gsh up through MPB's gate, and only MNS's few nA
+bring it back down. The delay is on the safe side (pok_l later, never earlier); on a VDDA fall the
+coupling pulls gsh down and MNF restores it at once.
