@@ -1,6 +1,8 @@
 ISAVO wakeup -- EN to VOUT within 1 LSB, through the sequencer (d_cosim) and the transistors
 * CLK 10 MHz (edges at 50 ns + k 100 ns); RST_N released at 0.5 us; EN up 2 ns after the edge at
 * 2.05 us (the longest synchroniser wait) with code 1023, held 10 us; then code 0 for 10 us.
+* Second wake-up (design review MR10): EN low 22.152-23.052 us at code 0; CODE to 1023 2 ns after the
+* edge at 27.35 us, on which READY rises again, and back to 0 at 30.852 us.
 * Figures: README, section Measurements (wakeup).
 
 * ---- Include
@@ -25,9 +27,10 @@ vrefl refl 0 0.1
 rrefl refl VREFL 10
 vclk clk 0 pulse(0 {vdd_lv} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd_lv})
-ven en 0 pwl(0 0 2.052u 0 2.053u {vdd_lv})
-* all ten code bits high (1023) until 12.052 us, then low (0)
-vcode code 0 pwl(0 {vdd_lv} 12.052u {vdd_lv} 12.053u 0)
+ven en 0 pwl(0 0 2.052u 0 2.053u {vdd_lv} 22.152u {vdd_lv} 22.153u 0 23.052u 0 23.053u {vdd_lv})
+* all ten code bits high (1023) until 12.052 us, then low (0); high again 27.352-30.852 us
+vcode code 0 pwl(0 {vdd_lv} 12.052u {vdd_lv} 12.053u 0 27.352u 0 27.353u {vdd_lv} 30.852u {vdd_lv}
++ 30.853u 0)
 
 * ---- DUT: the macro, isavo_ctrl + isavo_analog
 xctrl vddl 0 clk rst_n en code code code code code code code code code code
@@ -48,15 +51,17 @@ xana vdda vddl 0 VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_
 xload VOUT 0 varactor_load
 
 * ---- Probe / Control
-.save v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l)
+.save v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l) v(vdda) v(xana.xosw.gn) v(xana.xosw.gp)
 .control
 set num_threads=1
-tran 2n 22.1u 0 10n
+tran 2n 34.4u 0 10n
 .endc
 .include meas/wakeup.meas
-* ---- Plot data (make plots): VOUT, READY, EN and the three enables, into the run folder
+* ---- Plot data (make plots): VOUT, READY, EN and the three enables, into the run folder; the
+* output switch's gates beside them
 .control
 set wr_singlescale
 wrdata wakeup_wave.txt v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l)
+wrdata wakeup_gates.txt v(xana.xosw.gn) v(xana.xosw.gp)
 .endc
 .end

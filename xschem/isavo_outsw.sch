@@ -10,6 +10,8 @@ T {0.2-1.6 V at ss_cold (plan), where the NMOS loses overdrive near 1.6 V and th
 T {Power-down: both switch halves off and MPD holds vout low (< 10 mV with the varactor's 125 C leakage).} -500 -375 0 0 0.25 0.25 {}
 T {Soft closing (review MR3): the gates gn and gp move at a current drawn from the bias (ib), so vout follows vo through a slowly} -500 -350 0 0 0.25 0.25 {}
 T {rising conductance and vo never collapses onto the 20 pF at 0 V; opening and MPD stay fast (break before make at wake-up).} -500 -330 0 0 0.25 0.25 {}
+T {Then a hard pull (review MR10): a comparator sees gn within about 80 mV of VDDA (the NMOS half has brought vout to vo), and MHN latches gn} -500 -305 0 0 0.25 0.25 {}
+T {to VDDA while MHP pulls gp to 0 V: the PMOS half closes onto vout already at vo, and both gates sit at their rails well before READY.} -500 -285 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -330 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -500 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -270 0 0 {name=p3 lab=vo}
@@ -42,20 +44,21 @@ C {capa.sym} 1800 0 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1800 -30 0 1 {name=l19 lab=vout}
 C {lab_pin.sym} 1800 30 0 1 {name=l20 lab=VSS}
 T {CW1 20f: estimated wire load (route to the pin)} 1860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MDP L=1 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MDP L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} -20 400 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l23 lab=ib}
 C {lab_pin.sym} 20 400 0 1 {name=l24 lab=VDDA}
-T {MDP W 4 / L 1: diode for the bias's spare output ib2 (5 uA at tt), formerly parked on VDDA} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MLP L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {MDP W 8 / L 2: diode for the bias's spare output ib2 (5 uA at tt); W/L 4 as before, 4x the area for matching (review MR10)} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MLP L=8 W=0.74 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 370 0 1 {name=l25 lab=VDDA}
 C {lab_pin.sym} 580 400 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=sp}
 C {lab_pin.sym} 620 400 0 1 {name=l28 lab=VDDA}
-T {MLP W 0.42 / L 4: 1/38 of MDP, about 0.13 uA: charges gn; sets how slowly the NMOS half closes} 660 380 0 0 0.2 0.2 {}
+T {MLP W 0.74 / L 8: about 0.13 uA at tt, charges gn and sets how slowly the NMOS half closes; 3.5x the area of W 0.42 / L 4
+(half the current's mismatch), W trimmed from 0.84 to 0.74 for the wake-up of L 4 (overshoot 26.8 mV, ss_cold)} 660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MUP L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 370 0 1 {name=l29 lab=sp}
@@ -105,3 +108,80 @@ C {lab_pin.sym} 2380 800 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 2420 830 0 1 {name=l55 lab=gp}
 C {lab_pin.sym} 2420 800 0 1 {name=l56 lab=VDDA}
 T {MUP2 W 1 / L 0.5: pulls gp high at once in power-down (fast opening)} 2460 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MCT L=4 W=4.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=ct}
+C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 20 1230 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=VSS}
+T {MCT W 4.2 / L 4: comparator tail, 10x MND: about 1.3 uA at tt (awake only), c moves in tens of ns} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=MC1 L=1 W=1.68 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1170 0 1 {name=l61 lab=c}
+C {lab_pin.sym} 580 1200 0 0 {name=l62 lab=gn}
+C {lab_pin.sym} 620 1230 0 1 {name=l63 lab=ct}
+C {lab_pin.sym} 620 1200 0 1 {name=l64 lab=VSS}
+T {MC1 W 1.68 / L 1: gn side, 4x MC2: the pair trips with gn about 80 mV under VDDA (3.0 V, ss_cold, scratch run)} 660 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MC2 L=1 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1170 0 1 {name=l65 lab=cd}
+C {lab_pin.sym} 1180 1200 0 0 {name=l66 lab=VDDA}
+C {lab_pin.sym} 1220 1230 0 1 {name=l67 lab=ct}
+C {lab_pin.sym} 1220 1200 0 1 {name=l68 lab=VSS}
+T {MC2 W 0.42 / L 1: reference side, gate on VDDA} 1260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=MC3 L=1 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 1170 0 1 {name=l69 lab=VDDA}
+C {lab_pin.sym} 1780 1200 0 0 {name=l70 lab=cd}
+C {lab_pin.sym} 1820 1230 0 1 {name=l71 lab=cd}
+C {lab_pin.sym} 1820 1200 0 1 {name=l72 lab=VDDA}
+T {MC3 W 1 / L 1: load diode} 1860 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1200 0 0 {name=MC4 L=1 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 1170 0 1 {name=l73 lab=VDDA}
+C {lab_pin.sym} 2380 1200 0 0 {name=l74 lab=cd}
+C {lab_pin.sym} 2420 1230 0 1 {name=l75 lab=c}
+C {lab_pin.sym} 2420 1200 0 1 {name=l76 lab=VDDA}
+T {MC4 W 1 / L 1: load mirror: c high until MC1 takes more than MC2} 2460 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=MCR L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1570 0 1 {name=l77 lab=VDDA}
+C {lab_pin.sym} -20 1600 0 0 {name=l78 lab=en}
+C {lab_pin.sym} 20 1630 0 1 {name=l79 lab=c}
+C {lab_pin.sym} 20 1600 0 1 {name=l80 lab=VDDA}
+T {MCR W 0.42 / L 0.5: c to VDDA in power-down (bias off, no tail): MQ and MHN off} 60 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1600 0 0 {name=MQ L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1570 0 1 {name=l81 lab=VDDA}
+C {lab_pin.sym} 580 1600 0 0 {name=l82 lab=c}
+C {lab_pin.sym} 620 1630 0 1 {name=l83 lab=e}
+C {lab_pin.sym} 620 1600 0 1 {name=l84 lab=VDDA}
+T {MQ W 2 / L 0.5: second stage: on when c falls to the tail node, VDDA less one VGS} 660 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1600 0 0 {name=MES L=4 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1570 0 1 {name=l85 lab=e}
+C {lab_pin.sym} 1180 1600 0 0 {name=l86 lab=vbn}
+C {lab_pin.sym} 1220 1630 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1220 1600 0 1 {name=l88 lab=VSS}
+T {MES W 0.42 / L 4: holds e low against nothing but leakage until MQ turns on (about 0.13 uA)} 1260 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1600 0 0 {name=MER L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 1570 0 1 {name=l89 lab=e}
+C {lab_pin.sym} 1780 1600 0 0 {name=l90 lab=enb}
+C {lab_pin.sym} 1820 1630 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1820 1600 0 1 {name=l92 lab=VSS}
+T {MER W 0.42 / L 0.5: e to VSS in power-down: MHP off, MUP2 alone on gp} 1860 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1600 0 0 {name=MHP L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 1570 0 1 {name=l93 lab=gp}
+C {lab_pin.sym} 2380 1600 0 0 {name=l94 lab=e}
+C {lab_pin.sym} 2420 1630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2420 1600 0 1 {name=l96 lab=VSS}
+T {MHP W 1 / L 0.5: hard pull of gp to 0 V once gn is at VDDA (tens of ns)} 2460 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1600 0 0 {name=MHN L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3020 1570 0 1 {name=l97 lab=VDDA}
+C {lab_pin.sym} 2980 1600 0 0 {name=l98 lab=c}
+C {lab_pin.sym} 3020 1630 0 1 {name=l99 lab=gn}
+C {lab_pin.sym} 3020 1600 0 1 {name=l100 lab=VDDA}
+T {MHN W 1 / L 0.5: hard pull of gn to VDDA: latches the comparator, gn at its rail in tens of ns} 3060 1580 0 0 0.2 0.2 {}
