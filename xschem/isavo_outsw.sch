@@ -11,7 +11,7 @@ T {Power-down: both switch halves off and MPD holds vout low (< 10 mV with the v
 T {Soft closing (review MR3): the gates gn and gp move at a current drawn from the bias (ib), so vout follows vo through a slowly} -500 -350 0 0 0.25 0.25 {}
 T {rising conductance and vo never collapses onto the 20 pF at 0 V; opening and MPD stay fast (break before make at wake-up).} -500 -330 0 0 0.25 0.25 {}
 T {Then a hard pull (review MR10): a comparator sees gn within about 80 mV of VDDA (the NMOS half has brought vout to vo), and MHN latches gn} -500 -305 0 0 0.25 0.25 {}
-T {to VDDA while MHP pulls gp to 0 V: the PMOS half closes onto vout already at vo, and both gates sit at their rails well before READY.} -500 -285 0 0 0.25 0.25 {}
+T {to VDDA while MHP passes MHL's 1.3 uA (tt) from gp: the PMOS half closes onto vout already at vo; both gates reach their rails before READY.} -500 -285 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -330 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -500 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -270 0 0 {name=p3 lab=vo}
@@ -175,9 +175,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1600 0 0 {name=MHP L=0.5 W=1 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2420 1570 0 1 {name=l93 lab=gp}
 C {lab_pin.sym} 2380 1600 0 0 {name=l94 lab=e}
-C {lab_pin.sym} 2420 1630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2420 1630 0 1 {name=l95 lab=sh}
 C {lab_pin.sym} 2420 1600 0 1 {name=l96 lab=VSS}
-T {MHP W 1 / L 0.5: hard pull of gp to 0 V once gn is at VDDA (tens of ns)} 2460 1580 0 0 0.2 0.2 {}
+T {MHP W 1 / L 0.5: switch: passes MHL's current from gp once gn is at VDDA} 2460 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1600 0 0 {name=MHN L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3020 1570 0 1 {name=l97 lab=VDDA}
@@ -185,3 +185,11 @@ C {lab_pin.sym} 2980 1600 0 0 {name=l98 lab=c}
 C {lab_pin.sym} 3020 1630 0 1 {name=l99 lab=gn}
 C {lab_pin.sym} 3020 1600 0 1 {name=l100 lab=VDDA}
 T {MHN W 1 / L 0.5: hard pull of gn to VDDA: latches the comparator, gn at its rail in tens of ns} 3060 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 1600 0 0 {name=MHL L=4 W=4.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 1570 0 1 {name=l101 lab=sh}
+C {lab_pin.sym} 3580 1600 0 0 {name=l102 lab=vbn}
+C {lab_pin.sym} 3620 1630 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 3620 1600 0 1 {name=l104 lab=VSS}
+T {MHL W 4.2 / L 4: 10x MND, about 1.3 uA at tt: gp falls the rest of its way in 0.1-0.3 us, slowly enough for the
+buffer to take up the charge that MSP's gate returns (a hard pull kicked VOUT over 1 LSB: 0.2 us later wake-up at tt)} 3660 1580 0 0 0.2 0.2 {}
