@@ -47,6 +47,10 @@ DYNAMIC = [
     ("READY after EN", "wakeup", "", "t_ready_us", "us", []),
     ("READY after VOUT within 1 LSB", "wakeup", "", "ready_margin_us", "us", ["ready_margin"]),
     ("wake-up overshoot", "wakeup", "", "overshoot_mv", "mV", []),
+    ("output switch's gates at their rails, before READY", "wakeup", "", "gate_margin_us", "us",
+     ["gates_before_ready"]),
+    ("code step at READY's rise to 1 LSB, worse direction", "wakeup", "", "t_step_ready_us", "us",
+     ["step_at_ready"]),
     ("bias start-up (worst of en step, 1 us and 1 ms ramps)", "startup", "", "t_start_us", "us", ["bias_startup"]),
 ]
 LOOP = [

@@ -12,6 +12,7 @@ T {Soft closing (review MR3): the gates gn and gp move at a current drawn from t
 T {rising conductance and vo never collapses onto the 20 pF at 0 V; opening and MPD stay fast (break before make at wake-up).} -500 -330 0 0 0.25 0.25 {}
 T {Then a hard pull (review MR10): a comparator sees gn within about 80 mV of VDDA (the NMOS half has brought vout to vo), and MHN latches gn} -500 -305 0 0 0.25 0.25 {}
 T {to VDDA while MHP passes MHL's 1.3 uA (tt) from gp: the PMOS half closes onto vout already at vo; both gates reach their rails before READY.} -500 -285 0 0 0.25 0.25 {}
+T {Dead zone (review MR10): until gn nears MSN's threshold, where MT pulls z low, MLB adds its 1.3 uA (tt) through MBS: the ramp starts at once.} -500 -265 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -330 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -500 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -270 0 0 {name=p3 lab=vo}
@@ -57,8 +58,8 @@ C {lab_pin.sym} 620 370 0 1 {name=l25 lab=VDDA}
 C {lab_pin.sym} 580 400 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=sp}
 C {lab_pin.sym} 620 400 0 1 {name=l28 lab=VDDA}
-T {MLP W 0.74 / L 8: about 0.13 uA at tt, charges gn and sets how slowly the NMOS half closes; 3.5x the area of W 0.42 / L 4
-(half the current's mismatch), W trimmed from 0.84 to 0.74 for the wake-up of L 4 (overshoot 26.8 mV, ss_cold)} 660 380 0 0 0.2 0.2 {}
+T {MLP W 0.74 / L 8: about 0.12 uA at tt, charges gn and sets how slowly the NMOS half closes (the overshoot); 3.5x the area
+of W 0.42 / L 4 for matching; W 0.84 ran 12% faster and overshot 35 mV at ss_cold (scratch run)} 660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MUP L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 370 0 1 {name=l29 lab=sp}
@@ -193,3 +194,31 @@ C {lab_pin.sym} 3620 1630 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 3620 1600 0 1 {name=l104 lab=VSS}
 T {MHL W 4.2 / L 4: 10x MND, about 1.3 uA at tt: gp falls the rest of its way in 0.1-0.3 us, slowly enough for the
 buffer to take up the charge that MSP's gate returns (a hard pull kicked VOUT over 1 LSB: 0.2 us later wake-up at tt)} 3660 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MLB L=4 W=4.2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1970 0 1 {name=l110 lab=VDDA}
+C {lab_pin.sym} -20 2000 0 0 {name=l111 lab=ib}
+C {lab_pin.sym} 20 2030 0 1 {name=l112 lab=sb}
+C {lab_pin.sym} 20 2000 0 1 {name=l113 lab=VDDA}
+T {MLB W 4.2 / L 4: boost source, about 10x MLP: lifts gn through the dead zone (NMOS half still off) in about 0.1 us} 60 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2000 0 0 {name=MBS L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1970 0 1 {name=l114 lab=sb}
+C {lab_pin.sym} 580 2000 0 0 {name=l115 lab=z}
+C {lab_pin.sym} 620 2030 0 1 {name=l116 lab=sp}
+C {lab_pin.sym} 620 2000 0 1 {name=l117 lab=VSS}
+T {MBS W 0.42 / L 0.5: boost switch into sp (and through MUP to gn), on while z is high} 660 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MZW L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1970 0 1 {name=l118 lab=VDDA}
+C {lab_pin.sym} 1180 2000 0 0 {name=l119 lab=ib}
+C {lab_pin.sym} 1220 2030 0 1 {name=l120 lab=z}
+C {lab_pin.sym} 1220 2000 0 1 {name=l121 lab=VDDA}
+T {MZW W 0.42 / L 4: weak pull-up of z, about 0.13 uA} 1260 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2000 0 0 {name=MT L=0.5 W=0.84 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 1970 0 1 {name=l122 lab=z}
+C {lab_pin.sym} 1780 2000 0 0 {name=l123 lab=gn}
+C {lab_pin.sym} 1820 2030 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 1820 2000 0 1 {name=l125 lab=VSS}
+T {MT W 0.84 / L 0.5: sense of gn: the switch MSN's type and L, so z falls, and the boost stops, as gn nears MSN's threshold} 1860 1980 0 0 0.2 0.2 {}

@@ -160,16 +160,28 @@ after the CLK edges at 10 and 20 us. Finals: V(1023) is VOUT at 19.99 us, V(0) a
 - No figures: an endpoint missing or more than 50 mV off the ideal transfer, or VOUT outside 1 LSB
   of final in the last 1 us of a segment (not settled within it).
 
-**wakeup** (rows wakeup, ready_margin). EN rises at 2.052 us, 2 ns after a CLK edge (the longest
-synchroniser wait), with code 1023 until 12.052 us, then code 0. V(1023) is VOUT at 12.05 us, V(0)
-at 22.05 us.
+**wakeup** (rows wakeup, ready_margin, ready_margin_mismatch, gates_before_ready, step_at_ready).
+EN rises at 2.052 us, 2 ns after a CLK edge (the longest synchroniser wait), with code 1023 until
+12.052 us, then code 0. V(1023) is VOUT at 12.05 us, V(0) at 22.05 us.
 - t_wake_us: from EN's rise to the last sample (10 ns apart at most) in 2.052-12.05 us with
   |VOUT - V(1023)| over 1 LSB.
 - t_ready_us: from EN's rise to READY's first rise through 0.8 V; ready_margin_us: t_ready_us -
   t_wake_us (negative when READY comes first; design review DR7).
 - overshoot_mv: the peak of VOUT in 2.052-12.05 us minus V(1023) (design review MR3). lsb_mv.
+- gn_rail_us, gp_rail_us (design review MR10): from the last sample in 2.052-12.05 us with the
+  output switch's NMOS gate more than 50 mV under VDDA (gn), or its PMOS gate more than 50 mV over
+  0 V (gp), to READY's first rise; gate_margin_us: the smaller of the two.
+- Second wake-up (design review MR10): EN low 22.152-23.052 us at code 0, so READY rises again on
+  the CLK edge at 27.35 us, 21 us after its first rise; CODE goes to 1023 2 ns after that edge (the
+  code register takes it on the next one) and back to 0 at 30.852 us. t_step_up_us: from READY's
+  second rise to the last sample before 30.852 us with |VOUT - V(1023)| over 1 LSB; t_step_dn_us:
+  from 30.852 us to the last sample before 34.352 us outside 1 LSB of V(0); t_step_ready_us: the
+  larger of the two. V(1023), V(0) and the LSB are those of the first wake-up.
 - No figures: an endpoint missing or more than 50 mV off the ideal transfer, VOUT outside 1 LSB of
-  V(1023) in the last 1 us of the segment, or no READY rise after EN.
+  V(1023) in the last 1 us of the segment, no READY rise after EN; VDDA or a gate not read, or a
+  gate never away from its rail after EN; no second READY rise, or one not 21 us after the first;
+  a run shorter than 34.352 us; VOUT already at a step's final when it is taken, or outside 1 LSB of
+  it in the last 1 us of its segment.
 
 **stability** (rows phase_margin, pm_open; design review DR9). Passes: switch closed, then open,
 each at codes 0, 512 and 1023, ac from 0.1 Hz to 1 GHz at 20 points a decade. The loop is broken at

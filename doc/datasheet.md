@@ -36,8 +36,9 @@ g5v0d10v5 devices:
 - isavo_buf: a PMOS-input folded-cascode first stage and a Miller second stage, non-inverting gain
   of two with a matched res_high_po divider; the loop closes at vo, before the output switch.
 - isavo_outsw: the series switch from vo to VOUT, closing slowly (gates driven at about 0.13 uA
-  from the bias) so that the buffer is not pulled down at wake-up, and a pull-down that holds VOUT
-  low in power-down.
+  from the bias) so that the buffer is not pulled down at wake-up, then, once a comparator sees the
+  NMOS gate within about 80 mV of VDDA, pulled fully on, so that both gates are at their rails
+  before READY; and a pull-down that holds VOUT low in power-down.
 
 ## Features
 
