@@ -294,3 +294,55 @@ fhss, the logic's) prints into command.log, so the first make plots after the me
 isavo_fhss.png undrawn ("no run.log beside the channel table") and the tables would have shown the
 model and the logic as not run. Fix: both read command.log where there is no run.log; the FHSS plot
 was then drawn by doc/plots.py from the same make plots runs (build/plots/fhss, tree of 21e3dbc).
+
+## Issue: wake-up under mismatch
+
+The output switch's gates now reach their rails before READY (design review MR10). Before the
+change, at ss_cold gp came within 50 mV of 0 V only 0.50 us after READY, and at tt 0.05 us before
+it (wakeup deck of 5010092 with the gates saved, signoff sim at each corner, scratch). The design is
+now three phases in isavo_outsw: a boost (MLB through MBS, about 1.3 uA at tt) lifts gn through the
+dead zone until MT sees it near MSN's threshold; the soft ramp of review MR3 (MLP, about 0.12 uA)
+closes the NMOS half while VOUT follows vo; a comparator (MC1-MC4, gn against VDDA, trips about 80
+mV under VDDA) then latches gn to VDDA through MHN and lets MHP pass MHL's 1.3 uA from gp.
+
+**A faster PMOS gate alone overshot.** Doubling or tripling gp's current (MLN W 0.84, 1.26) brought
+gp to 0 V 0.72 and 0.79 us before READY but overshot by 92.6 and 261 mV at ss_cold (scratch runs on
+5010092, netlist edited in build/). Cause: the PMOS half conducts once gp is under vo less its
+threshold, wherever vout is; faster, it closed while vout was still 0.6-0.8 V under vo, the collapse
+of review MR3 on a smaller scale. Fix: gp is pulled only once gn is within about 80 mV of VDDA, when
+the NMOS half has brought vout to vo (comparator).
+
+**The comparator's input slowed gn.** With the gn-side input W 4 / L 1 the ramp ran about 12% slower
+(the gate added about 10% to gn's capacitance): ready margin 0.31 us at ss_cold against 0.43 before
+(scratch). Fix: W 1.68 / L 1 against a W 0.42 reference, and MHN to latch gn: 0.37 us (scratch).
+
+**Larger mirrors ran faster and overshot.** MDP W 8 / L 2 with MLP W 0.84 / L 8 (4x the area, the
+same W/L) gave a ramp about 12% faster than W 0.42 / L 4 and 35.0 mV of overshoot at ss_cold
+(today 29.6; scratch). Fix: MLP W 0.74: 26.8 mV (signoff sim wakeup ss_cold, commit 81cdb9f).
+
+**A hard pull on gp kicked VOUT out of the band.** With MHP straight to VSS, gp fell in tens of ns
+when the comparator tripped and MSP's gate charge, returned through the closed switch faster than
+the buffer follows, took VOUT over 1 LSB: t_wake 3.57 us at tt instead of 3.36, ready margin 0.73 us
+instead of 0.94 (signoff sim wakeup tt, commit 81cdb9f). Fix: MHP in series with MHL (10x MND):
+0.90 us (scratch), gp still at 0 V 0.73 us before READY.
+
+**The mismatch run's spread is the bias current's.** On commit 3126536 (no boost) the 10-sample run
+at ss_cold read ready_margin 0.21-0.55 us (sigma 0.13): met, but the least sample only 0.11 us over
+the row. MLP and MDP at 4x more area again (W 1.48 / L 16, W 16 / L 4; scratch run, 10 samples) left
+sigma at 0.13 us, and the full-scale step with the switch closed spread over 0.77-1.18 us at the
+same samples: the spread comes from ib2 itself (the beta multiplier's mismatch), which sets every
+current of the wake-up. Fix, within the switch: the boost removes the dead zone, 0.3-0.4 us of the
+ramp at the slow corners, so the margin left over the spread grows; the bias is not changed.
+
+Figures (signoff sim, commit e1a2bc2, one corner at a time): ready_margin 0.996, 0.852, 1.431,
+0.760, 1.212 us at tt, ss_cold, ff_hot, fs_cold, fs_hot; t_wake 3.305, 3.449, 2.869, 3.541, 3.089 us;
+overshoot 20.6, 24.8, 19.0, 20.3, 15.0 mV (before: 25.9, 29.6, 28.2, 19.1, 22.9); gates at their
+rails (gate_margin_us) 0.989, 1.029, 1.141, 0.760, 1.332 us before READY; code step at READY
+(t_step_ready_us) 0.668, 0.968, 0.469, 0.788, 0.599 us. Mismatch at ss_cold, 10 samples
+(`--samples 10 -j 2`, same commit): ready_margin least 0.649 us (sample 7), mean 0.817, sigma
+0.102; gate_margin 0.828-1.152 us; t_step_ready 0.858-1.178 us; overshoot 19.1-35.5 mV (mean 27.3;
+no mismatch run of the former switch to compare). Other benches on e1a2bc2: settle tt 0.570 us
+(unchanged); supply ff_hot ipd 0.0698 uA (was 0.0651: the new devices' leakage at 125 C), vout_pd
+3.19e-5 mV, iactive 383.9 uA (was 379.6); supply tt iactive 203.3 uA (was 200.3: the comparator's
+tail and the sense currents, awake only); stability tt pm_open 88.75 deg, phase margins unchanged;
+system tt 0 misses.
