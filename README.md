@@ -104,14 +104,6 @@ the 300 uA goal at ff_hot (379.6 uA, stretch row i_active_corners); the specific
 tt only. The crossings (doc/crossings.md, make crossings on 9b7d52e) miss no row; i_active, judged at tt
 only, reads 334.6 uA there at ff, 125 C, 3.0 V.
 
-Wake-up under mismatch (design review MR10; signoff sim wakeup on commit e1a2bc2, not yet a CI
-run): the 10-sample run at ss_cold (row ready_margin_mismatch) reads ready_margin 0.649 us least
-(sample 7), mean 0.817 us, sigma 0.102 us; the output switch's gates reach their rails 0.828-1.152
-us before READY in those samples and 0.760-1.332 us at the five corners (row gates_before_ready);
-a code step taken at READY's rise settles within 0.469-0.968 us at the corners (row
-step_at_ready); the wake-up overshoot is 20.6, 24.8, 19.0, 20.3 and 15.0 mV at the five corners
-and 19.1-35.5 mV over the mismatch samples. See doc/design-notes.md.
-
 The model (same run): at tt its INL differs from the extracted transistors' by 0.00033 LSB at most
 (code 64; model 0.1719 mV, transistors 0.1718 mV); the FHSS residual error is 5.63 to 5.82 kHz at
 the five corners against the table's own rounding of 6.67 kHz. The routed sequencer (same run,
@@ -119,6 +111,14 @@ ctrl_flow): 1991.9 um2 of standard cells, 161 cells (logic, clock tree and buffe
 tap cells), no route or antenna violation, setup slack 75.82 ns slow and 78.58 ns fast, hold slack
 0.8468 ns slow and 0.1144 ns fast, 5% derate. The datasheet (doc/datasheet.md) has each figure at
 each corner from the same run.
+
+Wake-up under mismatch (design review MR10; signoff sim wakeup on commit e1a2bc2, not yet a CI
+run): the 10-sample run at ss_cold (row ready_margin_mismatch) reads ready_margin 0.649 us least
+(sample 7), mean 0.817 us, sigma 0.102 us; the output switch's gates reach their rails 0.828-1.152
+us before READY in those samples and 0.760-1.332 us at the five corners (row gates_before_ready);
+a code step taken at READY's rise settles within 0.469-0.968 us at the corners (row
+step_at_ready); the wake-up overshoot is 20.6, 24.8, 19.0, 20.3 and 15.0 mV at the five corners
+and 19.1-35.5 mV over the mismatch samples. See doc/design-notes.md.
 
 The drawn ladder (doc/ladder-placement.md has the placement map): 201 x 281 um, 56,469 um2
 (isavo_ladder.area_um2, same run); 15 MSB legs in common centroid in the middle of one row of 52
