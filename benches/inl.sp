@@ -1,6 +1,7 @@
 ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
-* Code staircase in a transient: code n held from (n-1) tc + dl, read at n tc (design notes: .dc sweep).
-* Bit lines: pulse sources at VDDL, edges on the code steps. References through 10 ohm each.
+* Code staircase in a pseudo-transient: code n held from (n-1) tc + dl, read at n tc (design notes:
+* .dc sweep; CI on any machine). Bit lines: sources at VDDL, ramps on the code steps, through the
+* kit's buf_1. References through 10 ohm each.
 * Figures: README, section Measurements (inl).
 
 * ---- Include
@@ -9,23 +10,23 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
 .include lib/isavo_regout.spice
 
 * ---- Options
-* Gear integration: with the trapezoidal rule the large internal swings of the 63 -> 64 class of
-* steps still ring at the reading, up to 54 uV off the .dc sweep (holds of 2 us, tt); Gear, 4.3 uV.
-* KLU and trtol 50: the extracted ladder's coupling capacitors make the matrix dense, and the run
-* took 13 min at tt; with KLU and a looser step control 3.3 times faster, readings within 0.25 uV
-* of the default over codes 0-63 (scratch runs, tt) and the same figures over all codes (design notes).
-.options method=gear klu trtol=50
+* Each code is a pseudo-transient: backward-Euler steps (Gear of order 1) of up to ts, ts far longer
+* than any time constant of the macro, with the truncation-error control out of the way (trtol
+* 1e6): every step is in effect a DC solve started from the last one. A step whose Newton run
+* fails is cut and grows back. KLU: the extracted ladder's coupling capacitors make the matrix
+* dense. (Design notes: CI on any machine.)
+.options method=gear maxord=1 klu trtol=1e6
 
 * ---- Parameters (signoff's corner lines follow and win)
 .param vdd=3.3 vdd_lv=1.8
 .param vrefh=0.8 vrefl=0.1 rref=10
-* tc: hold per code; dl: code n is held over ((n-1) tc + dl, n tc + dl) and read at n tc;
-* tr: ramp of each register's input; the kit's buf_1 makes the line's own edge from it (1.7 ns
-* rise, 1.1 ns fall at tt against 0.4 / 0.2 ns from a 5 ns ramp). The readings are static: 200 ns
-* halves the run's iterations and moves no reading by more than 0.64 uV (tt, code 64) or 0.09 uV
-* (ff_hot) against 5 ns (scratch runs, design notes).
-.param tc=5u dl=0.1u tr=200n
+* ts: the longest step (1000 s: C/ts is far below gmin for every capacitor); tc = 3 ts: hold per
+* code; code n is held over ((n-1) tc + dl, n tc + dl) and read at n tc; the lines ramp over tr from
+* (n-1) tc + dl. The reading at n tc is interpolated between the last step at or before it and the
+* next: both lie within code n (ts < dl) and after its ramp (dl + tr < tc - ts).
+.param ts=1k tc={3*ts} dl={1.2*ts} tr={0.2*ts}
 .csparam tcs={tc}
+.csparam tss={ts}
 
 * ---- DUT
 * the 24 lines leave the logic through the kit's buf_1 on VDDL (register output stage)
@@ -54,35 +55,43 @@ rrl vrl0 VREFL {rref}
 vbias bias_en_l 0 {vdd_lv}
 vbuf  buf_en_l  0 {vdd_lv}
 vout_en out_en_l 0 {vdd_lv}
-* bit lines: code 0 at t = 0; code n from (n-1) tc + dl
-vt14 therm_l14 0 pulse(0 {vdd_lv} { 959*tc+dl} {tr} {tr} 1 2)
-vt13 therm_l13 0 pulse(0 {vdd_lv} { 895*tc+dl} {tr} {tr} 1 2)
-vt12 therm_l12 0 pulse(0 {vdd_lv} { 831*tc+dl} {tr} {tr} 1 2)
-vt11 therm_l11 0 pulse(0 {vdd_lv} { 767*tc+dl} {tr} {tr} 1 2)
-vt10 therm_l10 0 pulse(0 {vdd_lv} { 703*tc+dl} {tr} {tr} 1 2)
-vt9  therm_l9  0 pulse(0 {vdd_lv} { 639*tc+dl} {tr} {tr} 1 2)
-vt8  therm_l8  0 pulse(0 {vdd_lv} { 575*tc+dl} {tr} {tr} 1 2)
-vt7  therm_l7  0 pulse(0 {vdd_lv} { 511*tc+dl} {tr} {tr} 1 2)
-vt6  therm_l6  0 pulse(0 {vdd_lv} { 447*tc+dl} {tr} {tr} 1 2)
-vt5  therm_l5  0 pulse(0 {vdd_lv} { 383*tc+dl} {tr} {tr} 1 2)
-vt4  therm_l4  0 pulse(0 {vdd_lv} { 319*tc+dl} {tr} {tr} 1 2)
-vt3  therm_l3  0 pulse(0 {vdd_lv} { 255*tc+dl} {tr} {tr} 1 2)
-vt2  therm_l2  0 pulse(0 {vdd_lv} { 191*tc+dl} {tr} {tr} 1 2)
-vt1  therm_l1  0 pulse(0 {vdd_lv} { 127*tc+dl} {tr} {tr} 1 2)
-vt0  therm_l0  0 pulse(0 {vdd_lv} {  63*tc+dl} {tr} {tr} 1 2)
-vb5 bin_l5 0 pulse(0 {vdd_lv} {31*tc+dl} {tr} {tr} {32*tc-tr} {64*tc})
-vb4 bin_l4 0 pulse(0 {vdd_lv} {15*tc+dl} {tr} {tr} {16*tc-tr} {32*tc})
-vb3 bin_l3 0 pulse(0 {vdd_lv} { 7*tc+dl} {tr} {tr} { 8*tc-tr} {16*tc})
-vb2 bin_l2 0 pulse(0 {vdd_lv} { 3*tc+dl} {tr} {tr} { 4*tc-tr} { 8*tc})
-vb1 bin_l1 0 pulse(0 {vdd_lv} { 1*tc+dl} {tr} {tr} { 2*tc-tr} { 4*tc})
-vb0 bin_l0 0 pulse(0 {vdd_lv} { 0*tc+dl} {tr} {tr} { 1*tc-tr} { 2*tc})
+* bit lines: code 0 at t = 0; m, the code before the latest step (-1 before the first), and r, that
+* step's ramp (0 to 1 over tr), as node voltages; each line is its bit of code m, moved by r to its
+* bit of code m + 1. Functions of time alone, without breakpoints, so that the steps stay long.
+bcm cm 0 v = floor((time - {dl})/{tc})
+bcr cr 0 v = min((time - {dl} - {tc}*floor((time - {dl})/{tc}))/{tr}, 1)
+.func fth(x, k) {min(max(floor(x/64) - k, 0), 1)}
+.func fbin(x, w) {floor(x/w) - 2*floor(x/(2*w))}
+.func lth(k) {fth(floor(v(cm) + 0.5), k) + v(cr)*(fth(floor(v(cm) + 0.5) + 1, k) - fth(floor(v(cm) + 0.5), k))}
+.func lbin(w) {fbin(floor(v(cm) + 0.5), w) + v(cr)*(fbin(floor(v(cm) + 0.5) + 1, w) - fbin(floor(v(cm) + 0.5), w))}
+bt14 therm_l14 0 v = {vdd_lv}*lth(14)
+bt13 therm_l13 0 v = {vdd_lv}*lth(13)
+bt12 therm_l12 0 v = {vdd_lv}*lth(12)
+bt11 therm_l11 0 v = {vdd_lv}*lth(11)
+bt10 therm_l10 0 v = {vdd_lv}*lth(10)
+bt9  therm_l9  0 v = {vdd_lv}*lth(9)
+bt8  therm_l8  0 v = {vdd_lv}*lth(8)
+bt7  therm_l7  0 v = {vdd_lv}*lth(7)
+bt6  therm_l6  0 v = {vdd_lv}*lth(6)
+bt5  therm_l5  0 v = {vdd_lv}*lth(5)
+bt4  therm_l4  0 v = {vdd_lv}*lth(4)
+bt3  therm_l3  0 v = {vdd_lv}*lth(3)
+bt2  therm_l2  0 v = {vdd_lv}*lth(2)
+bt1  therm_l1  0 v = {vdd_lv}*lth(1)
+bt0  therm_l0  0 v = {vdd_lv}*lth(0)
+bb5 bin_l5 0 v = {vdd_lv}*lbin(32)
+bb4 bin_l4 0 v = {vdd_lv}*lbin(16)
+bb3 bin_l3 0 v = {vdd_lv}*lbin(8)
+bb2 bin_l2 0 v = {vdd_lv}*lbin(4)
+bb1 bin_l1 0 v = {vdd_lv}*lbin(2)
+bb0 bin_l0 0 v = {vdd_lv}*lbin(1)
 
 * ---- Probe and control
 .control
 set num_threads=1
 save v(VOUT)
 let tstop = 1023.5*tcs
-tran $&tcs $&tstop 0 $&tcs
+tran $&tcs $&tstop 0 $&tss
 .endc
 .include meas/inl.meas
 .include meas/endpoint_fit.meas
