@@ -10,21 +10,21 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
 .include lib/isavo_regout.spice
 
 * ---- Options
-* Each code is a pseudo-transient: backward-Euler steps (Gear of order 1) of up to ts, ts far longer
-* than any time constant of the macro, with the truncation-error control out of the way (trtol
-* 1e6): every step is in effect a DC solve started from the last one. A step whose Newton run
-* fails is cut and grows back. KLU: the extracted ladder's coupling capacitors make the matrix
-* dense. (Design notes: CI on any machine.)
+* Each code is a pseudo-transient: backward-Euler steps (Gear of order 1) of up to ts, with the
+* truncation-error control out of the way (trtol 1e6), so that a step is in effect a DC solve
+* started from the last one; a step whose Newton run fails is cut and grows back. KLU: the extracted
+* ladder's coupling capacitors make the matrix dense. (Design notes: CI on any machine.)
 .options method=gear maxord=1 klu trtol=1e6
 
 * ---- Parameters (signoff's corner lines follow and win)
 .param vdd=3.3 vdd_lv=1.8
 .param vrefh=0.8 vrefl=0.1 rref=10
-* ts: the longest step (1000 s: C/ts is far below gmin for every capacitor); tc = 3 ts: hold per
-* code; code n is held over ((n-1) tc + dl, n tc + dl) and read at n tc; the lines ramp over tr from
-* (n-1) tc + dl. The reading at n tc is interpolated between the last step at or before it and the
-* next: both lie within code n (ts < dl) and after its ramp (dl + tr < tc - ts).
-.param ts=1k tc={3*ts} dl={1.2*ts} tr={0.2*ts}
+* ts: the longest step, 10 us, tens of the buffer's closed-loop time constants (longer steps cost
+* more at ff_hot and fs_cold: design notes); tc = 5 ts: hold per code; code n is held over
+* ((n-1) tc + dl, n tc + dl) and read at n tc; the lines ramp over tr from (n-1) tc + dl. The reading
+* at n tc is interpolated between the last step at or before it and the next: both lie within code
+* n (ts < dl), at least two full steps after its ramp (dl + tr + 2 ts < tc - ts).
+.param ts=10u tc={5*ts} dl={1.05*ts} tr={0.25*ts}
 .csparam tcs={tc}
 .csparam tss={ts}
 

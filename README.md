@@ -127,10 +127,12 @@ run's own endpoint LSB, (V(1023) - V(0))/1023, from V(0) and V(1023) read in the
 figures": the measurement prints its reason, ending "no figures", and ends ngspice with exit status
 1. A failed ngspice `meas` keeps its old value, so each measured value starts at 1e9 and is checked.
 
-**inl** (rows inl, inl_mismatch, and the stretch rows dnl_max, dnl_min). The code steps every
-tc = 5 us (each register's buf_1 driven by a 200 ns ramp: the readings are static); V(k) is VOUT
-at k tc. meas/inl.meas takes the readings and checks them; the endpoint fit
-(meas/endpoint_fit.meas) is shared with the ladder bench.
+**inl** (rows inl, inl_mismatch, and the stretch rows dnl_max, dnl_min). The readings are static,
+and each code is a pseudo-transient: backward-Euler steps of at most ts = 10 us, tens of the
+buffer's closed-loop time constants, each in effect a DC solve started from the last one; the code
+steps every tc = 5 ts through each register's buf_1, and V(k) is VOUT at k tc, interpolated between
+two steps of code k, at least two full steps after its step. meas/inl.meas takes the readings and checks them; the
+endpoint fit (meas/endpoint_fit.meas) is shared with the ladder bench.
 - inl_mv: max over k of |INL(k)|, INL(k) = V(k) - V(0) - k LSB; inl_code: the first k where it is largest.
 - dnl_max_lsb, dnl_min_lsb: the largest and least DNL(k) = (V(k) - V(k-1))/LSB - 1, k = 1 to 1023.
 - lsb_mv: the endpoint LSB.
