@@ -7,8 +7,9 @@ ISAVO vddl_off -- power-up with VDDL at 0: VREFH current and VOUT
 
 * ---- Options
 * Gear: under the trapezoidal rule the startup deck's supply current kept an offset of up to 6%
-* for 250 us after its step (ss, -40 C, 3.6 V; scratch runs); under Gear it settled in 0.06 us
-.options method=gear
+* for 250 us after its step (ss, -40 C, 3.6 V; scratch runs); under Gear it settled in 0.06 us.
+* KLU: the extracted ladder's coupling capacitors make the matrix dense (design notes: CI on any machine)
+.options method=gear klu
 
 * ---- Parameters (defaults for a hand run; the corner's .param lines come later and win)
 .param vdd=3.3
