@@ -31,7 +31,17 @@ vrefh refh 0 0.8
 rrefh refh VREFH 10
 vrefl refl 0 0.1
 rrefl refl VREFL 10
-vclk clk_u 0 pulse(0 1 50n 1n 1n 49n 100n)
+* CLK from the event-driven side: a NOR gate fed back on itself with 50 ns each way, held low until
+* 1 ps, rises at 50 ns + k 100 ns; a bridge makes its 1 ns edges, as a pulse source would, but
+* without the source's breakpoints, which cut the analog step to a tenth after each of its 4 corners
+* a cycle (design notes: CI on any machine)
+vclkrel clkrel_u 0 pwl(0 1 1p 0)
+aclkrel [clkrel_u] [d_clkrel] clk_rel
+.model clk_rel adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-15 fall_delay=1e-15
+aclkosc [d_clkrel d_clko] d_clko clk_osc
+.model clk_osc d_nor rise_delay=50n fall_delay=50n
+aclk [d_clko] [clk_u] clk_out
+.model clk_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 bclk clk 0 v = v(clk_u) * v(vddl)
 vrst rst_u 0 pwl(0 0 6u 0 6.001u 1 142u 1 142.001u 0 144u 0 144.001u 1)
 brst rst_n 0 v = v(rst_u) * v(vddl)
