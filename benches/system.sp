@@ -34,11 +34,14 @@ rrefl refl VREFL 10
 * CLK from the event-driven side: a NOR gate fed back on itself with 50 ns each way, held low until
 * 1 ps, rises at 50 ns + k 100 ns; a bridge makes its 1 ns edges, as a pulse source would, but
 * without the source's breakpoints, which cut the analog step to a tenth after each of its 4 corners
-* a cycle (design notes: CI on any machine)
-vclkrel clkrel_u 0 pwl(0 1 1p 0)
+* a cycle (design notes: CI on any machine). The hold is low at t = 0 and inverted, so that the
+* event-driven operating point starts from settled nodes.
+vclkrel clkrel_u 0 pwl(0 0 1p 1)
 aclkrel [clkrel_u] [d_clkrel] clk_rel
 .model clk_rel adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-15 fall_delay=1e-15
-aclkosc [d_clkrel d_clko] d_clko clk_osc
+aclkhold d_clkrel d_clkhold clk_hold
+.model clk_hold d_inverter rise_delay=1e-15 fall_delay=1e-15
+aclkosc [d_clkhold d_clko] d_clko clk_osc
 .model clk_osc d_nor rise_delay=50n fall_delay=50n
 aclk [d_clko] [clk_u] clk_out
 .model clk_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
