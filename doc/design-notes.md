@@ -294,3 +294,156 @@ fhss, the logic's) prints into command.log, so the first make plots after the me
 isavo_fhss.png undrawn ("no run.log beside the channel table") and the tables would have shown the
 model and the logic as not run. Fix: both read command.log where there is no run.log; the FHSS plot
 was then drawn by doc/plots.py from the same make plots runs (build/plots/fhss, tree of 21e3dbc).
+
+## Issue: CI on any machine
+
+**Where CI's CPU time went (design review MR8).** The CI run of 5010092 (`bash .ci/run` on a clean
+clone, beside other work on the 8-core machine) took 7026 CPU-s (117 CPU-minutes: 6951 s user, 75 s
+system) in 1778 s; it failed only at tests/run-doc, for want of matplotlib. Its run folders' times
+(start of each run to its last file, summed; the machine was loaded about twofold, so these are
+wall, not CPU, seconds) put the INL bench's 35 runs at 38% (5362 s), the system bench's five at 24%
+(3447 s, 689 s a run: ff_hot, fs_cold and ss_cold take longer than tt's 208 CPU-s), stability's 20
+runs at 11%, vddl_off's 60 at 7%, then the ladder configuration, supply, wakeup, the two analog
+faults, settle, startup, fhss, model and the flow at 1-3% each.
+
+**The INL bench: a pseudo-transient.** The readings are static, so each code is now a
+pseudo-transient: backward-Euler steps (Gear, maxord 1) of at most ts = 10 us with the
+truncation-error control out of the way (trtol 1e6), the code stepping every tc = 5 ts, and the bit
+lines made by B-sources, functions of time alone, so that no source breakpoint cuts the steps (a
+pulse source's corner cuts the next step to a tenth). A code step is one Newton run from the last
+code's state; the reading at n tc is interpolated between two steps of code n, at least two full
+steps after its step. Single runs (signoff sim inl --samples 0 -j 1, CPU seconds user + system, the
+old bench on 5010092 in a clean clone, the new on 5d7bedd, same machine and load):
+
+| corner | old bench, CPU-s | new bench, CPU-s |
+|---|---|---|
+| tt | 68 | 35 |
+| ss_cold | 66 | 37 |
+| ff_hot | 89 | 263 |
+| fs_cold | 174 | 80 |
+| fs_hot | 72 | 37 |
+| tt, 30 mismatch samples and the nominal run (-j 1 new, -j 2 old) | 2230 | 1123 |
+
+What was tried on the way, each a scratch run of the same deck at the named corner (direct ngspice
+on signoff's run.sp with `rusage`), and not taken:
+- Steps of 1000 s (C/ts far below gmin), three a code: 24,634 Newton iterations and 33 CPU-s at tt
+  against 26,684 (36 s) with four a code, same readings within 0.002 uV; but at fs_cold the run took
+  406 s and at ff_hot more than 10 minutes. After many code steps (and after some quiet ones) the
+  Newton run failed at the full step, the step was cut by 8 again and again down to 1e-6 s or less,
+  and regrew by at most 2 a step, about 30 steps back to 1000 s. The step pattern fits the device
+  models' predictor: each MOSFET's first guess at a step extrapolates its last step, and a step
+  after a code step extrapolates the whole latch flip. A larger Newton limit did not help: itl4 =
+  100 (1000 s steps, fs_cold) still ran over 5 minutes, itl4 = 50 (10 us steps, fs_cold, first 64
+  codes) gave the same 8,303 iterations. Steps of 100 us, 10 us and 2 us at ff_hot (first 64 codes):
+  27,877, 22,177 and 19,882 iterations with 229, 178 and 150 rejected steps: every length fails
+  there; fs_cold (64 codes) took 11,058 iterations at 100 us and 8,303 at 10 us. 10 us was taken: at
+  tt it costs 36.9 s against 36.4 s at 100 us, and it keeps the regrowth short. 2 us was not tried
+  at the other corners for lack of time.
+- Gear of order 2 instead of 1: 30,776 iterations against 26,684 (tt, 1 ms steps).
+- Device bypass (`.options bypass=1`): 27 s instead of 40 s at tt, but a false operating point (V(0)
+  = 1.10 V): not usable.
+- The bit lines ramped over a whole step instead of within one: 45,579 iterations and 136 rejected
+  steps against 26,684 (tt): a latch driven slowly through its threshold is harder for Newton than a
+  step.
+- Fewer matrix entries: the matrix is not the cost. At tt, of 39.7 s, device evaluation took 29.6 s,
+  factoring 5.5 s and solving 1.5 s (3136 equations, 23,051 non-zeroes with KLU).
+- A .dc sweep: not tried again (the notes of milestone one above).
+
+The price is ff_hot: 263 CPU-s against 89 s, since most of its code steps fail Newton at the full
+step. CI runs 31 INL runs at tt and one at each other corner, so the bench's share falls from about
+2630 to 1540 CPU-s on this machine (the single runs above).
+
+INL comparison, the old bench against the new on the same circuits: all five corners (signoff sim
+inl --corner C --samples 0) and the 30 mismatch samples (signoff sim inl --corner tt --samples 30),
+old on 5010092 in a clean clone, new with benches/inl.sp of 5d7bedd (unchanged since). Differences
+in uV; the largest |dV(k)| is the largest difference of any single reading, with its code.
+
+| run | inl_mv old (mV) | inl_mv new (mV) | new - old (uV) | largest reading difference, uV (code) | CPU-s old / new |
+|---|---|---|---|---|---|
+| tt | 0.1718456 | 0.1718616 | +0.016 | 0.52 (64) | 68 / 35 |
+| ss_cold | 0.1526086 | 0.1528235 | +0.215 | 2.84 (576) | 66 / 37 |
+| ff_hot | 0.1866980 | 0.1866906 | -0.007 | 0.09 (768) | 89 / 263 |
+| fs_cold | 0.1816048 | 0.1816616 | +0.057 | 0.46 (64) | 174 / 80 |
+| fs_hot | 0.1744362 | 0.1744431 | +0.007 | 0.37 (64) | 72 / 37 |
+| tt sample 1 | 0.3760767 | 0.3760855 | +0.009 | 0.41 (64) |  |
+| tt sample 2 | 0.2254746 | 0.2254683 | -0.006 | 0.58 (64) |  |
+| tt sample 3 | 0.2681569 | 0.2681764 | +0.020 | 0.55 (64) |  |
+| tt sample 4 | 0.1964011 | 0.1964181 | +0.017 | 0.51 (64) |  |
+| tt sample 5 | 0.3881454 | 0.3881767 | +0.031 | 0.77 (64) |  |
+| tt sample 6 | 0.2916912 | 0.2916874 | -0.004 | 0.54 (64) |  |
+| tt sample 7 | 0.4131963 | 0.4131984 | +0.002 | 0.70 (64) |  |
+| tt sample 8 | 0.1874904 | 0.1874778 | -0.013 | 0.67 (32) |  |
+| tt sample 9 | 0.2069452 | 0.2069589 | +0.014 | 0.49 (64) |  |
+| tt sample 10 | 0.2113557 | 0.2113669 | +0.011 | 0.42 (64) |  |
+| tt sample 11 | 0.2190073 | 0.2190090 | +0.002 | 0.73 (64) |  |
+| tt sample 12 | 0.2852886 | 0.2852572 | -0.031 | 0.66 (64) |  |
+| tt sample 13 | 0.2209337 | 0.2209541 | +0.020 | 0.53 (64) |  |
+| tt sample 14 | 0.2520018 | 0.2520048 | +0.003 | 0.52 (64) |  |
+| tt sample 15 | 0.2597174 | 0.2597183 | +0.001 | 0.73 (64) |  |
+| tt sample 16 | 0.2570294 | 0.2570059 | -0.023 | 0.51 (64) |  |
+| tt sample 17 | 0.2313381 | 0.2313397 | +0.002 | 0.55 (64) |  |
+| tt sample 18 | 0.3389639 | 0.3389769 | +0.013 | 0.46 (64) |  |
+| tt sample 19 | 0.3275118 | 0.3274991 | -0.013 | 0.30 (64) |  |
+| tt sample 20 | 0.2250047 | 0.2250076 | +0.003 | 0.51 (64) |  |
+| tt sample 21 | 0.2625406 | 0.2625213 | -0.019 | 0.37 (64) |  |
+| tt sample 22 | 0.2188903 | 0.2189193 | +0.029 | 0.77 (64) |  |
+| tt sample 23 | 0.3359058 | 0.3359213 | +0.015 | 0.50 (64) |  |
+| tt sample 24 | 0.3815357 | 0.3815180 | -0.018 | 0.41 (64) |  |
+| tt sample 25 | 0.2357921 | 0.2357602 | -0.032 | 0.67 (64) |  |
+| tt sample 26 | 0.2104354 | 0.2104386 | +0.003 | 0.51 (32) |  |
+| tt sample 27 | 0.2396884 | 0.2396652 | -0.023 | 0.53 (64) |  |
+| tt sample 28 | 0.2634641 | 0.2634509 | -0.013 | 0.63 (64) |  |
+| tt sample 29 | 0.3347461 | 0.3347486 | +0.003 | 0.51 (64) |  |
+| tt sample 30 | 0.2237009 | 0.2237029 | +0.002 | 0.56 (64) |  |
+
+largest |inl_mv difference| 0.215 uV; largest single-reading difference 2.84 uV
+
+Every corner's inl_mv and every sample's agrees with the old bench within 0.22 uV (ss_cold; within
+0.032 uV at tt and in every sample), the worst codes are the same, and no single reading moves by
+more than 2.84 uV (ss_cold, code 576, an MSB step; elsewhere 0.77 uV or less, at code 64): most likely the old bench's 5 us holds left the largest steps a little short of
+final (not checked further). The samples' mean, sigma and largest are unchanged (0.2696, 0.0634 and 0.4132
+mV). The model bench, which runs benches/inl.sp itself, reads inl_err_lsb = 0.00013 LSB (code 32) at
+tt against 0.00033 LSB (code 64) in the CI run of 5010092: the model now agrees better with the
+transistors' readings, whose code-64 residue is gone (signoff sim model at tt on 222b0ed, 55 CPU-s).
+
+**The system bench: CLK without breakpoints.** CLK was a pulse source; each of its four corners a
+cycle is a breakpoint, after which ngspice cuts the step to a tenth and grows it back by doubling,
+about 1540 cycles in the 154 us run. It is now made on the event-driven side, a NOR gate fed back on
+itself with 50 ns delays (held by a release line for the first picosecond) through a bridge with the
+same 1 ns edges at the same times, scaled by VDDL as before; the macro's own pins are unchanged. The
+first try held the gate with its release high at t = 0, and the event-driven operating point did not
+converge ("Too many iteration passes in event-driven circuits", the run aborted): the release now
+starts low and is inverted. The 10 ns step limit stays: with 50 ns (a toy deck of the same clock)
+the bridge's 1 ns edge was no longer resolved: CLK's crossing, read from the run's points,
+moved from 50.5 to 52.5 ns, past EN's change 2 ns after the edge. Single runs, CPU-s old / new:
+203 / 158 at tt, 222 / 190 at ss_cold (the slowest corner; old on 5010092, new on 222b0ed). Every
+figure is the same to the printed digits (misses 0, each phase's checks, v0, v1023, the 14 codes,
+READY's VOUT) but READY's time, 0.3 ns later (ready_us 4.30069 -> 4.30099 us at tt, 4.30079 ->
+4.30109 us at ss_cold: CLK's bridge crossing moved within its edge), and the phase-A VREFH current,
+81.272 -> 81.273 pA at tt and 67.202 -> 67.205 pA at ss_cold.
+
+**vddl_off: KLU.** The bench had the extracted ladder without KLU. At fs_cold (the row's corner) 8.6
+CPU-s against 9.3 s a run (old on 5010092, new on e0899bd), iref_ua 67.215 -> 67.221 pA, ivdda_ua
+0.971 -> 0.971 nA, vout_mv unchanged: reading noise.
+
+**CI's own step.** .ci/run now installs matplotlib from pip into the python3 that make calls when it
+lacks it (with --break-system-packages where that python3 is Debian's, marked EXTERNALLY-MANAGED),
+which the CI run of 5010092 lacked (tests/run-doc failed there), and prints its wall time and its
+CPU time (user + system of itself and every child it waited for, from /proc/self/stat) at its end,
+pass or fail. The install step was tried with an empty HOME on this machine (matplotlib 3.11.2 into
+python3 3.11.7; tests/run-doc then passed 13 of 13), and matplotlib was uninstalled again.
+benches/model/__pycache__ left the repository and is ignored.
+
+**Not done in this issue, with what was seen.** The new CI's CPU time is estimated, not measured:
+the run of 5010092 took 117 CPU-minutes; the INL runs save about 1090 CPU-s (2630 -> 1540 for the 35
+runs, from the single runs above), the model bench's own INL run about 33 s, the system bench about
+15-22% of its 1690 CPU-s (about 300 s), vddl_off about 45 s: about 93 CPU-minutes, over the aim of
+60-70; with the new work's 50, about 143, over the issue's 120. Left for the next step, largest
+first: the system bench (each run still has at least 15,410 steps from its 10 ns limit; feeding
+d_clk to the logic directly, inside isavo_ctrl_x, would let the limit go, but another change adds a
+pin there now); the stability bench (20 runs, about 11% of the CPU: each of its six passes solves
+the operating point three times from cold, once by op and once inside each ac); the INL bench at
+ff_hot (263 s of its 1500 s); settle, wakeup and startup keep their step limits, which their
+measurements' definitions name (README, Measurements); supply's 20 ns limit bounds vout_pd_mv, the
+largest |VOUT| over a window. How many jobs signoff runs at once was not measured here and is left
+at its default (the cores).
