@@ -8,6 +8,11 @@
 //
 //   VOUT_final = (vlad - vos(vlad)) / beta * T(vo) / (1 + T(vo))
 //
+// Supply monitor (isavo_mon): with VDDL under vddl_trip or VDDA under VDDL + vdda_margin every shifter is
+// reset (every leg on VREFL; bias, buffer and switch off; the pin held low); pok_l, the line into
+// the sequencer, rises t_pok after both supplies are back, so that the sequencer starts again from
+// its reset and wakes in its order.
+//
 // Dynamics on a fixed 10 ns step: code changes settle as one pole, tau_settle; after out_en rises
 // with the buffer ready, the soft-closing switch conducts after t_dead and VOUT then settles with
 // tau_settle, t_dead chosen so that VOUT is within 1 LSB of full scale at t_wake after out_en;
@@ -27,11 +32,10 @@ module isavo_model (
   output real         VOUT,                           // volts at the pin
   input  logic [14:0] therm_l,                        // 1.8 V lines as in isavo_analog (therm_l14..0)
   input  logic [5:0]  bin_l,
-  input  logic        bias_en_l, buf_en_l, out_en_l
+  input  logic        bias_en_l, buf_en_l, out_en_l,
+  output logic        pok_l                           // VDDA in range and VDDL present, delayed
 );
   localparam real DT_NS = 10.0;     // fixed time step of the dynamics
-  localparam real VDDA_MIN = 2.5;   // below this the analog side is off (pin low)
-  localparam real VDDL_MIN = 0.9;   // below this every shifter resolves off (plan: enables PD dominant)
   localparam int  NLG = 15;         // buffer grid: vo = 0.2 + 0.1 i V (T), vin = 0.1 + 0.05 i V (vos)
 
   // ---- parameters (SI units)
@@ -51,6 +55,9 @@ module isavo_model (
   real t_wake;        // out_en rising to VOUT within 1 LSB of full scale, s
   real t_bias;        // bias_en rising to the bias settled, s
   real tau_pd;        // pull-down time constant of the pin, s
+  real vdda_margin;   // the monitor's VDDA-good compare: VDDA above VDDL + vdda_margin (|Vtp|), V
+  real vddl_trip;     // the monitor's VDDL threshold, V
+  real t_pok;         // both supplies back to pok_l rising, s
 
   task automatic set_defaults;
     // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt (run folder
@@ -73,6 +80,10 @@ module isavo_model (
     t_wake     = 1.0582e-6;
     t_bias     = 144.5e-9;
     tau_pd     = 28.84e-9;
+    // the supply monitor: SUPPLY_MONITOR_FIGURES
+    vdda_margin = 0.8;
+    vddl_trip  = 0.9;
+    t_pok      = 2.0e-6;
   endtask
 
   // ---- parameter file: "name value" lines
@@ -92,6 +103,9 @@ module isavo_model (
     else if (name == "t_wake")     t_wake = v;
     else if (name == "t_bias")     t_bias = v;
     else if (name == "tau_pd")     tau_pd = v;
+    else if (name == "vdda_margin") vdda_margin = v;
+    else if (name == "vddl_trip")  vddl_trip = v;
+    else if (name == "t_pok")      t_pok = v;
     else begin
       // indexed names: r_leg_K, r_bit_J, r_ser_J, loop_gain_I, vos_I (one or two decimal digits)
       set_param = 0;
@@ -246,6 +260,7 @@ module isavo_model (
   real vh_prev, vl_prev;
   real vlad, vo_final;                  // the code's static vlad and vo
   real t_bias_on, t_out_on;             // when bias_en and out_en rose, ns (-1: off)
+  real t_sup_on;                        // since when both supplies are in range, ns (-1: not)
   real t_dead_ns, vout_r, a_set, a_pd;
   bit  bias_ready, collapsed, sw_on, first;
 
@@ -254,7 +269,8 @@ module isavo_model (
     set_defaults();
     if ($value$plusargs("isavo_params=%s", file)) read_params(file);
     vout_r = 0.0; collapsed = 0; first = 1;
-    t_bias_on = -1.0; t_out_on = -1.0;
+    t_bias_on = -1.0; t_out_on = -1.0; t_sup_on = -1.0;
+    pok_l = 1'b0;
     // soft-closing switch: dead time, then one pole; within 1 LSB of full scale at t_wake (one
     // step early, so that the sampled dynamics are inside 1 LSB at t_wake itself)
     t_dead_ns = (t_wake - tau_settle * $ln(VFS_NOM / LSB_NOM)) * 1e9 - DT_NS;
@@ -265,9 +281,11 @@ module isavo_model (
   end
 
   always #(DT_NS) begin
-    vdda_ok = (VDDA - VSS) > VDDA_MIN;
-    vddl_ok = (VDDL - VSS) > VDDL_MIN;
-    // enable shifters resolve off with VDDL low; an unknown line counts as off
+    // the supply monitor resets every shifter while a supply is out; an unknown line counts as off
+    vdda_ok = (VDDA - VDDL) > vdda_margin;
+    vddl_ok = (VDDL - VSS) > vddl_trip;
+    if (!(vdda_ok && vddl_ok)) t_sup_on = -1.0; else if (t_sup_on < 0.0) t_sup_on = $realtime;
+    pok_l = t_sup_on >= 0.0 && $realtime - t_sup_on >= t_pok * 1e9;
     bias_en = vdda_ok && vddl_ok && (bias_en_l === 1'b1);
     buf_en  = vdda_ok && vddl_ok && (buf_en_l === 1'b1);
     out_en  = vdda_ok && vddl_ok && (out_en_l === 1'b1);

@@ -15,7 +15,11 @@
 //             2 (VREFL + (VREFH - VREFL) CODE/1024); every READY rise is judged.
 // The scenarios: reset with EN low and CODE moving; wake-up at 1023; codes; power-down after
 // activity; EN dropped before and after out_en; an EN glitch and a real EN drop, then a full
-// wake-up; codes changing during wake-up; RST_N before READY and after it.
+// wake-up; codes changing during wake-up; RST_N before READY and after it; then the supplies:
+// VDDL lost while awake and back with EN still high, and VDDA arriving after VDDL with EN high.
+// The sequencer's line pok comes from the model's supply monitor (pok_l): low, it clears the
+// sequencer as RST_N does; it must stay low for at least two edges after VDDL is back, no output
+// may be high while it is low, and READY never comes while VDDA is out of range.
 `timescale 1ns/1ps
 module isavo_ctrl_tb;
   // The plan's counts (architecture, Blocks and ports), in edges of the 100 ns CLK.
@@ -28,13 +32,14 @@ module isavo_ctrl_tb;
   logic [9:0]  code = '0;
   logic [14:0] therm;
   logic [5:0]  bin;
-  logic        bias_en, buf_en, out_en, ready;
+  logic        bias_en, buf_en, out_en, ready, pok;
   real         vout;
+  real         vdda = 3.3, vddl = 1.8;   // the supplies, moved by the last two scenarios
 
-  isavo_ctrl dut (.clk, .rst_n, .pok(1'b1), .en, .code, .therm, .bin, .bias_en, .buf_en, .out_en, .ready);
-  isavo_model model (.VDDA(3.3), .VDDL(1.8), .VSS(0.0), .VREFH(VREFH), .VREFL(VREFL), .VOUT(vout),
+  isavo_ctrl dut (.clk, .rst_n, .pok, .en, .code, .therm, .bin, .bias_en, .buf_en, .out_en, .ready);
+  isavo_model model (.VDDA(vdda), .VDDL(vddl), .VSS(0.0), .VREFH(VREFH), .VREFL(VREFL), .VOUT(vout),
                      .therm_l(therm), .bin_l(bin), .bias_en_l(bias_en), .buf_en_l(buf_en),
-                     .out_en_l(out_en));
+                     .out_en_l(out_en), .pok_l(pok));
 
   initial begin #50; forever #(T_CLK / 2) clk = ~clk; end   // rising edges at 50 + k 100 ns
 
@@ -61,13 +66,14 @@ module isavo_ctrl_tb;
   int ne = 0;
   always @(posedge clk) ne++;
 
-  // ---- reference of the synchronised EN from the pins (plan: RST_N released through two
+  // ---- reference of the synchronised EN from the pins (plan: RST_N and pok released through two
   // flops, EN through two flops cleared by it); the code lines it implies, one edge later
   logic r_rst1, r_rst2, r_en1, r_en2;
   logic [14:0] exp_therm;
   logic [5:0]  exp_bin;
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n) {r_rst2, r_rst1} <= 2'b00; else {r_rst2, r_rst1} <= {r_rst1, 1'b1};
+  wire  r_clr_n = rst_n & pok;
+  always @(posedge clk or negedge r_clr_n)
+    if (!r_clr_n) {r_rst2, r_rst1} <= 2'b00; else {r_rst2, r_rst1} <= {r_rst1, 1'b1};
   always @(posedge clk or negedge r_rst2)
     if (!r_rst2) {r_en2, r_en1} <= 2'b00; else {r_en2, r_en1} <= {r_en1, en};
   always @(posedge clk or negedge r_rst2)
@@ -106,6 +112,21 @@ module isavo_ctrl_tb;
       check(absr(vout) < 10e-3, $sformatf("pin not held low: VOUT %0.4f V, out_en low for %0.0f ns",
                                            vout, $realtime - t_out_low));
     {p_bias, p_buf, p_out, p_ready} = {bias_en, buf_en, out_en, ready};
+  end
+
+  // ---- the supply line: every output 0 while pok is low (checked 1 ns after it falls and at
+  // every falling edge); no READY while VDDA is under its range (3.0 V); pok low for at least two
+  // rising edges after VDDL came back over 1.62 V
+  int  pok_edges_low = 0;           // rising edges seen with pok low since VDDL came back
+  bit  vddl_back = 0;
+  always @(negedge pok) begin #1 all_low("1 ns after pok fell"); end
+  always @(negedge clk) if (!pok) all_low("pok low");
+  always @(negedge clk) check(!ready || vdda >= 3.0, $sformatf("READY high with VDDA at %0.2f V", vdda));
+  always @(posedge clk) if (vddl_back && !pok) pok_edges_low++;
+  always @(posedge pok) if (vddl_back) begin
+    check(pok_edges_low >= 2, $sformatf("pok rose %0d rising edges after VDDL came back, expected 2 or more",
+                                        pok_edges_low));
+    vddl_back = 0;
   end
 
   // ---- READY rise: VOUT within 1 LSB of its final value, the final on the ideal line
@@ -154,6 +175,16 @@ module isavo_ctrl_tb;
     check(absr(vout - ideal(c)) <= 2.0 * LSB,
           $sformatf("VOUT %0.5f V after %0d edges at code %0d, %0.2f LSB off the ideal %0.5f V",
                     vout, n, c, (vout - ideal(c)) / LSB, ideal(c)));
+  endtask
+  // pok rises between edges or on one (the model moves it on its 10 ns grid): the reset release
+  // takes two edges and EN's synchroniser three, so bias_en rises on the fifth or sixth edge
+  task automatic wake_after_pok(input string when);
+    bit came;
+    int e_pok;
+    @(posedge pok); e_pok = ne; t_en = $realtime; e_en = -1000;
+    wait_ready(60, came); check(came, $sformatf("no READY after %s", when));
+    check(e_bias - e_pok == 5 || e_bias - e_pok == 6,
+          $sformatf("bias_en rose %0d edges after pok (%s), expected 5 or 6", e_bias - e_pok, when));
   endtask
   task automatic all_low(input string when);
     check({bias_en, buf_en, out_en, ready} == 4'b0000 && therm == '0 && bin == '0,
@@ -245,9 +276,37 @@ module isavo_ctrl_tb;
     set_en(0); rst_n = 1'b1; after_edge(30);
     all_low("power-down after reset released with EN low");
 
-    // READY rises: the wake-ups at 1023, after the EN drop, with codes changing, after RST_N.
-    check(ready_rises == 4 && ready_judged == ready_rises,
-          $sformatf("%0d READY rises judged of %0d, expected 4", ready_judged, ready_rises));
+    // ---- VDDL lost while awake (READY high at code 777): pok falls and clears the sequencer at
+    // once; VDDL back with EN still high: pok stays low two edges or more, then a full wake-up in
+    // its order (bias_en on the fifth edge after pok rises: two of reset release, three of EN).
+    code = 10'd777; set_en(1);
+    wait_ready(50, came); check(came, "no READY before the VDDL loss");
+    after_edge(55);
+    for (int k = 1; k <= 18; k++) begin vddl = 1.8 - 0.1 * k; #50; end   // 1.8 V to 0 in 0.9 us
+    check(!pok, "pok still high with VDDL at 0");
+    after_edge(40);                     // 4 us without VDDL; the pin monitored low
+    all_low("VDDL at 0 for 4 us");
+    for (int k = 1; k <= 18; k++) begin vddl = 0.1 * k; #50; end          // back in 0.9 us
+    vddl_back = 1; pok_edges_low = 0;
+    wake_after_pok("VDDL came back with EN high");
+    after_edge(55);
+
+    // ---- VDDA lost with EN low, EN raised while it is out, VDDA back 10 us later: nothing wakes
+    // and READY stays low until VDDA is in range; then the wake-up runs in its order.
+    set_en(0); after_edge(30);
+    vdda = 0.0; after_edge(5);
+    check(!pok, "pok high with VDDA at 0");
+    code = 10'd1023; set_en(1);
+    after_edge(100);                    // 10 us of EN high with VDDA at 0
+    all_low("EN high for 10 us with VDDA at 0");
+    for (int k = 1; k <= 33; k++) begin vdda = 0.1 * k; #30; end          // 0 to 3.3 V in 1 us
+    wake_after_pok("VDDA arrived with EN high");
+    after_edge(55);
+
+    // READY rises: the wake-ups at 1023, after the EN drop, with codes changing, after RST_N,
+    // before the VDDL loss, after VDDL came back, after VDDA arrived.
+    check(ready_rises == 7 && ready_judged == ready_rises,
+          $sformatf("%0d READY rises judged of %0d, expected 7", ready_judged, ready_rises));
     $display("ready_rises = %0d", ready_rises);
     $display("failures = %0d", failures);
     $display("ctrl_bench: end at %0.0f ns", $realtime);
