@@ -9,10 +9,11 @@ module isavo_model_codes;
   logic [14:0] therm_l;
   logic [5:0]  bin_l;
   logic        bias_en_l, buf_en_l, out_en_l;
+  logic        pok_l;   // the monitor's line to the sequencer; the codes are driven here directly
 
   isavo_model dut (.VDDA(VDDA), .VDDL(VDDL), .VSS(VSS), .VREFH(VREFH), .VREFL(VREFL), .VOUT(VOUT),
                    .therm_l(therm_l), .bin_l(bin_l),
-                   .bias_en_l(bias_en_l), .buf_en_l(buf_en_l), .out_en_l(out_en_l));
+                   .bias_en_l(bias_en_l), .buf_en_l(buf_en_l), .out_en_l(out_en_l), .pok_l(pok_l));
 
   // the register outputs of isavo_ctrl: thermometer of the 4 MSBs, the 6 LSBs binary
   task automatic apply(input int code);
