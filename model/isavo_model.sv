@@ -80,10 +80,13 @@ module isavo_model (
     t_wake     = 1.0582e-6;
     t_bias     = 144.5e-9;
     tau_pd     = 28.84e-9;
-    // the supply monitor: SUPPLY_MONITOR_FIGURES
-    vdda_margin = 0.8;
-    vddl_trip  = 0.9;
-    t_pok      = 2.0e-6;
+    // the supply monitor at tt: lok falls at VDDL 0.85 V (it rises again at 0.96 V; the model
+    // keeps one threshold), VDDA good trips at 2.29 V with VDDL at 1.8 V (a scratch deck of
+    // isavo_mon alone, commit eac22d7), pok_l held 1.71 us after VDDL is back at 1.6 V (supply_order
+    // bench, pok_hold_us at tt, signoff sim on eac22d7)
+    vdda_margin = 0.49;
+    vddl_trip   = 0.85;
+    t_pok       = 1.71e-6;
   endtask
 
   // ---- parameter file: "name value" lines
