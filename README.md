@@ -288,8 +288,13 @@ flow/ctrl_flow_figures.sh.
   1 us; at each READY rise VOUT within 1 LSB of its final (VOUT 5 us later) and that final within
   2 LSB of 2 (VREFL + (VREFH - VREFL) CODE/1024). Scenarios: reset with CODE moving; wake-up at 1023;
   eight codes; power-down after activity; EN dropped before and after out_en; an EN glitch between
-  edges and a drop over three edges; codes changing during wake-up; RST_N before and after READY.
-  ready_rises: the READY rises judged (4, all of them, or a failure).
+  edges and a drop over three edges; codes changing during wake-up; RST_N before and after READY;
+  VDDL lost while awake (1.8 V to 0 in 0.9 us, 4 us at 0) and back with EN high; VDDA lost with EN
+  low, EN raised, VDDA back 10 us later (0 to 3.3 V in 1 us). The sequencer's pok comes from the
+  model's supply monitor: every output 0 from 1 ns after pok falls and at each falling edge while it
+  is low; pok low for at least two rising edges after VDDL is back at 1.8 V; bias_en on the fifth or
+  sixth edge after pok rises (reset release and EN's synchroniser); READY never high with VDDA under
+  3.0 V. ready_rises: the READY rises judged (7, all of them, or a failure).
 - ctrl_reset (Icarus, four-state): unknown_outputs, the output bits (25) found X or Z, summed over
   samples 1 ns after RST_N falls, at each edge while it is low (EN and CODE unknown) and at each
   edge after its release with known inputs (wake-up, codes, power-down), at power-up and mid-run;
