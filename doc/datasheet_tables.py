@@ -72,6 +72,16 @@ SUPPLY = [
     ("VOUT in power-down, largest", "supply", "", "vout_pd_mv", "mV", ["vout_pd"]),
     ("VREFH current, VDDA up with VDDL at 0", "system", "", "iref_vddl_off_ua", "uA", ["vddl_off_iref"]),
     ("whole-macro checks missed (system bench)", "system", "", "misses", "", ["system", "system_tt"]),
+    ("VOUT 10 us after VDDL falls through 0.8 V, worse of 1 us and 100 us falls", "vddl_loss", "",
+     "vout_mv", "mV", ["vddl_loss_vout"]),
+    ("VDDA current then (mean of the 0.5 us before)", "vddl_loss", "", "ivdda_ua", "uA", ["vddl_loss_ivdda"]),
+    ("VDDA current, peak during the fall (about 1 ns wide)", "vddl_loss", "", "ipeak_ua", "uA", ["vddl_loss_ipeak"]),
+    ("READY rises before VDDA is in range", "supply_order", "", "ready_early", "", ["order_ready_early"]),
+    ("enables out of order after VDDA arrives or VDDL returns", "supply_order", "", "order_misses", "",
+     ["order_misses"]),
+    ("VOUT at READY from its final, after VDDA arrives or VDDL returns", "supply_order", "", "ready_lsb",
+     "LSB", ["order_ready_lsb"]),
+    ("pok held low after VDDL returns (from 1.6 V)", "supply_order", "", "pok_hold_us", "us", ["pok_hold"]),
 ]
 
 
@@ -204,7 +214,7 @@ def corner_table(runs, rows, lines):
 def mismatch_table(runs, rows):
     out = ["| row | figure | samples | mean | sigma | least | largest (where) | limit | state | netlist |",
            "|---|---|---|---|---|---|---|---|---|---|"]
-    for name in ("inl_mismatch", "vddl_off_mismatch"):
+    for name in ("inl_mismatch", "vddl_off_mismatch", "ready_margin_mismatch", "gates_before_ready_mismatch"):
         row = rows[name]
         vals = [(float(r["value"]), w) for (n, w), r in runs.values.items() if n == name]
         bench = row["figure"].split(".")[0]
