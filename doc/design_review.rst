@@ -3,8 +3,10 @@ ISAVO design review record
 
 The project's one record of the review findings: the design review of the plan (DR1-DR11, "ISAVO
 design review of the plan"), the second review of the plan (cases 1 and 2), the review of
-milestone one (MR1-MR6, "Review of milestone one"), and the findings of this project's own
-corner work (X1-X3) and of milestone three's model and sequencer (M1-M4). Each names its failing case, its severity (high: a binding row or the pin's
+milestone one (MR1-MR6, "Review of milestone one"), the review of milestone three (MR7-MR14,
+"Review of milestone three"), the review of the plan for the next two issues (P1-P5), and the
+findings of this project's own corner work (X1-X3) and of milestone three's model and sequencer
+(M1-M4). Each names its failing case, its severity (high: a binding row or the pin's
 safety could fail unseen; medium: a figure or a margin is wrong or unguarded; low: form), the fix or
 the reason for none, and the test or run that covers it. The figures that the rows print are in
 the README's results table, with the run that made them.
@@ -124,6 +126,101 @@ the README's results table, with the run that made them.
      - medium
      - shared measurement files (benches/meas) and 43 known-answer, order and garbled-input cases
      - make test (tests/run-meas), run by make check in CI
+   * - MR7
+     - on a machine where nothing was installed by hand, make check ended with status 2: tests/run-doc
+       imports matplotlib through doc/plots.py and .ci/run never installed it (case
+       doc_plots_inl_known; baseline run of 5010092 on a clean clone, status 2)
+     - high
+     - .ci/run installs matplotlib into the python3 that make calls (pip, from the registry), with an
+       empty HOME; the last CI run of the issue starts after uninstalling what was installed by hand
+     - .ci/run itself: the issue's CI run on a clean clone after pip uninstall (closing note)
+   * - MR8
+     - one CI run cost 292 CPU-minutes in the review's run (117 on a clean clone of 5010092 on this
+       machine kind with 8 cores): on a two-core machine over CI's 120-minute limit, with no room for
+       the blocks still to be drawn
+     - high
+     - benches made cheaper, no row, corner, sample count, limit or seed eased: the INL readings as a
+       pseudo-transient a code (every corner's and sample's inl_mv within 0.22 uV of the old bench),
+       the system bench's clock on the event-driven side, KLU in vddl_off, and the further cuts in
+       the design notes (Issue: CI on any machine); .ci/run prints its CPU-minutes and wall time
+     - the CPU-minutes that .ci/run prints at its end (at most 120 for this issue, 150 lasting)
+   * - MR9
+     - VDDL lost while awake left the macro on: 14 us after VDDL reached 0 at tt, every enable at
+       3.3 V, VOUT 1.598 V, 195 uA from VDDA (isavo_ls is a static latch; the enable shifters had
+       no reset)
+     - high
+     - supply monitor isavo_mon on VDDA: lok (VDDL present, with hysteresis) resets the three enable
+       shifters (the code shifters follow through bias_enb) and cuts the footer of every shifter's
+       input pull-downs, so the reset meets no fight; the model and the datasheet describe it
+     - project rows vddl_loss_vout and vddl_loss_ivdda at every corner (falls of 1 us and 100 us at
+       code 1023), stretch row vddl_loss_ipeak; planted fault monitor_gate; ctrl_bench's VDDL-loss
+       scenario on the model
+   * - MR10
+     - the wake-up rested on unmatched 80 nA gate currents: at ss_cold gp still at 0.58 V when READY
+       rose; with 3-sigma mirror offsets ready_margin 0.052 us
+     - high
+     - isavo_outsw: a boost lifts gn through the dead zone to near MSN's threshold, the soft ramp
+       closes the switch through conduction as before (review MR3), then a comparator on gn latches
+       gn to VDDA and pulls gp to 0 V; matched larger sources for the soft ramp
+     - project rows ready_margin_mismatch and gates_before_ready_mismatch (10 samples at ss_cold),
+       gates_before_ready and step_at_ready (a full-scale step taken at READY's rise in a second
+       wake-up) at every corner; row ready_margin
+   * - MR11
+     - a full-scale up-step overshoots by 56-151 mV (3.5 kHz/mV at 1.6 V: over three channels)
+     - medium
+     - open: a class-AB output stage in the next issue (the buffer rebuilt)
+     - printed today by the settle bench (overshoot_up_mv), no row yet; pending row MR11
+   * - MR12
+     - the model's buffer is a table of its own residual; no slew or overshoot; it latched the pin
+       at 0 V where the transistors overshoot; it switched off on VDDL loss where the circuit stayed
+       on
+     - medium
+     - VDDL loss: the circuit now powers down and the model follows it (its supply monitor, pok_l);
+       the buffer's physical parameters and dynamics are open for the next issue
+     - ctrl_bench (supply scenarios on the model); row model_inl; pending row MR12
+   * - MR13
+     - READY ignored VDDA: with VDDL up and EN high before VDDA, READY rose over a dead output and the
+       wake-up order was skipped when VDDA came
+     - high
+     - isavo_mon's pok_l (VDDA good and VDDL present, held low 1.3-3.3 us after VDDL returns) clears
+       the sequencer as RST_N does (isavo_ctrl input pok)
+     - project rows order_ready_early, order_misses, order_ready_lsb and pok_hold at every corner
+       (supply_order bench); ctrl_bench's VDDA-late and VDDL-return scenarios
+   * - MR14
+     - benches/model/__pycache__ committed; extraction capacitance only, so the reference buses
+       (about 3 ohm end to end) carry no resistance in any run
+     - low
+     - the bytecode removed and ignored; the wire resistance is open for the next issue
+     - .gitignore; pending row MR14
+   * - P1
+     - the CPU budget had no room for the new work (about 140 CPU-minutes more at the review's rate)
+     - high
+     - this issue ends at 120 CPU-minutes; the supply fault aims at the short logic-free bench
+       vddl_loss; the cases that need no logic run without it
+     - the CPU-minutes that .ci/run prints
+   * - P2
+     - once the stability probes leave isavo_buf, nowhere to break the loop
+     - medium
+     - open for the next issue (the divider tap and the inverting gate as two pins of isavo_buf)
+     - pending row MR12
+   * - P3
+     - noise read through fully-on switches: the kit gives a fully-on nfet_g5v0d10v5 negative
+       thermal noise
+     - medium
+     - open for the next issue's noise bench
+     - pending row noise
+   * - P4
+     - a slow VDDL fall makes a latch reset fight the shifters' inputs (1.0-20 uA per shifter in a
+       scratch run)
+     - high
+     - a footer under each shifter's input pull-downs, gated by lok, so the reset meets no fight
+     - project row vddl_loss_ivdda (100 us fall) and stretch row vddl_loss_ipeak at every corner
+   * - P5
+     - nothing restarted the sequencer when VDDL returned; d_cosim keeps its state through the loss
+     - high
+     - pok_l held low at least two CLK edges after VDDL returns, clearing the sequencer as RST_N
+       does; the bench drives EN, RST_N and CLK as a host would
+     - project rows pok_hold and order_misses (supply_order, case R); ctrl_bench
    * - X1
      - startup bench read 247 us at ss, -40 C, 3.6 V (trapezoidal integration offset)
      - medium
