@@ -29,7 +29,14 @@ g5v0d10v5 devices:
   power-down.
 - isavo_ls (24): skewed cross-coupled 1.8-to-3.3 V level shifters, 15 thermometer, 6 binary and 3
   enables; the 21 code shifters are reset by the bias enable, so every leg sits on VREFL in
-  power-down and with VDDL at 0.
+  power-down and with VDDL at 0. A footer under each shifter's input pull-downs, opened by the
+  supply monitor, keeps a reset from fighting inputs still driven during a slow VDDL fall.
+- isavo_mon: the supply monitor on VDDA. With VDDL absent (it trips at 0.72-1.07 V on the way
+  down, releases at 1.16-1.39 V on the way up) it resets the three enable shifters and, through
+  the bias enable, the code shifters: the macro goes to power-down from any state. Its line into
+  the sequencer, pok ("VDDA in range and VDDL present"), is low while VDDA is under 2.09-2.66 V or
+  VDDL is absent, and for 1.3-3.3 us after VDDL returns, and clears the sequencer as RST_N does.
+  It draws 18-61 nA from VDDA (scratch runs of the cell over the corners).
 - isavo_ladder: sixteen equal 2R branches at vlad, 15 thermometer legs and a 6-bit voltage-mode
   R-2R section, one res_high_po unit (W 1.41 x L 415 um, about 96 kOhm at tt) everywhere, switched
   by 44 NMOS switches between VREFH and VREFL; drawn in Magic, common-centroid MSB units, dummies.
@@ -57,6 +64,8 @@ the value at each corner and the run that made it.
 - 300 uA or less from VDDA at mid-scale (tt, 25 C, 3.3 V); 1 uA or less in power-down at ff,
   125 C; VOUT held under 10 mV in power-down and with VDDL off; no reference current in power-down
   (table Supply and power-down).
+- Safe through supply loss and in any power-up order: VDDL lost while awake puts the macro in
+  power-down, and READY never rises before VDDA is in range (section Power-down).
 
 ## Pins
 
@@ -64,7 +73,7 @@ the value at each corner and the run that made it.
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog supply (g5v0d10v5 devices) |
 | VSS | supply | 0 V | one ground for both domains |
-| VDDL | supply | 1.62 to 1.98 V | logic supply; 1.8 V at tt, 1.62 V at ss_cold, fs_cold and fs_hot, 1.98 V at ff_hot |
+| VDDL | supply | 1.62 to 1.98 V | logic supply; 1.8 V at tt, 1.62 V at ss_cold, fs_cold and fs_hot, 1.98 V at ff_hot; its loss puts the macro in power-down |
 | VREFH | input | 0.8 V | upper ladder reference; characterised through 10 ohm |
 | VREFL | input | 0.1 V | lower ladder reference; characterised through 10 ohm; all legs sit on it in power-down |
 | CLK | input | VDDL CMOS | 10 MHz; samples CODE and runs the sequencer |
@@ -266,6 +275,15 @@ same state at once. The output pull-down holds VOUT under 10 mV with the varacto
 the references carry no current (rows vddl_off_iref and vddl_off_mismatch). Power-down current and
 VOUT in power-down are in the table Supply and power-down.
 
+VDDL lost while the macro is awake, from any state and at any rate of fall, puts it in the same
+power-down state: the supply monitor resets the shifters (every leg on VREFL; bias, buffer and
+output switch off; the pin pulled low) and cuts the shifters' input pull-downs, so no reset fights
+a logic output still near VDDL. Within 10 us of VDDL falling through 0.8 V, VOUT is under 10 mV and
+the VDDA current under 1 uA (rows vddl_loss_vout, vddl_loss_ivdda; the peak current during the
+fall, about 1 ns wide, is printed as vddl_loss_ipeak). When VDDL returns, the monitor holds the
+sequencer cleared for 1.3-3.3 us (row pok_hold: at least two CLK edges), so the macro stays in
+power-down until the sequencer's full wake-up, which then runs in its order with EN still high.
+
 ## Application notes
 
 - **References.** Drive VREFH and VREFL from low-impedance sources; the INL figures hold with 10 ohm
@@ -273,11 +291,18 @@ VOUT in power-down are in the table Supply and power-down.
   share of the systematic INL budget: at VOUT about 17.4 V-ohm divided by the unit resistance with
   10 ohm in each reference (design review DR1), and in proportion to the reference impedance.
   Decoupling at the reference pins is the user's choice; no bench includes it.
-- **Power sequencing.** Turn the macro off with EN before VDDL goes down: the sequencer then opens
-  the output switch one edge before the buffer and the bias turn off. RST_N low and VDDL falling
-  while the macro is awake both drop the three enables together, without that order; RST_N low is
-  characterised (system bench, phase H), VDDL falling while awake is not. With VDDL
-  already at 0, VDDA may ramp in 1 us or 1 ms with the pin held low (vddl_off bench).
+- **Power sequencing.** The supplies may come and go in any order. Turning the macro off with EN
+  before VDDL goes down is the gentle way: the sequencer then opens the output switch one edge
+  before the buffer and the bias turn off. RST_N low and VDDL falling while awake both drop the
+  three enables together, without that order, and both are characterised (system bench, phase H;
+  vddl_loss bench, falls of 1 us and 100 us at code 1023). With VDDL already at 0, VDDA may ramp in
+  1 us or 1 ms with the pin held low (vddl_off bench). With VDDL up and EN already high before VDDA
+  arrives, nothing wakes and READY stays low until VDDA is in range; the wake-up then runs in its
+  order (supply_order bench: VDDA 10 us after VDDL, and VDDL returning with EN high). CLK must run
+  for the wake-up after either supply returns: the sequencer starts from its reset.
+- **Power-up order.** Any order: VDDA first (the pin stays low, the references carry no current),
+  or VDDL first with EN low or high (READY waits for VDDA in range). READY is the only sign that
+  VOUT is valid; it never rises over a dead output.
 - **Up-step overshoot.** A full-scale code step upwards overshoots its final value by tens to over
   a hundred millivolts before settling (table Settling, wake-up and start-up, and the plot): the
   class-A second stage slews with its driver cut off. The oscillator's frequency follows, so allow
@@ -335,6 +360,12 @@ gain at 15 points of its range from a DC and ac run of the schematic buffer with
 settling constant from an 8 LSB step into 20 pF; the wake-up time from bias, buffer and switch
 enabled at the sequencer's counts. Figures in the block below: model.* from the model bench at tt,
 fhss.* from the fhss bench at each corner.
+
+The model also has the supply monitor's behaviour: with VDDL under 0.85 V or VDDA under VDDL +
+0.49 V every shifter is reset (every leg on VREFL, bias, buffer and switch off, the pin pulled
+low), and its output pok_l rises 1.71 us after both are back (isavo_mon's figures at tt, one
+threshold without the circuit's hysteresis). ctrl_bench runs the sequencer on it through a VDDL
+loss while awake and a late VDDA.
 
 ![the model's INL against the extracted transistors' at tt](model_inl.png)
 
