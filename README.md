@@ -6,15 +6,20 @@ within 1.5 mV untrimmed (endpoint fit), power-down with the pin held low, and a 
 sequence with a READY flag. The analog supply is 3.0-3.6 V on g5v0d10v5 devices, the logic runs
 at 1.62-1.98 V from a 10 MHz clock, and the two ladder references are 0.8 V and 0.1 V.
 
-Milestone three (this state): the whole macro at transistor level (five xschem leaf cells wired by
-a hand-written SPICE level, control logic in SystemVerilog through d_cosim on a Verilator build)
-meets every built row at the five corners and their crossings; the ladder and its 44 switches are
-drawn in Magic Tcl (common-centroid MSB units, dummies), DRC- and LVS-clean, and every bench
-simulates the extracted ladder with the other leaves as schematics. A real-number SystemVerilog
-model (model/isavo_model.sv) takes its parameters from block runs at each corner and agrees with
-the extracted transistors' INL; the sequencer has its self-checking bench around the model, an
-Icarus reset test and the stock OpenROAD flow; the datasheet is doc/datasheet.md. Later work is
-the layout of the buffer and the sequencer.
+Milestone three, then the issue on CI and supply safety (this state): the whole macro at
+transistor level (six xschem leaf cells wired by a hand-written SPICE level, control logic in
+SystemVerilog through d_cosim on a Verilator build) meets every built row at the five corners; the
+ladder and its 44 switches are drawn in Magic Tcl (common-centroid MSB units, dummies), DRC- and
+LVS-clean, and every bench simulates the extracted ladder with the other leaves as schematics. A
+real-number SystemVerilog model (model/isavo_model.sv) takes its parameters from block runs at each
+corner and agrees with the extracted transistors' INL; the sequencer has its self-checking bench
+around the model, an Icarus reset test and the stock OpenROAD flow; the datasheet is
+doc/datasheet.md. A supply monitor (isavo_mon) puts the macro in power-down when VDDL is lost while
+awake and holds the sequencer cleared until VDDA is in range and VDDL is back (design review MR9,
+MR13); the output switch's gates reach their rails before READY under mismatch (MR10); CI installs
+what it needs and prints its CPU time (MR7, MR8). Open for the next issue: the buffer rebuilt
+class-AB, its noise, the model's dynamics, the buffer drawn (signoff/pending). Later work is the
+layout of the other blocks and the sequencer.
 
 ## Block diagram
 
@@ -27,8 +32,10 @@ the layout of the buffer and the sequencer.
        │  bin[6], registered        │  1.8 -> 3.3 V      NMOS switch pairs ───► cascode +   │
  READY◄┤  wake-up sequencer:        │  (t, tb per line)  VREFH 0.8 V, VREFL 0.1 V  Miller,x2│
        │  bias_en, buf_en, out_en   │                                              │     vo │
+       │  pok: clears as RST_N ◄────│─ isavo_mon: VDDL present (resets the shifters,      │ │
+       │                            │    cuts their input pull-downs), VDDA good -> pok_l │ │
        └────────────────────────────│─ isavo_bias: beta multiplier + start-up ─ib──┘      │ │
-                                    │  isavo_outsw: soft-closing gate vo -> VOUT, pull-down◄┘ │
+                                    │  isavo_outsw: soft close, then hard pull; pull-down ◄┘ │
                                     └──────────────────────────────────────────┬───────────┘
                                                                                VOUT ── 20 pF varactor
 ```
