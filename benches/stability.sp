@@ -9,7 +9,9 @@ ISAVO stability -- buffer loop gain by double injection at the divider tap, code
 .include lib/isavo_regout.spice
 
 * ---- Options
-.options itl1=300 klu
+* noopiter: every operating point here fails the direct Newton run (300 iterations) and comes from
+* gmin stepping, which starts afresh; going there at once gives the same solution, bit for bit
+.options itl1=300 klu noopiter
 
 * ---- Parameters (defaults for a hand run; the corner's and the row's .param lines come later and win)
 .param vdd=3.3 vdd_lv=1.8 cload=20p

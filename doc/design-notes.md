@@ -554,3 +554,31 @@ ff_hot (263 s of its 1500 s); settle, wakeup and startup keep their step limits,
 measurements' definitions name (README, Measurements); supply's 20 ns limit bounds vout_pd_mv, the
 largest |VOUT| over a window. How many jobs signoff runs at once was not measured here and is left
 at its default (the cores).
+
+**Second round (design review MR8): stability without the failing direct Newton runs.** Each of the
+bench's 18 operating points a run (three a pass: the `op`, then one inside each `ac`) first ran the
+direct Newton iteration to its limit of 300 iterations, failed, and was then found by dynamic gmin
+stepping (every run's log at tt shows 18 gmin stepping runs for 18 operating points). Gmin stepping
+starts afresh, so the failed iterations bought nothing: the bench now sets `.options noopiter` and
+goes to gmin stepping at once. The results are the same bit for bit: every figure of every row and
+every one of the 24 loop-gain files (loop_s*c*.txt, 4 runs x 6 passes) compared equal with cmp, at tt
+and at ff_hot (signoff sim stability --samples 0 -j 1, old bench on d6626c5, new with this change on
+top; at ff_hot cload=50p pm_deg 62.162, ugf_mhz 2.6074, gm_db 18.545, pm_open_deg 87.49 both ways;
+at tt cload=50p pm_deg 63.965, ugf_mhz 2.1212, gm_db 19.466, pm_open_deg 88.748 both ways). CPU-s
+(user + system) of the whole sim, four runs (the corner and its three cload rows):
+
+| corner | old bench | new bench |
+|---|---|---|
+| tt | 100.8 | 84.6 |
+| ff_hot | 93.7 | 75.5 |
+| tt cload=50p, one run, ngspice directly on signoff's run.sp | 23.3 | 18.2 |
+
+About 18% a run, so about 90 CPU-s of CI's 20 stability runs: far short of the round's 20
+CPU-minutes. The rest of each run is the operating points themselves (about 0.75 s each by
+ngspice's analysis times, 18 a run) and the 6 circuit reloads by `reset`; the two `ac` sweeps of 201
+points a pass cost about 0.1-0.2 s each. Not taken in the time: one operating point a pass (ngspice
+45's `ac` always solves its own operating point, and the `op` is only read for vo; reading vo after an
+`ac` would need a probe device in the bench, which loads the node), and changing the gmin stepping's
+own settings (a different path may land on a different solution, so the figures would need the full
+comparison again). The INL bench at ff_hot (item 2), vddl_off (item 3) and the system bench (item 4)
+were not reached in this round.
