@@ -561,24 +561,31 @@ direct Newton iteration to its limit of 300 iterations, failed, and was then fou
 stepping (every run's log at tt shows 18 gmin stepping runs for 18 operating points). Gmin stepping
 starts afresh, so the failed iterations bought nothing: the bench now sets `.options noopiter` and
 goes to gmin stepping at once. The results are the same bit for bit: every figure of every row and
-every one of the 24 loop-gain files (loop_s*c*.txt, 4 runs x 6 passes) compared equal with cmp, at tt
-and at ff_hot (signoff sim stability --samples 0 -j 1, old bench on d6626c5, new with this change on
-top; at ff_hot cload=50p pm_deg 62.162, ugf_mhz 2.6074, gm_db 18.545, pm_open_deg 87.49 both ways;
-at tt cload=50p pm_deg 63.965, ugf_mhz 2.1212, gm_db 19.466, pm_open_deg 88.748 both ways). CPU-s
-(user + system) of the whole sim, four runs (the corner and its three cload rows):
+every one of the 24 loop-gain files (loop_s*c*.txt, 4 runs x 6 passes) compared equal with cmp, at
+all five corners, tt, ff_hot, ss_cold, fs_cold and fs_hot (signoff sim stability --samples 0 -j 1,
+old bench on d6626c5, new with this change on top; the old runs' logs at ss_cold, fs_cold and fs_hot
+also show 18 gmin stepping runs each; at ff_hot cload=50p pm_deg 62.162, ugf_mhz 2.6074, gm_db
+18.545, pm_open_deg 87.49 both ways; at tt cload=50p pm_deg 63.965, ugf_mhz 2.1212, gm_db 19.466,
+pm_open_deg 88.748 both ways; cload=50p pm_deg and pm_open_deg 66.028 and 89.54 at ss_cold, 62.691
+and 88.545 at fs_cold, 64.332 and 88.674 at fs_hot, both ways). CPU-s (user + system) of the whole
+sim, four runs (the corner and its three cload rows):
 
 | corner | old bench | new bench |
 |---|---|---|
 | tt | 100.8 | 84.6 |
 | ff_hot | 93.7 | 75.5 |
+| ss_cold (old and new each beside another run) | 133.9 | 103.0 |
+| fs_cold (old and new each beside another run) | 131.6 | 103.5 |
+| fs_hot (old and new beside each other) | 113.3 | 87.7 |
 | tt cload=50p, one run, ngspice directly on signoff's run.sp | 23.3 | 18.2 |
 
-About 18% a run, so about 90 CPU-s of CI's 20 stability runs: far short of the round's 20
-CPU-minutes. The rest of each run is the operating points themselves (about 0.75 s each by
-ngspice's analysis times, 18 a run) and the 6 circuit reloads by `reset`; the two `ac` sweeps of 201
-points a pass cost about 0.1-0.2 s each. Not taken in the time: one operating point a pass (ngspice
-45's `ac` always solves its own operating point, and the `op` is only read for vo; reading vo after an
+About 16-23% a run, 573 -> 454 CPU-s (about 2 CPU-minutes) over the 20 runs above, which are CI's
+stability runs: far short of the round's 20 CPU-minutes. The rest of each run is the operating
+points themselves (about 0.75 s each by ngspice's analysis times, 18 a run) and the 6 circuit
+reloads by `reset`; the two `ac` sweeps of 201 points a pass cost roughly 0.1-0.3 s each (from the
+analysis times, not measured apart). Not taken in the time: one operating point a pass (ngspice 45's
+`ac` always solves its own operating point, and the `op` is only read for vo; reading vo after an
 `ac` would need a probe device in the bench, which loads the node), and changing the gmin stepping's
 own settings (a different path may land on a different solution, so the figures would need the full
-comparison again). The INL bench at ff_hot (item 2), vddl_off (item 3) and the system bench (item 4)
-were not reached in this round.
+comparison again). The INL bench's step pattern at ff_hot, vddl_off's 1 us step limit and fast ramp,
+and the system bench's 10 ns step limit were not reached in this round and are still open.
