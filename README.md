@@ -60,72 +60,101 @@ layout of the other blocks and the sequencer.
 
 ## Results
 
-Figures from `signoff run` in CI: `bash .ci/run` on a clean clone of commit 030c3fc, with an empty
-HOME: SIGNOFF PASS for isavo and for isavo_ladder, every planted fault caught (powerdown_device,
-ladder_unit and sequencer_order in isavo; msb_contact in isavo_ladder), the tests of the figure
-scripts passed (meas 43, ctrl 18, model 41, doc 13), and 1791 s of wall time on 8 cores. The
-table is printed by `python3 doc/results_table.py "CI run of 030c3fc"` from that run's values; the
-netlist column says what each bench simulated: the drawn ladder extracted (capacitance only) with
-the other leaves as schematics, schematics alone (the startup bench has no ladder), or no SPICE
-cells (the logic's benches and flow).
+Figures from `signoff run` in CI: `bash .ci/run` on a clean clone of commit 52f5c8c, with an empty
+HOME and matplotlib uninstalled first (.ci/run installed it): SIGNOFF PASS for isavo and for
+isavo_ladder, every planted fault caught (powerdown_device, ladder_unit, sequencer_order and
+monitor_gate in isavo; msb_contact in isavo_ladder), the tests of the figure scripts passed (meas
+58, ctrl 18, model 41, doc 13), 970 s of wall time on 8 cores and 117.1 CPU-minutes (user + system
+of .ci/run and all its children, as .ci/run prints it). The table is printed by
+`python3 doc/results_table.py "CI run of 52f5c8c"` from that run's values; the netlist column says
+what each bench simulated: the drawn ladder extracted (capacitance only) with the other leaves as
+schematics, schematics alone (the startup bench has no ladder), or no SPICE cells (the logic's
+benches and flow).
 
 | row | figure | limit | at tt | worst (where) | netlist | state |
 |---|---|---|---|---|---|---|
-| inl | inl.inl_mv | <= 1.5 mV | 0.1718 mV | 0.1867 mV (ff_hot) | extracted ladder, other leaves schematic | met |
-| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.2696, sigma 0.0634 over 30 samples mV | 0.4132 mV (tt sample 7) | extracted ladder, other leaves schematic | met |
-| wakeup | wakeup.t_wake_us | <= 5 us | 3.359 us | 3.869 us (ss_cold) | extracted ladder, other leaves schematic | met |
-| settling | settle.t_settle_us | <= 2 us | 0.5704 us | 0.8688 us (ss_cold) | extracted ladder, other leaves schematic | met |
-| phase_margin | stability.pm_deg | >= 55 deg (cload 5p, 20p, 50p) | 85.44, 77.38, 64.06 deg | 62.27 deg (ff_hot cload=50p) | extracted ladder, other leaves schematic | met |
-| i_active | supply.iactive_ua | <= 300 uA at tt | 200.3 uA | 200.3 uA (tt) | extracted ladder, other leaves schematic | met |
-| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.0651 uA (ff_hot) | extracted ladder, other leaves schematic | met |
+| inl | inl.inl_mv | <= 1.5 mV | 0.1719 mV | 0.1867 mV (ff_hot) | extracted ladder, other leaves schematic | met |
+| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.2509, sigma 0.0532 over 30 samples mV | 0.375 mV (tt sample 19) | extracted ladder, other leaves schematic | met |
+| wakeup | wakeup.t_wake_us | <= 5 us | 3.309 us | 3.541 us (fs_cold) | extracted ladder, other leaves schematic | met |
+| settling | settle.t_settle_us | <= 2 us | 0.5708 us | 0.8697 us (ss_cold) | extracted ladder, other leaves schematic | met |
+| phase_margin | stability.pm_deg | >= 55 deg (cload 5p, 20p, 50p) | 85.41, 77.26, 63.96 deg | 62.16 deg (ff_hot cload=50p) | extracted ladder, other leaves schematic | met |
+| i_active | supply.iactive_ua | <= 300 uA at tt | 203.3 uA | 203.3 uA (tt) | extracted ladder, other leaves schematic | met |
+| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.1164 uA (ff_hot) | extracted ladder, other leaves schematic | met |
 | system | system.misses | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
-| bias_startup | startup.t_start_us | <= 2 us | 0.1359 us | 0.2492 us (ff_hot) | schematics | met |
-| model_inl | model.inl_err_lsb | <= 0.3 LSB at tt | 0.0003265 LSB | 0.0003265 LSB (tt) | extracted ladder, other leaves schematic | met |
+| bias_startup | startup.t_start_us | <= 2 us | 0.1383 us | 0.2617 us (ff_hot) | schematics | met |
+| model_inl | model.inl_err_lsb | <= 0.3 LSB at tt | 0.0001245 LSB | 0.0001245 LSB (tt) | extracted ladder, other leaves schematic | met |
 | fhss_error | fhss.freq_err_khz | <= 25 kHz (stretch) | 5.625 kHz | 5.815 kHz (fs_hot) | extracted ladder, other leaves schematic | met, printed only |
 | ctrl_bench | ctrl_bench.failures | <= 0 at tt | 0 | 0 (tt) | no SPICE cells (logic) | met |
 | ctrl_reset | ctrl_reset.unknown_outputs | <= 0 at tt | 0 | 0 (tt) | no SPICE cells (logic) | met |
 | ctrl_route | ctrl_flow.route_violations | <= 0 at tt | 0 | 0 (tt) | no SPICE cells (logic) | met |
-| ctrl_setup_slow | ctrl_flow.setup_slack_slow_ns | >= 0 ns at tt | 75.82 ns | 75.82 ns (tt) | no SPICE cells (logic) | met |
-| ctrl_hold_slow | ctrl_flow.hold_slack_slow_ns | >= 0 ns at tt | 0.8468 ns | 0.8468 ns (tt) | no SPICE cells (logic) | met |
-| ctrl_setup_fast | ctrl_flow.setup_slack_fast_ns | >= 0 ns at tt | 78.58 ns | 78.58 ns (tt) | no SPICE cells (logic) | met |
-| ctrl_hold_fast | ctrl_flow.hold_slack_fast_ns | >= 0 ns at tt | 0.1144 ns | 0.1144 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_setup_slow | ctrl_flow.setup_slack_slow_ns | >= 0 ns at tt | 76.36 ns | 76.36 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_hold_slow | ctrl_flow.hold_slack_slow_ns | >= 0 ns at tt | 0.6488 ns | 0.6488 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_setup_fast | ctrl_flow.setup_slack_fast_ns | >= 0 ns at tt | 78.64 ns | 78.64 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_hold_fast | ctrl_flow.hold_slack_fast_ns | >= 0 ns at tt | 0.107 ns | 0.107 ns (tt) | no SPICE cells (logic) | met |
 | system_tt | system.misses | <= 0 at tt | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
-| ready_margin | wakeup.ready_margin_us | >= 0.1 us | 0.9415 us | 0.4316 us (ss_cold) | extracted ladder, other leaves schematic | met |
+| ready_margin | wakeup.ready_margin_us | >= 0.1 us | 0.9917 us | 0.7596 us (fs_cold) | extracted ladder, other leaves schematic | met |
+| ready_margin_mismatch | wakeup.ready_margin_us | >= 0.1 us, each of 10 samples at ss_cold | mean 0.8553, sigma 0.067 over 10 samples us | 0.7416 us (ss_cold sample 5) | extracted ladder, other leaves schematic | met |
+| gates_before_ready | wakeup.gate_margin_us | >= 0.2 us | 0.9917 us | 0.7596 us (fs_cold) | extracted ladder, other leaves schematic | met |
+| gates_before_ready_mismatch | wakeup.gate_margin_us | >= 0.2 us, each of 10 samples at ss_cold | mean 1.008, sigma 0.0619 over 10 samples us | 0.9131 us (ss_cold sample 5) | extracted ladder, other leaves schematic | met |
+| step_at_ready | wakeup.t_step_ready_us | <= 2 us | 0.6685 us | 0.9684 us (ss_cold) | extracted ladder, other leaves schematic | met |
 | pm_open | stability.pm_open_deg | >= 55 deg | 88.75 deg | 87.49 deg (ff_hot) | extracted ladder, other leaves schematic | met |
-| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA | 8.127e-05 uA | 0.01573 uA (ff_hot) | extracted ladder, other leaves schematic | met |
-| dnl_max | inl.dnl_max_lsb | <= 0.5 LSB (stretch) | 0.036 LSB | 0.03958 LSB (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
-| dnl_min | inl.dnl_min_lsb | >= -0.5 LSB (stretch) | -0.04417 LSB | -0.05169 LSB (fs_hot) | extracted ladder, other leaves schematic | met, printed only |
+| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA | 8.131e-05 uA | 0.01573 uA (ff_hot) | extracted ladder, other leaves schematic | met |
+| vddl_loss_vout | vddl_loss.vout_mv | <= 10 mV | 3.802e-06 mV | 2.171e-05 mV (fs_hot) | extracted ladder, other leaves schematic | met |
+| vddl_loss_ivdda | vddl_loss.ivdda_ua | <= 1 uA | 0.01087 uA | 0.07412 uA (ff_hot) | extracted ladder, other leaves schematic | met |
+| vddl_loss_ipeak | vddl_loss.ipeak_ua | <= 1000 uA (stretch) | 740.4 uA | 941.2 uA (fs_cold) | extracted ladder, other leaves schematic | met, printed only |
+| order_ready_early | supply_order.ready_early | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
+| order_misses | supply_order.order_misses | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
+| order_ready_lsb | supply_order.ready_lsb | <= 1 LSB | 0 LSB | 0 LSB (tt) | extracted ladder, other leaves schematic | met |
+| pok_hold | supply_order.pok_hold_us | >= 0.2 us | 1.71 us | 1.526 us (ff_hot) | extracted ladder, other leaves schematic | met |
+| dnl_max | inl.dnl_max_lsb | <= 0.5 LSB (stretch) | 0.03605 LSB | 0.03959 LSB (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
+| dnl_min | inl.dnl_min_lsb | >= -0.5 LSB (stretch) | -0.04456 LSB | -0.05197 LSB (fs_hot) | extracted ladder, other leaves schematic | met, printed only |
 | midscale_shift | supply.midscale_shift_mv | >= -1.367 mV, <= 1.367 mV (stretch) | -0.05 mV | -0.1188 mV (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
-| i_active_corners | supply.iactive_ua | <= 300 uA (stretch) | 200.3 uA | 379.6 uA (ff_hot) | extracted ladder, other leaves schematic | missed, printed only |
-| startup_ss_3v6 | startup.t_start_us | <= 2 us at ss_cold (vdd 3.6) | - us | 0.04774 us (ss_cold vdd=3.6) | schematics | met |
-| vout_pd | supply.vout_pd_mv | <= 10 mV | 1.27e-05 mV | 3.321e-05 mV (ff_hot) | extracted ladder, other leaves schematic | met |
-| vddl_off_mismatch | vddl_off.iref_ua | <= 1 uA, each of 30 samples at fs_cold, ss_cold | mean 6.721e-05, sigma 6.88e-10 over 60 samples uA | 6.722e-05 uA (ss_cold sample 6) | extracted ladder, other leaves schematic | met |
+| i_active_corners | supply.iactive_ua | <= 300 uA (stretch) | 203.3 uA | 383.9 uA (ff_hot) | extracted ladder, other leaves schematic | missed, printed only |
+| startup_ss_3v6 | startup.t_start_us | <= 2 us at ss_cold (vdd 3.6) | - us | 0.05023 us (ss_cold vdd=3.6) | schematics | met |
+| vout_pd | supply.vout_pd_mv | <= 10 mV | 1.223e-05 mV | 2.559e-05 mV (fs_hot) | extracted ladder, other leaves schematic | met |
+| vddl_off_mismatch | vddl_off.iref_ua | <= 1 uA, each of 30 samples at fs_cold, ss_cold | mean 6.722e-05, sigma 1.3e-09 over 60 samples uA | 6.722e-05 uA (ss_cold sample 25) | extracted ladder, other leaves schematic | met |
 | inl_model | fhss.model_inl_mv | <= 1.5 mV | 0.1719 mV | 0.1867 mV (ff_hot) | extracted ladder, other leaves schematic | met |
 | ladder_inl | ladder.inl_mv | <= 0.75 mV | 0.08603 mV | 0.09516 mV (ff_hot) | extracted ladder, other leaves schematic | met |
 
-Printed by the same run, no row (review MR3): the wake-up overshoot (wakeup.overshoot_mv) is 25.9,
-29.6, 28.2, 19.1 and 22.9 mV at tt, ss_cold, ff_hot, fs_cold and fs_hot, down from 0.43-0.61 V
-before the soft-closing output switch; a full-scale up-step still overshoots by 112.3, 55.9, 150.9,
-139.8 and 109.9 mV (settle.overshoot_up_mv), see doc/design-notes.md. The active current is over
-the 300 uA goal at ff_hot (379.6 uA, stretch row i_active_corners); the specification judges it at
-tt only. The crossings (doc/crossings.md, make crossings on 9b7d52e) miss no row; i_active, judged at tt
-only, reads 334.6 uA there at ff, 125 C, 3.0 V.
+The mismatch samples are new dies: the kit draws mismatch in netlist order, and this issue added
+devices (the supply monitor, the shifters' footers, the output switch's drive), so every sample of
+inl_mismatch is another draw than in the CI run of 030c3fc (then mean 0.2696, sigma 0.0634, largest
+0.4132 mV). The INL bench itself was changed before any circuit change and read the same figures on
+the old circuits: every corner's and every sample's inl_mv within 0.22 uV of the old bench (design
+notes, Issue: CI on any machine).
 
-The model (same run): at tt its INL differs from the extracted transistors' by 0.00033 LSB at most
-(code 64; model 0.1719 mV, transistors 0.1718 mV); the FHSS residual error is 5.63 to 5.82 kHz at
+Printed by the same run, no row: the wake-up overshoot (wakeup.overshoot_mv, review MR3) is 20.6,
+24.8, 19.0, 20.2 and 15.0 mV at tt, ss_cold, ff_hot, fs_cold and fs_hot (25.9, 29.6, 28.2, 19.1 and
+22.9 mV before this issue's output switch drive), and 15.6-31.8 mV over the 10 mismatch samples at
+ss_cold; a full-scale up-step still overshoots by 112.9, 54.8, 153.4, 140.9 and 111.5 mV
+(settle.overshoot_up_mv, review MR11, open for the next issue). The active current is over the
+300 uA goal at ff_hot (383.9 uA, stretch row i_active_corners); the specification judges it at tt
+only (203.3 uA). The crossings (doc/crossings.md, make crossings on 9b7d52e, before this issue's
+circuits) missed no row; they have not been run again, and the new benches vddl_loss and
+supply_order are not in their list.
+
+Wake-up under mismatch (review MR10, same run): the 10 samples at ss_cold read ready_margin 0.742 us
+least (sample 5), mean 0.855 us, sigma 0.067 us (row ready_margin_mismatch), and the output switch's
+gates reach their rails 0.913 us before READY at least (row gates_before_ready_mismatch); at the
+five corners the gates lead READY by 0.760-1.332 us, and a code step taken at READY's rise settles
+within 0.469-0.968 us (row step_at_ready).
+
+Supply loss and order (review MR9, MR13, same run): 10 us after VDDL falls through 0.8 V (worse of
+the 1 us and 100 us falls at code 1023) VOUT is at most 2.2e-5 mV and the VDDA current at most
+0.074 uA (ff_hot) at the five corners; the peak VDDA current during the fall, about 1 ns wide as
+every shifter resets at once, is 561-941 uA (stretch row vddl_loss_ipeak). With VDDL up and EN high,
+READY comes 6.3-11.0 us after VDDA reaches 95% of its final value, and 5.9-6.9 us after VDDL is back
+at 1.6 V, in order after the bias, the buffer and the switch, with VOUT on its final value; pok_l
+stays low 1.53-2.43 us after VDDL is back (row pok_hold). Power-down current at ff_hot is 0.116 uA
+(0.065 before the monitor, whose load draws a few tens of nA).
+
+The model (same run): at tt its INL differs from the extracted transistors' by 0.00012 LSB at most
+(code 32; model 0.17186 mV, transistors 0.17186 mV); the FHSS residual error is 5.62 to 5.81 kHz at
 the five corners against the table's own rounding of 6.67 kHz. The routed sequencer (same run,
-ctrl_flow): 1991.9 um2 of standard cells, 161 cells (logic, clock tree and buffers, no fill or
-tap cells), no route or antenna violation, setup slack 75.82 ns slow and 78.58 ns fast, hold slack
-0.8468 ns slow and 0.1144 ns fast, 5% derate. The datasheet (doc/datasheet.md) has each figure at
+ctrl_flow): 1989.4 um2 of standard cells, 164 cells (logic, clock tree and buffers, no fill or
+tap cells), no route or antenna violation, setup slack 76.36 ns slow and 78.64 ns fast, hold slack
+0.6488 ns slow and 0.107 ns fast, 5% derate. The datasheet (doc/datasheet.md) has each figure at
 each corner from the same run.
-
-Wake-up under mismatch (design review MR10; signoff sim wakeup on commit e1a2bc2, not yet a CI
-run): the 10-sample run at ss_cold (row ready_margin_mismatch) reads ready_margin 0.649 us least
-(sample 7), mean 0.817 us, sigma 0.102 us; the output switch's gates reach their rails 0.828-1.152
-us before READY in those samples and 0.760-1.332 us at the five corners (row gates_before_ready);
-a code step taken at READY's rise settles within 0.469-0.968 us at the corners (row
-step_at_ready); the wake-up overshoot is 20.6, 24.8, 19.0, 20.3 and 15.0 mV at the five corners
-and 19.1-35.5 mV over the mismatch samples. See doc/design-notes.md.
 
 The drawn ladder (doc/ladder-placement.md has the placement map): 201 x 281 um, 56,469 um2
 (isavo_ladder.area_um2, same run); 15 MSB legs in common centroid in the middle of one row of 52
@@ -425,13 +454,15 @@ off-grid staircase, an unknown or garbled model parameter). It ends with `model:
     make test-doc     # the tests of doc/datasheet_tables.py and doc/plots.py (tests/run-doc)
 
 `make bench-NAME` runs one bench at tt while designing (`signoff sim signoff/isavo.toml NAME --corner tt`).
-`bash .ci/run` installs what the check needs and runs `make check` on a clean build.
+`bash .ci/run` installs what the check needs (matplotlib into make's python3, from pip; apt packages
+where missing), runs `make check` on a clean build, and prints its wall time and its CPU time (user
++ system of itself and all its children, in CPU-minutes) at its end.
 
 ## Tools
 
 The project needs `signoff` (the project's sign-off command, installed on this machine kind),
 ngspice 45, xschem, Verilator, Icarus Verilog (iverilog, vvp), Magic (with Netgen and KLayout for
 signoff's LVS and DRC), OpenROAD-flow-scripts under $FLOW_HOME with Yosys, OpenROAD and OpenSTA
-(sta), and the sky130A kit under $PDK_ROOT; matplotlib for `make plots` only. signoff's last line is its
+(sta), and the sky130A kit under $PDK_ROOT; matplotlib for `make plots` and the tests of doc/plots.py (.ci/run installs it). signoff's last line is its
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending
 list (signoff/pending), which CI prints.

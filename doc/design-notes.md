@@ -589,3 +589,13 @@ analysis times, not measured apart). Not taken in the time: one operating point 
 own settings (a different path may land on a different solution, so the figures would need the full
 comparison again). The INL bench's step pattern at ff_hot, vddl_off's 1 us step limit and fast ramp,
 and the system bench's 10 ns step limit were not reached in this round and are still open.
+
+**What the whole of CI cost after this issue.** The CI run of 52f5c8c (`bash .ci/run` on a clean
+clone with an empty HOME, matplotlib uninstalled first, nothing else running on the 8 cores) printed
+117.1 CPU-minutes (6931 s user, 95 s system) and 970 s of wall time, SIGNOFF PASS. That holds the
+new work (the vddl_loss and supply_order benches at five corners with the monitor_gate fault, the
+10-sample wakeup run at ss_cold and the wakeup deck's second wake-up) inside the baseline's 117 CPU-minutes, 2.9 under the issue's 120; the lasting budget
+is 150. The review's 292 CPU-minutes for the baseline came from a slower run than this machine's;
+its shares above are this machine's. What is left for the next issue to pay for its buffer and
+noise runs: the INL bench at ff_hot, vddl_off's step limit and the system bench's 10 ns limit (the
+items above), and the wakeup deck's 10 samples.
