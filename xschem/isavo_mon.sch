@@ -8,7 +8,7 @@ T {isavo_mon: supply monitor. lok (VDDA level): VDDL present; lokb its complemen
 T {lok also gates the footer of every shifter's input pull-downs, so a reset during a slow VDDL fall meets no fight (design review P4).} -400 -485 0 0 0.25 0.25 {}
 T {pok_l (VDDL level): VDDA good and VDDL present, held low 1.3-3.3 us after VDDL returns; it clears the sequencer as RST_N does (design review P5, MR13).} -400 -450 0 0 0.25 0.25 {}
 T {VDDL present: ratioed inverter, gate on VDDL, with hysteresis. VDDA good: VDDA above gsh (VDDL less a follower) + |Vtp|: 2.09-2.66 V over the corners and VDDL 1.62-1.98 V, against a nA sink mirrored from VDDL.} -400 -415 0 0 0.25 0.25 {}
-T {Static VDDA current with VDDL up: the L 200 load and the sink, 6-59 nA over the corners (scratch run of this cell, from a transient).} -400 -380 0 0 0.25 0.25 {}
+T {Static VDDA current with VDDL up: the L 200 load and the sink, 10-50 nA over the corners (scratch deck of this cell alone, 10 us mean of a transient, commit 52f5c8c).} -400 -380 0 0 0.25 0.25 {}
 T {A dip of VDDL to 0 V and straight back (1 us down, 1 us up) still holds pok_l low 1.3-3.2 us after VDDL is back (scratch run of this cell over the corners).} -400 -345 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VDDL}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 280 0 0 0 {name=l2 lab=VDDL}
 C {lab_pin.sym} 320 30 0 1 {name=l3 lab=a1}
 C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VDDA}
-T {MPL1-MPL10 W 0.42 / L 20 each, in series (L 200): the load of the VDDL-presence inverter, gate on VDDL; 6-59 nA from VDDA with VDDL up over the corners, the monitor's only static VDDA current (scratch run)} 360 -20 0 0 0.2 0.2 {}
+T {MPL1-MPL10 W 0.42 / L 20 each, in series (L 200): the load of the VDDL-presence inverter, gate on VDDL; with the VDDA-good sink, the cell draws 10-50 nA from VDDA with VDDL up over the corners (see the title)} 360 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 0 0 0 {name=MPL2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=a1}

@@ -36,7 +36,8 @@ g5v0d10v5 devices:
   the bias enable, the code shifters: the macro goes to power-down from any state. Its line into
   the sequencer, pok ("VDDA in range and VDDL present"), is low while VDDA is under 2.09-2.66 V or
   VDDL is absent, and for 1.3-3.3 us after VDDL returns, and clears the sequencer as RST_N does.
-  It draws 18-61 nA from VDDA (scratch runs of the cell over the corners).
+  It draws 10-50 nA from VDDA with VDDL up (a scratch deck of the cell alone at each corner,
+  commit 52f5c8c); the supply bench's power-down current includes it.
 - isavo_ladder: sixteen equal 2R branches at vlad, 15 thermometer legs and a 6-bit voltage-mode
   R-2R section, one res_high_po unit (W 1.41 x L 415 um, about 96 kOhm at tt) everywhere, switched
   by 44 NMOS switches between VREFH and VREFL; drawn in Magic, common-centroid MSB units, dummies.

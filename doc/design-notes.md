@@ -302,7 +302,10 @@ sizing of the VDDL-presence inverter took one W 0.42 / L 20 PMOS (gate on VDDL) 
 scratch run of single devices read 0.1 uA at tt and 0.5 uA at fs_cold with VDDL up, against a
 budget of a few tens of nA from VDDA (the i_powerdown row at ff_hot). Fix: ten in series (L 200),
 6-59 nA over the corners; the VDDA-good comparator's sink is a 1/19 mirror of a reference drawn
-from VDDL, so it adds 5-20 nA from VDDA only. ipd_ua at ff_hot: 0.112 (0.065 before).
+from VDDL, so it adds 5-20 nA from VDDA only. ipd_ua at ff_hot: 0.112 (0.065 before). After the VDDA-good
+compare was referred to VDDL through a follower (below), the cell alone draws 10-50 nA from VDDA
+with VDDL up (a scratch deck of the cell at each corner, commit 52f5c8c), and ipd_ua at ff_hot is
+0.116 uA (CI run of 52f5c8c).
 
 **pok_l came out inverted.** The first output stage fed the inverse of the delay node d into the
 VDDL NAND with oka: pok_l rose at once when VDDL returned and fell as d charged (scratch run of the
