@@ -1,5 +1,6 @@
 ISAVO stability -- buffer loop gain by double injection at the divider tap, codes 0, 512, 1023
-* Break: Vstb (fb -> fbg) and Istb (VSS -> fbg) in isavo_buf, on the high-impedance side.
+* Break: the analog level with the buffer's divider tap (fb) and inverting gate (fbg) as pins
+* (isavo_analog_open); Vstb from fb to fbg and Istb from VSS into fbg, on the high-impedance side.
 * Passes: switch closed, then open; codes 0, 512, 1023 by alterparam; cload from the row.
 * Figures: README, section Measurements (stability).
 
@@ -63,7 +64,10 @@ xreg VDDL VSS therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l
 xdut VDDA VDDL VSS VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_q therm_l10_q
 + therm_l9_q therm_l8_q therm_l7_q therm_l6_q therm_l5_q therm_l4_q therm_l3_q therm_l2_q
 + therm_l1_q therm_l0_q bin_l5_q bin_l4_q bin_l3_q bin_l2_q bin_l1_q bin_l0_q bias_en_l_q
-+ buf_en_l_q out_en_l_q pok_l isavo_analog
++ buf_en_l_q out_en_l_q pok_l fb fbg isavo_analog_open
+* the loop's break: 0 V and 0 A in the operating point, each injecting in turn
+vstb fb fbg dc 0 ac 0
+istb VSS fbg dc 0 ac 0
 xload VOUT VSS varactor_load cload={cload}
 
 * ---- Probe / Control
@@ -77,13 +81,13 @@ foreach state 1 0
     op
     set oplot = $curplot
     * voltage injection
-    alter @v.xdut.xbuf.vstb[acmag] = 1
-    alter @i.xdut.xbuf.istb[acmag] = 0
+    alter @vstb[acmag] = 1
+    alter @istb[acmag] = 0
     ac dec 20 0.1 1g
     set vplot = $curplot
     * current injection
-    alter @v.xdut.xbuf.vstb[acmag] = 0
-    alter @i.xdut.xbuf.istb[acmag] = 1
+    alter @vstb[acmag] = 0
+    alter @istb[acmag] = 1
     ac dec 20 0.1 1g
     .include meas/stability_pair.meas
     * plot data (make plots): |T| in dB and its phase, into the run folder (working directory)

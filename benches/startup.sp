@@ -29,15 +29,15 @@ vin vin 0 0.45
 * bias. va, vb, vc (0 V) carry each cell's ib1, the current that the buffer receives.
 xa vdda_a 0 en_a enb_a ib1_a ib2_a isavo_bias
 va ib1_a ibl_a 0
-xbufa vdda_a 0 vin voa ibl_a en_a enb_a isavo_buf
+xbufa vdda_a 0 vin voa ibl_a en_a enb_a fba fba isavo_buf
 xswa vdda_a 0 0 0 en_a enb_a ib2_a isavo_outsw
 xb vdda_b 0 vdda_b 0 ib1_b ib2_b isavo_bias
 vb ib1_b ibl_b 0
-xbufb vdda_b 0 vin vob ibl_b vdda_b 0 isavo_buf
+xbufb vdda_b 0 vin vob ibl_b vdda_b 0 fbb fbb isavo_buf
 xswb vdda_b 0 0 0 vdda_b 0 ib2_b isavo_outsw
 xc vdda_c 0 vdda_c 0 ib1_c ib2_c isavo_bias
 vc ib1_c ibl_c 0
-xbufc vdda_c 0 vin voc ibl_c vdda_c 0 isavo_buf
+xbufc vdda_c 0 vin voc ibl_c vdda_c 0 fbc fbc isavo_buf
 xswc vdda_c 0 0 0 vdda_c 0 ib2_c isavo_outsw
 
 * ---- Probe / Control

@@ -1,10 +1,23 @@
-* isavo_analog -- the ISAVO analog core: the five leaf cells wired (the macro is isavo_ctrl + this)
+* isavo_analog -- the ISAVO analog core: the leaf cells wired (the macro is isavo_ctrl + this)
 * *_l: 1.8 V lines from isavo_ctrl's registers, one level shifter each; pok_l: 1.8 V line to
 * isavo_ctrl's pok (VDDA good and VDDL present)
 .subckt isavo_analog VDDA VDDL VSS VREFH VREFL VOUT
 + therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
 + therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
 + bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l pok_l
+* the buffer's loop closes here: its divider tap (fb) joined to its inverting gate (fbg)
+xopen VDDA VDDL VSS VREFH VREFL VOUT
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
++ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l pok_l fb fb isavo_analog_open
+.ends isavo_analog
+
+* isavo_analog_open -- the same leaves wired, with the buffer's divider tap (fb) and inverting gate
+* (fbg) as two pins, so that the stability bench can break the loop there with its own sources
+.subckt isavo_analog_open VDDA VDDL VSS VREFH VREFL VOUT
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
++ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l pok_l fb fbg
 
 * ---- supply monitor: lok (VDDL present) gates every shifter's input footer; lokb resets the
 * enable shifters, and through bias_enb the code shifters (design review MR9, P4)
@@ -50,6 +63,6 @@ xlad VREFH VREFL VSS
 + b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vlad isavo_ladder
 
 * ---- buffer (x2) and output switch; the loop closes at vo, before the switch
-xbuf VDDA VSS vlad vo ib1 buf_en buf_enb isavo_buf
+xbuf VDDA VSS vlad vo ib1 buf_en buf_enb fb fbg isavo_buf
 xosw VDDA VSS vo VOUT out_en out_enb ib2 isavo_outsw
-.ends isavo_analog
+.ends isavo_analog_open

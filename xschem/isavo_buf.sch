@@ -11,6 +11,8 @@ C {opin.sym} -1400 -810 0 0 {name=p4 lab=vo sim_pinnumber=4}
 C {iopin.sym} -1400 -780 0 0 {name=p5 lab=ib sim_pinnumber=5}
 C {ipin.sym} -1400 -750 0 0 {name=p6 lab=en sim_pinnumber=6}
 C {ipin.sym} -1400 -720 0 0 {name=p7 lab=enb sim_pinnumber=7}
+C {opin.sym} -1400 -690 0 0 {name=p8 lab=fb sim_pinnumber=8}
+C {ipin.sym} -1400 -660 0 0 {name=p9 lab=fbg sim_pinnumber=9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1100 -700 0 0 {name=Mpd
 W=2
 L=1
@@ -502,18 +504,16 @@ N -150 370 -150 390 {lab=VSS}
 C {lab_pin.sym} -150 390 3 0 {name=l115 sig_type=std_logic lab=VSS}
 N -170 340 -190 340 {lab=VSS}
 C {lab_pin.sym} -190 340 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {vsource.sym} 40 340 0 0 {name=Vstb value="dc 0 ac 0" lvs_ignore=short}
 N 40 310 40 290 {lab=fb}
 C {lab_pin.sym} 40 290 1 0 {name=l117 sig_type=std_logic lab=fb}
 N 40 370 40 390 {lab=fbg}
 C {lab_pin.sym} 40 390 3 0 {name=l118 sig_type=std_logic lab=fbg}
-T {stability probe: 0 V} -20 395 0 0 0.2 0.2 {}
-C {isource.sym} 230 340 0 0 {name=Istb value="dc 0 ac 0" lvs_ignore=open}
+T {divider tap to pin fb} -20 395 0 0 0.2 0.2 {}
 N 230 310 230 290 {lab=VSS}
 C {lab_pin.sym} 230 290 1 0 {name=l119 sig_type=std_logic lab=VSS}
 N 230 370 230 390 {lab=fbg}
 C {lab_pin.sym} 230 390 3 0 {name=l120 sig_type=std_logic lab=fbg}
-T {stability probe: 0 A} 170 395 0 0 0.2 0.2 {}
+T {inverting gate from pin fbg} 170 395 0 0 0.2 0.2 {}
 C {capa.sym} 460 340 0 0 {name=Cw_n1 
 m=1
 value=20f
@@ -574,8 +574,6 @@ T {sky130 g5v0d10v5 PMOS bins with L in [1.5, 4) model a large impact-ionisation
 T {Currents at tt (ib 5 uA): ref 5, stage 1 about 29 (tail 13.75, top 2 x 6.9, bias 2 x 1.25), stage 2} -1400 -924 0 0 0.25 0.25 {}
 T {about 135 at mid-scale, divider 4.7 at mid-scale (8.3 at 1.6 V). Scale all by ib/5 uA. Divider: four equal res_high_po units W 1.41 L 207 (about 48 k each),} -1400 -906 0 0 0.25 0.25 {}
 T {drawn A B B A (Rf1 Rg1 Rg2 Rf2). The loop closes at vo, before the output switch.} -1400 -888 0 0 0.25 0.25 {}
-T {Stability probes Vstb (0 V, tap to gate) and Istb (0 A into the gate) carry no signal in operation;} -1400 -870 0 0 0.25 0.25 {}
-T {benches/stability.sp sets their acmag (Tian / Middlebrook double injection). They are shorted / opened} -1400 -852 0 0 0.25 0.25 {}
-T {for LVS (lvs_ignore).} -1400 -834 0 0 0.25 0.25 {}
+T {The divider tap fb and the inverting gate fbg are pins, joined in isavo_analog, so a bench can break the loop there.} -1400 -870 0 0 0.25 0.25 {}
 T {Power-down (en low, enb high): ib and gp to VDDA (all PMOS off), n1, vbn, vcn and vo to VSS.} -1400 -816 0 0 0.25 0.25 {}
 T {Capacitors named Cw_* are wire-load estimates; remove them when the block is drawn.} -1400 -798 0 0 0.25 0.25 {}

@@ -3,9 +3,9 @@ ISAVO model buf_dc -- the buffer's divider, offset and loop gain over its output
 * the cells and benches/lib/varactor_load.spice. Bias, buffer and output switch enabled by ideal
 * sources (the enable shifters switch rail to rail), vin from an ideal source.
 * At vin = 0.1 + 0.05 i V, i = 0..14 (vo = 0.2 .. 1.6 V): one operating point, then an ac point at
-* 0.1 Hz with 1 V injected in series at the loop's break (Vstb, divider tap fb to the input gate
-* fbg); there the gate draws nothing, so the loop gain is T = -v(fb)/v(fbg). wrdata appends one
-* row a point to buf_op.txt:  i  vin  v(vo)  v(xbuf.fb)  v(VOUT),  and to buf_ac.txt:  i  T
+* 0.1 Hz with 1 V injected in series at the loop's break (Vstb, from the buffer's divider tap pin fb
+* to its inverting gate pin fbg); there the gate draws nothing, so the loop gain is
+* T = -v(fb)/v(fbg). wrdata appends one row a point to buf_op.txt:  i  vin  v(vo)  v(fb)  v(VOUT),  and to buf_ac.txt:  i  T
 
 * ---- Include
 .include corner.spice
@@ -22,7 +22,9 @@ vin  vin  0 0.1
 
 * ---- DUT
 xbias VDDA VSS en enb ib1 ib2 isavo_bias
-xbuf  VDDA VSS vin vo ib1 en enb isavo_buf
+xbuf  VDDA VSS vin vo ib1 en enb fb fbg isavo_buf
+* the loop's break, outside the cell: 0 V in the operating point, 1 V injected at 0.1 Hz
+vstb fb fbg dc 0 ac 0
 xosw  VDDA VSS vo VOUT en enb ib2 isavo_outsw
 xload VOUT VSS varactor_load
 
@@ -32,7 +34,7 @@ set num_threads=1
 set numdgt=15
 set wr_singlescale
 set appendwrite
-alter @v.xbuf.vstb[acmag] = 1
+alter @vstb[acmag] = 1
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let vset = 0.1 + 0.05 * $i
   alter vin dc = $&vset
@@ -40,12 +42,12 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let pt = $i
   let vi = v(vin)
   let vop = v(vo)
-  let vfb = v(xbuf.fb)
+  let vfb = v(fb)
   let vout = v(VOUT)
   wrdata buf_op.txt pt vi vop vfb vout
   ac lin 1 0.1 0.1
   let pt = $i
-  let tl = real(-v(xbuf.fb)/v(xbuf.fbg))
+  let tl = real(-v(fb)/v(fbg))
   wrdata buf_ac.txt pt tl
   destroy all
 end

@@ -82,7 +82,7 @@ xlad VREFH VREFL VSS t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
 + b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vlad isavo_ladder
 xbias VDDA VSS bias_en bias_enb ib1 ib2 isavo_bias
-xbuf  VDDA VSS vlad vo ib1 buf_en buf_enb isavo_buf
+xbuf  VDDA VSS vlad vo ib1 buf_en buf_enb fb fb isavo_buf
 xosw  VDDA VSS vo VOUT out_en out_enb ib2 isavo_outsw
 xload VOUT VSS varactor_load
 

@@ -82,7 +82,7 @@ xlad VREFH VREFL VSS t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 xbias VDDA VSS bias_en bias_enb ib1 ib2 isavo_bias
 * the bias current into the buffer, through a 0 V source
 vmib ib1 ib1m 0
-xbuf  VDDA VSS vlad vo ib1m buf_en buf_enb isavo_buf
+xbuf  VDDA VSS vlad vo ib1m buf_en buf_enb fb fb isavo_buf
 xosw  VDDA VSS vo VOUT out_en out_enb ib2 isavo_outsw
 xload VOUT VSS varactor_load
 

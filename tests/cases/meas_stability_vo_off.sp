@@ -6,10 +6,8 @@ ISAVO stability measurement test -- vo 100 mV above its code's value: the macro 
 .param f2 = {oen > 0.5 ? (abs(code - worst) < 0.5 ? 1meg : 2meg) : (abs(code - worst) < 0.5 ? 1.5meg : 3meg)}
 .param a0 = 1000
 
-* the loop, broken as in isavo_buf: Vstb from fb to fbg, Istb from vss into fbg
-.subckt loopbuf vss
-vstb fb fbg dc 0 ac 0
-istb vss fbg dc 0 ac 0
+* the loop, brought out as isavo_buf's pins fb and fbg
+.subckt loopbuf vss fb fbg
 * gate side: 4 pF, part of the fb node's second pole
 cg fbg vss 4p
 * inverting unity stage, pole 20 MHz
@@ -26,12 +24,15 @@ r2 fb vss 10k
 c2 fb vss {1/(6.283185307*10k*f2) - 4p}
 .ends loopbuf
 
-.subckt dut vss
+.subckt dut vss fb fbg
 vvo vo vss {2*(0.1 + 0.7*code/1024) + 0.1}
-xbuf vss loopbuf
+xbuf vss fb fbg loopbuf
 .ends dut
 
-xdut 0 dut
+* broken as the stability bench breaks it: Vstb from fb to fbg, Istb from 0 into fbg
+xdut 0 fb fbg dut
+vstb fb fbg dc 0 ac 0
+istb 0 fbg dc 0 ac 0
 
 .control
 set num_threads=1
@@ -42,12 +43,12 @@ foreach state 1 0
     reset
     op
     set oplot = $curplot
-    alter @v.xdut.xbuf.vstb[acmag] = 1
-    alter @i.xdut.xbuf.istb[acmag] = 0
+    alter @vstb[acmag] = 1
+    alter @istb[acmag] = 0
     ac dec 20 0.1 1g
     set vplot = $curplot
-    alter @v.xdut.xbuf.vstb[acmag] = 0
-    alter @i.xdut.xbuf.istb[acmag] = 1
+    alter @vstb[acmag] = 0
+    alter @istb[acmag] = 1
     ac dec 20 0.1 1g
     .include ../../benches/meas/stability_pair.meas
     destroy all
