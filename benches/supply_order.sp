@@ -52,7 +52,7 @@ xana vdda vddl 0 VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_
 xload VOUT 0 varactor_load
 
 * ---- Probe / Control
-.save v(VOUT) v(ready) v(vdda) v(vddl) v(pok_l) v(xana.bias_en) v(xana.buf_en) v(xana.out_en)
+.save v(VOUT) v(ready) v(vdda) v(vddl) v(pok_l) v(xana.xopen.bias_en) v(xana.xopen.buf_en) v(xana.xopen.out_en)
 .control
 set num_threads=1
 * uic: every node starts at 0 V with both supplies

@@ -51,7 +51,7 @@ xana vdda vddl 0 VREFH VREFL VOUT therm_l14_q therm_l13_q therm_l12_q therm_l11_
 xload VOUT 0 varactor_load
 
 * ---- Probe / Control
-.save v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l) v(vdda) v(xana.xosw.gn) v(xana.xosw.gp)
+.save v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l) v(vdda) v(xana.xopen.xosw.gn) v(xana.xopen.xosw.gp)
 .control
 set num_threads=1
 tran 2n 34.4u 0 10n
@@ -62,6 +62,6 @@ tran 2n 34.4u 0 10n
 .control
 set wr_singlescale
 wrdata wakeup_wave.txt v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l)
-wrdata wakeup_gates.txt v(xana.xosw.gn) v(xana.xosw.gp)
+wrdata wakeup_gates.txt v(xana.xopen.xosw.gn) v(xana.xopen.xosw.gp)
 .endc
 .end

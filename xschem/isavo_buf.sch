@@ -47,11 +47,11 @@ C {lab_pin.sym} -950 -700 0 0 {name=l7 sig_type=std_logic lab=ib}
 N -890 -700 -870 -700 {lab=VDDA}
 C {lab_pin.sym} -870 -700 2 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {tail 11 units, 13.75 uA} -1000 -645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -720 -700 0 0 {name=Mld
-W=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -720 -700 0 0 {name=Mdp
+W=200
 L=1
-nf=1
-mult=100
+nf=10
+mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -59,11 +59,12 @@ N -700 -730 -700 -750 {lab=VDDA}
 C {lab_pin.sym} -700 -750 1 0 {name=l9 sig_type=std_logic lab=VDDA}
 N -700 -670 -700 -650 {lab=vo}
 C {lab_pin.sym} -700 -650 3 0 {name=l10 sig_type=std_logic lab=vo}
-N -740 -700 -760 -700 {lab=ib}
-C {lab_pin.sym} -760 -700 0 0 {name=l11 sig_type=std_logic lab=ib}
+N -740 -700 -760 -700 {lab=np}
+C {lab_pin.sym} -760 -700 0 0 {name=l11 sig_type=std_logic lab=np}
 N -700 -700 -680 -700 {lab=VDDA}
 C {lab_pin.sym} -680 -700 2 0 {name=l12 sig_type=std_logic lab=VDDA}
-T {stage-2 load 100 units} -810 -645 0 0 0.2 0.2 {}
+T {pull-up W 200 L 1: 2 x 100 uA at the} -830 -645 0 0 0.2 0.2 {}
+T {Mbp2 ratio, 1.3 mS} -830 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -530 -700 0 0 {name=Mpb1
 W=2
 L=1
@@ -226,8 +227,8 @@ spiceprefix=X
 }
 N 60 -470 60 -490 {lab=a2}
 C {lab_pin.sym} 60 -490 1 0 {name=l49 sig_type=std_logic lab=a2}
-N 60 -410 60 -390 {lab=n1}
-C {lab_pin.sym} 60 -390 3 0 {name=l50 sig_type=std_logic lab=n1}
+N 60 -410 60 -390 {lab=np}
+C {lab_pin.sym} 60 -390 3 0 {name=l50 sig_type=std_logic lab=np}
 N 20 -440 0 -440 {lab=gc}
 C {lab_pin.sym} 0 -440 0 0 {name=l51 sig_type=std_logic lab=gc}
 N 60 -440 80 -440 {lab=VDDA}
@@ -270,8 +271,8 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N -700 -210 -700 -230 {lab=n1}
-C {lab_pin.sym} -700 -230 1 0 {name=l60 sig_type=std_logic lab=n1}
+N -700 -210 -700 -230 {lab=nn}
+C {lab_pin.sym} -700 -230 1 0 {name=l60 sig_type=std_logic lab=nn}
 N -700 -150 -700 -130 {lab=f2}
 C {lab_pin.sym} -700 -130 3 0 {name=l61 sig_type=std_logic lab=f2}
 N -740 -180 -760 -180 {lab=vcn}
@@ -345,7 +346,7 @@ N -740 80 -760 80 {lab=vbn}
 C {lab_pin.sym} -760 80 0 0 {name=l78 sig_type=std_logic lab=vbn}
 N -700 80 -680 80 {lab=VSS}
 C {lab_pin.sym} -680 80 2 0 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 80 0 0 {name=Md
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 80 0 0 {name=Mdn
 W=500
 L=1
 nf=10
@@ -357,11 +358,12 @@ N -320 50 -320 30 {lab=vo}
 C {lab_pin.sym} -320 30 1 0 {name=l80 sig_type=std_logic lab=vo}
 N -320 110 -320 130 {lab=VSS}
 C {lab_pin.sym} -320 130 3 0 {name=l81 sig_type=std_logic lab=VSS}
-N -360 80 -380 80 {lab=n1}
-C {lab_pin.sym} -380 80 0 0 {name=l82 sig_type=std_logic lab=n1}
+N -360 80 -380 80 {lab=nn}
+C {lab_pin.sym} -380 80 0 0 {name=l82 sig_type=std_logic lab=nn}
 N -320 80 -300 80 {lab=VSS}
 C {lab_pin.sym} -300 80 2 0 {name=l83 sig_type=std_logic lab=VSS}
-T {driver W=500 L=1 nf=10} -430 135 0 0 0.2 0.2 {}
+T {pull-down W 500 L 1 nf 10: 100 uA} -450 135 0 0 0.2 0.2 {}
+T {weak inversion, saturated at 0.2 V} -450 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -150 80 0 0 {name=Mo1
 W=1
 L=0.5
@@ -370,15 +372,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N -130 50 -130 30 {lab=n1}
-C {lab_pin.sym} -130 30 1 0 {name=l84 sig_type=std_logic lab=n1}
+N -130 50 -130 30 {lab=nn}
+C {lab_pin.sym} -130 30 1 0 {name=l84 sig_type=std_logic lab=nn}
 N -130 110 -130 130 {lab=VSS}
 C {lab_pin.sym} -130 130 3 0 {name=l85 sig_type=std_logic lab=VSS}
 N -170 80 -190 80 {lab=enb}
 C {lab_pin.sym} -190 80 0 0 {name=l86 sig_type=std_logic lab=enb}
 N -130 80 -110 80 {lab=VSS}
 C {lab_pin.sym} -110 80 2 0 {name=l87 sig_type=std_logic lab=VSS}
-T {PD: n1 low} -240 135 0 0 0.2 0.2 {}
+T {PD: nn low} -240 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 80 0 0 {name=Mo2
 W=2
 L=0.5
@@ -430,30 +432,30 @@ C {lab_pin.sym} 380 80 0 0 {name=l98 sig_type=std_logic lab=enb}
 N 440 80 460 80 {lab=VSS}
 C {lab_pin.sym} 460 80 2 0 {name=l99 sig_type=std_logic lab=VSS}
 T {PD: vcn low} 330 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1060 340 0 0 {name=Rz
+C {sky130_fd_pr/res_high_po.sym} -1060 340 0 0 {name=Rz1
 W=1.41
 L=43.25
 model=res_high_po
 spiceprefix=X
 mult=1}
-N -1060 310 -1060 290 {lab=n1}
-C {lab_pin.sym} -1060 290 1 0 {name=l100 sig_type=std_logic lab=n1}
-N -1060 370 -1060 390 {lab=nz}
-C {lab_pin.sym} -1060 390 3 0 {name=l101 sig_type=std_logic lab=nz}
+N -1060 310 -1060 290 {lab=nn}
+C {lab_pin.sym} -1060 290 1 0 {name=l100 sig_type=std_logic lab=nn}
+N -1060 370 -1060 390 {lab=nz1}
+C {lab_pin.sym} -1060 390 3 0 {name=l101 sig_type=std_logic lab=nz1}
 N -1080 340 -1100 340 {lab=VSS}
 C {lab_pin.sym} -1100 340 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {Rz 10k nulling} -1120 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -910 340 0 0 {name=Cc 
+T {Rz 10k nulling (nn side)} -1120 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -910 340 0 0 {name=Cc1 
 model=cap_mim_m3_1
-W=31.62
-L=31.62
+W=22.36
+L=22.36
 MF=1
 spiceprefix=X}
-N -910 310 -910 290 {lab=nz}
-C {lab_pin.sym} -910 290 1 0 {name=l103 sig_type=std_logic lab=nz}
+N -910 310 -910 290 {lab=nz1}
+C {lab_pin.sym} -910 290 1 0 {name=l103 sig_type=std_logic lab=nz1}
 N -910 370 -910 390 {lab=vo}
 C {lab_pin.sym} -910 390 3 0 {name=l104 sig_type=std_logic lab=vo}
-T {Cc 2.0 pF MIM} -970 395 0 0 0.2 0.2 {}
+T {Cc1 1.0 pF MIM} -970 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -720 340 0 0 {name=Rf1
 W=1.41
 L=207
@@ -514,13 +516,13 @@ C {lab_pin.sym} 230 290 1 0 {name=l119 sig_type=std_logic lab=VSS}
 N 230 370 230 390 {lab=fbg}
 C {lab_pin.sym} 230 390 3 0 {name=l120 sig_type=std_logic lab=fbg}
 T {inverting gate from pin fbg} 170 395 0 0 0.2 0.2 {}
-C {capa.sym} 460 340 0 0 {name=Cw_n1 
+C {capa.sym} 460 340 0 0 {name=Cw_nn 
 m=1
 value=20f
 footprint=1206
 device="wire load estimate"}
-N 460 310 460 290 {lab=n1}
-C {lab_pin.sym} 460 290 1 0 {name=l121 sig_type=std_logic lab=n1}
+N 460 310 460 290 {lab=nn}
+C {lab_pin.sym} 460 290 1 0 {name=l121 sig_type=std_logic lab=nn}
 N 460 370 460 390 {lab=VSS}
 C {lab_pin.sym} 460 390 3 0 {name=l122 sig_type=std_logic lab=VSS}
 T {wire load estimate 20f} 400 395 0 0 0.2 0.2 {}
@@ -564,16 +566,250 @@ C {lab_pin.sym} 1220 290 1 0 {name=l129 sig_type=std_logic lab=f2}
 N 1220 370 1220 390 {lab=VSS}
 C {lab_pin.sym} 1220 390 3 0 {name=l130 sig_type=std_logic lab=VSS}
 T {wire load estimate 10f} 1160 395 0 0 0.2 0.2 {}
-T {isavo_buf: x2 buffer. Folded-cascode first stage (PMOS pair, NMOS sinks and cascodes, self-biased} -1400 -1050 0 0 0.25 0.25 {}
-T {wide-swing PMOS cascode mirror) into an NMOS common-source second stage, Miller Cc with nulling Rz.} -1400 -1032 0 0 0.25 0.25 {}
-T {Why folded cascode: at vo = 0.2 V the driver has gm/gds of only 10 (ff_hot) to 28 (tt), so a plain} -1400 -1014 0 0 0.25 0.25 {}
-T {mirror-loaded first stage (gain about 300) cannot give 80 dB of loop gain there; this one gives over 1000} -1400 -996 0 0 0.25 0.25 {}
-T {and keeps the pair drains at the fold nodes (about 0.3 V), far below vin + |Vtp| at fs_hot.} -1400 -978 0 0 0.25 0.25 {}
-T {Bias: own PMOS diode Mpd at ib (4 units of W 2 L 1, 1.25 uA each). L = 1 on the PMOS mirrors: the} -1400 -960 0 0 0.25 0.25 {}
-T {sky130 g5v0d10v5 PMOS bins with L in [1.5, 4) model a large impact-ionisation current at high VSD.} -1400 -942 0 0 0.25 0.25 {}
-T {Currents at tt (ib 5 uA): ref 5, stage 1 about 29 (tail 13.75, top 2 x 6.9, bias 2 x 1.25), stage 2} -1400 -924 0 0 0.25 0.25 {}
-T {about 135 at mid-scale, divider 4.7 at mid-scale (8.3 at 1.6 V). Scale all by ib/5 uA. Divider: four equal res_high_po units W 1.41 L 207 (about 48 k each),} -1400 -906 0 0 0.25 0.25 {}
-T {drawn A B B A (Rf1 Rg1 Rg2 Rf2). The loop closes at vo, before the output switch.} -1400 -888 0 0 0.25 0.25 {}
-T {The divider tap fb and the inverting gate fbg are pins, joined in isavo_analog, so a bench can break the loop there.} -1400 -870 0 0 0.25 0.25 {}
-T {Power-down (en low, enb high): ib and gp to VDDA (all PMOS off), n1, vbn, vcn and vo to VSS.} -1400 -816 0 0 0.25 0.25 {}
-T {Capacitors named Cw_* are wire-load estimates; remove them when the block is drawn.} -1400 -798 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -910 640 0 0 {name=Mabp
+W=11
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N -890 610 -890 590 {lab=np}
+C {lab_pin.sym} -890 590 1 0 {name=l201 sig_type=std_logic lab=np}
+N -890 670 -890 690 {lab=nn}
+C {lab_pin.sym} -890 690 3 0 {name=l202 sig_type=std_logic lab=nn}
+N -930 640 -950 640 {lab=vabp}
+C {lab_pin.sym} -950 640 0 0 {name=l203 sig_type=std_logic lab=vabp}
+N -890 640 -870 640 {lab=np}
+C {lab_pin.sym} -870 640 2 0 {name=l204 sig_type=std_logic lab=np}
+T {floating PMOS, body on np:} -1000 695 0 0 0.2 0.2 {}
+T {11/4 of Mbp1 at 2.75x its current} -1000 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -720 640 0 0 {name=Mabn
+W=11
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N -700 610 -700 590 {lab=np}
+C {lab_pin.sym} -700 590 1 0 {name=l205 sig_type=std_logic lab=np}
+N -700 670 -700 690 {lab=nn}
+C {lab_pin.sym} -700 690 3 0 {name=l206 sig_type=std_logic lab=nn}
+N -740 640 -760 640 {lab=vabn}
+C {lab_pin.sym} -760 640 0 0 {name=l207 sig_type=std_logic lab=vabn}
+N -700 640 -680 640 {lab=VSS}
+C {lab_pin.sym} -680 640 2 0 {name=l208 sig_type=std_logic lab=VSS}
+T {floating NMOS: 11/4 of Mbn1} -810 695 0 0 0.2 0.2 {}
+T {at 2.75x its current} -810 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -530 640 0 0 {name=Mpb3
+W=2
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N -510 610 -510 590 {lab=VDDA}
+C {lab_pin.sym} -510 590 1 0 {name=l209 sig_type=std_logic lab=VDDA}
+N -510 670 -510 690 {lab=vabn}
+C {lab_pin.sym} -510 690 3 0 {name=l210 sig_type=std_logic lab=vabn}
+N -550 640 -570 640 {lab=ib}
+C {lab_pin.sym} -570 640 0 0 {name=l211 sig_type=std_logic lab=ib}
+N -510 640 -490 640 {lab=VDDA}
+C {lab_pin.sym} -490 640 2 0 {name=l212 sig_type=std_logic lab=VDDA}
+T {1 unit (1.25 uA) into} -620 695 0 0 0.2 0.2 {}
+T {the NMOS stack} -620 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 640 0 0 {name=Mbn1
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N -320 610 -320 590 {lab=vabn}
+C {lab_pin.sym} -320 590 1 0 {name=l213 sig_type=std_logic lab=vabn}
+N -320 670 -320 690 {lab=xn}
+C {lab_pin.sym} -320 690 3 0 {name=l214 sig_type=std_logic lab=xn}
+N -360 640 -380 640 {lab=vabn}
+C {lab_pin.sym} -380 640 0 0 {name=l215 sig_type=std_logic lab=vabn}
+N -320 640 -300 640 {lab=VSS}
+C {lab_pin.sym} -300 640 2 0 {name=l216 sig_type=std_logic lab=VSS}
+T {replica of Mabn, source} -430 695 0 0 0.2 0.2 {}
+T {raised as Mabn's} -430 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -150 640 0 0 {name=Mbn2
+W=5
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N -130 610 -130 590 {lab=xn}
+C {lab_pin.sym} -130 590 1 0 {name=l217 sig_type=std_logic lab=xn}
+N -130 670 -130 690 {lab=VSS}
+C {lab_pin.sym} -130 690 3 0 {name=l218 sig_type=std_logic lab=VSS}
+N -170 640 -190 640 {lab=xn}
+C {lab_pin.sym} -190 640 0 0 {name=l219 sig_type=std_logic lab=xn}
+N -130 640 -110 640 {lab=VSS}
+C {lab_pin.sym} -110 640 2 0 {name=l220 sig_type=std_logic lab=VSS}
+T {replica of Mdn: 1/100, sets} -240 695 0 0 0.2 0.2 {}
+T {its 100 uA (tt)} -240 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 640 0 0 {name=Mo5
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 60 610 60 590 {lab=vabn}
+C {lab_pin.sym} 60 590 1 0 {name=l221 sig_type=std_logic lab=vabn}
+N 60 670 60 690 {lab=VSS}
+C {lab_pin.sym} 60 690 3 0 {name=l222 sig_type=std_logic lab=VSS}
+N 20 640 0 640 {lab=enb}
+C {lab_pin.sym} 0 640 0 0 {name=l223 sig_type=std_logic lab=enb}
+N 60 640 80 640 {lab=VSS}
+C {lab_pin.sym} 80 640 2 0 {name=l224 sig_type=std_logic lab=VSS}
+T {PD: vabn low} -50 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 230 640 0 0 {name=Mnb2
+W=3
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 250 610 250 590 {lab=vabp}
+C {lab_pin.sym} 250 590 1 0 {name=l225 sig_type=std_logic lab=vabp}
+N 250 670 250 690 {lab=VSS}
+C {lab_pin.sym} 250 690 3 0 {name=l226 sig_type=std_logic lab=VSS}
+N 210 640 190 640 {lab=vbn}
+C {lab_pin.sym} 190 640 0 0 {name=l227 sig_type=std_logic lab=vbn}
+N 250 640 270 640 {lab=VSS}
+C {lab_pin.sym} 270 640 2 0 {name=l228 sig_type=std_logic lab=VSS}
+T {as Mnb: 1.25 uA out of} 140 695 0 0 0.2 0.2 {}
+T {the PMOS stack} 140 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 640 0 0 {name=Mbp1
+W=4
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 440 610 440 590 {lab=xp}
+C {lab_pin.sym} 440 590 1 0 {name=l229 sig_type=std_logic lab=xp}
+N 440 670 440 690 {lab=vabp}
+C {lab_pin.sym} 440 690 3 0 {name=l230 sig_type=std_logic lab=vabp}
+N 400 640 380 640 {lab=vabp}
+C {lab_pin.sym} 380 640 0 0 {name=l231 sig_type=std_logic lab=vabp}
+N 440 640 460 640 {lab=xp}
+C {lab_pin.sym} 460 640 2 0 {name=l232 sig_type=std_logic lab=xp}
+T {replica of Mabp, body} 330 695 0 0 0.2 0.2 {}
+T {on source as Mabp} 330 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 610 640 0 0 {name=Mbp2
+W=2
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 630 610 630 590 {lab=VDDA}
+C {lab_pin.sym} 630 590 1 0 {name=l233 sig_type=std_logic lab=VDDA}
+N 630 670 630 690 {lab=xp}
+C {lab_pin.sym} 630 690 3 0 {name=l234 sig_type=std_logic lab=xp}
+N 590 640 570 640 {lab=xp}
+C {lab_pin.sym} 570 640 0 0 {name=l235 sig_type=std_logic lab=xp}
+N 630 640 650 640 {lab=VDDA}
+C {lab_pin.sym} 650 640 2 0 {name=l236 sig_type=std_logic lab=VDDA}
+T {replica of Mdp: 1/100, sets} 520 695 0 0 0.2 0.2 {}
+T {its 100 uA (tt)} 520 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 640 0 0 {name=Mpu3
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 820 610 820 590 {lab=VDDA}
+C {lab_pin.sym} 820 590 1 0 {name=l237 sig_type=std_logic lab=VDDA}
+N 820 670 820 690 {lab=np}
+C {lab_pin.sym} 820 690 3 0 {name=l238 sig_type=std_logic lab=np}
+N 780 640 760 640 {lab=en}
+C {lab_pin.sym} 760 640 0 0 {name=l239 sig_type=std_logic lab=en}
+N 820 640 840 640 {lab=VDDA}
+C {lab_pin.sym} 840 640 2 0 {name=l240 sig_type=std_logic lab=VDDA}
+T {PD: np to VDDA (Mdp off)} 710 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 990 640 0 0 {name=Mpu4
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1010 610 1010 590 {lab=VDDA}
+C {lab_pin.sym} 1010 590 1 0 {name=l241 sig_type=std_logic lab=VDDA}
+N 1010 670 1010 690 {lab=vabp}
+C {lab_pin.sym} 1010 690 3 0 {name=l242 sig_type=std_logic lab=vabp}
+N 970 640 950 640 {lab=en}
+C {lab_pin.sym} 950 640 0 0 {name=l243 sig_type=std_logic lab=en}
+N 1010 640 1030 640 {lab=VDDA}
+C {lab_pin.sym} 1030 640 2 0 {name=l244 sig_type=std_logic lab=VDDA}
+T {PD: vabp to VDDA} 900 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1060 900 0 0 {name=Rz2
+W=1.41
+L=43.25
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -1060 870 -1060 850 {lab=np}
+C {lab_pin.sym} -1060 850 1 0 {name=l245 sig_type=std_logic lab=np}
+N -1060 930 -1060 950 {lab=nz2}
+C {lab_pin.sym} -1060 950 3 0 {name=l246 sig_type=std_logic lab=nz2}
+N -1080 900 -1100 900 {lab=VSS}
+C {lab_pin.sym} -1100 900 0 0 {name=l247 sig_type=std_logic lab=VSS}
+T {Rz2 10k nulling (np side)} -1120 955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -910 900 0 0 {name=Cc2
+model=cap_mim_m3_1
+W=22.36
+L=22.36
+MF=1
+spiceprefix=X}
+N -910 870 -910 850 {lab=nz2}
+C {lab_pin.sym} -910 850 1 0 {name=l248 sig_type=std_logic lab=nz2}
+N -910 930 -910 950 {lab=vo}
+C {lab_pin.sym} -910 950 3 0 {name=l249 sig_type=std_logic lab=vo}
+T {Cc2 1.0 pF MIM} -970 955 0 0 0.2 0.2 {}
+C {capa.sym} -720 900 0 0 {name=Cw_np 
+m=1
+value=20f
+footprint=1206
+device="wire load estimate"}
+N -720 870 -720 850 {lab=np}
+C {lab_pin.sym} -720 850 1 0 {name=l250 sig_type=std_logic lab=np}
+N -720 930 -720 950 {lab=VSS}
+C {lab_pin.sym} -720 950 3 0 {name=l251 sig_type=std_logic lab=VSS}
+T {wire load estimate 20f} -780 955 0 0 0.2 0.2 {}
+T {isavo_buf: x2 buffer. Folded-cascode first stage (PMOS pair, NMOS sinks and cascodes, self-biased wide-swing} -1400 -1100 0 0 0.25 0.25 {}
+T {PMOS cascode mirror) into a class-AB second stage: pull-up Mdp and pull-down Mdn, their gates np and nn held apart by a} -1400 -1082 0 0 0.25 0.25 {}
+T {floating class-AB control (Mabp, Mabn) in series in the mirror's output branch (Monticelli); two Miller paths Cc1/Rz1, Cc2/Rz2.} -1400 -1064 0 0 0.25 0.25 {}
+T {Why class-AB (design review MR11): the class-A pull-up (135 uA) slewed slower than the first stage, its driver's gate collapsed} -1400 -1046 0 0 0.25 0.25 {}
+T {and a full-scale up-step overshot 56-151 mV; now either device can take many times its quiescent current, so neither edge waits.} -1400 -1028 0 0 0.25 0.25 {}
+T {Quiescent current (translinear loops): VDDA - vabp = VSG(Mbp2) + VSG(Mbp1) = VSG(Mdp) + VSG(Mabp) and vabn = VGS(Mbn1) + VGS(Mbn2)} -1400 -1010 0 0 0.25 0.25 {}
+T {= VGS(Mabn) + VGS(Mdn); Mabp, Mabn are 2.75x their replicas at 2.75x the current, so Mdp and Mdn carry 100x the stacks' 1.25 uA.} -1400 -992 0 0 0.25 0.25 {}
+T {Why folded cascode: at vo = 0.2 V the pull-down's gm/gds is low, so a plain mirror-loaded first stage cannot give 80 dB of loop} -1400 -974 0 0 0.25 0.25 {}
+T {gain there; this one keeps the pair drains at the fold nodes (about 0.3 V), far below vin + |Vtp| at fs_hot.} -1400 -956 0 0 0.25 0.25 {}
+T {Bias: own PMOS diode Mpd at ib (4 units of W 2 L 1, 1.25 uA each). L = 1 on the PMOS mirrors: the sky130 g5v0d10v5 PMOS bins} -1400 -938 0 0 0.25 0.25 {}
+T {with L in [1.5, 4) model a large impact-ionisation current at high VSD.} -1400 -920 0 0 0.25 0.25 {}
+T {Currents at tt (ib 5 uA): ref 5, stage 1 about 29 (tail 13.75, top 2 x 6.9, bias 2 x 1.25), class-AB stacks 2 x 1.25, output} -1400 -902 0 0 0.25 0.25 {}
+T {about 100 quiescent, divider 4.7 at mid-scale (8.3 at 1.6 V). Scale all by ib/5 uA. Divider: four equal res_high_po units} -1400 -884 0 0 0.25 0.25 {}
+T {W 1.41 L 207 (about 48 k each), drawn A B B A (Rf1 Rg1 Rg2 Rf2). The loop closes at vo, before the output switch.} -1400 -866 0 0 0.25 0.25 {}
+T {The divider tap fb and the inverting gate fbg are pins, joined in isavo_analog, so a bench can break the loop there.} -1400 -848 0 0 0.25 0.25 {}
+T {Power-down (en low, enb high): ib, gp, np and vabp to VDDA (all PMOS off), nn, vabn, vbn, vcn and vo to VSS.} -1400 -830 0 0 0.25 0.25 {}
+T {Capacitors named Cw_* are wire-load estimates; remove them when the block is drawn.} -1400 -812 0 0 0.25 0.25 {}

@@ -52,14 +52,14 @@ C {lab_pin.sym} -20 400 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l23 lab=ib}
 C {lab_pin.sym} 20 400 0 1 {name=l24 lab=VDDA}
 T {MDP W 8 / L 2: diode for the bias's spare output ib2 (5 uA at tt); W/L 4 as before, 4x the area for matching (review MR10)} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MLP L=8 W=0.74 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MLP L=14 W=0.74 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 370 0 1 {name=l25 lab=VDDA}
 C {lab_pin.sym} 580 400 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=sp}
 C {lab_pin.sym} 620 400 0 1 {name=l28 lab=VDDA}
-T {MLP W 0.74 / L 8: about 0.12 uA at tt, charges gn and sets how slowly the NMOS half closes (the overshoot); 3.5x the area
-of W 0.42 / L 4 for matching; W 0.84 ran 12% faster and overshot 35 mV at ss_cold (scratch run)} 660 380 0 0 0.2 0.2 {}
+T {MLP W 0.74 / L 14: about 0.07 uA at tt, charges gn and sets how slowly the NMOS half closes: the pin's ramp (about 1.7 V/us) and the
+buffer's load step as it ends, the wake-up overshoot, which goes as the ramp's square (design review MR11); 6x the area of the first W 0.42 / L 4} 660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MUP L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 370 0 1 {name=l29 lab=sp}
@@ -88,13 +88,13 @@ C {lab_pin.sym} 580 800 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 620 830 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 800 0 1 {name=l44 lab=VSS}
 T {MND W 0.42 / L 4: NMOS diode for the gp sink} 660 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MLN L=4 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MLN L=7 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 770 0 1 {name=l45 lab=sn}
 C {lab_pin.sym} 1180 800 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 1220 830 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l48 lab=VSS}
-T {MLN W 0.42 / L 4: as MND, about 0.13 uA: discharges gp; sets how slowly the PMOS half closes} 1260 780 0 0 0.2 0.2 {}
+T {MLN W 0.42 / L 7: 4/7 of MND, about 0.07 uA: discharges gp; sets how slowly the PMOS half closes, slowed with MLP so the halves keep step} 1260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=MDN2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 770 0 1 {name=l49 lab=gp}

@@ -13,8 +13,8 @@ vvout VOUT 0 pwl(0 0 3u 0 5u 1.5986 12.052u 1.5986 12.5u 0.2 22.2u 0.2 22.4u 0 2
 vready ready 0 pwl(0 0 4u 0 4.001u 1.8 22.5u 1.8 22.501u 0 25u 0 25.001u 1.8)
 * gates and the second wake-up as in meas_wakeup_known (READY again 21 us after its first rise)
 vvdda vdda 0 3.3
-vgn xana.xosw.gn 0 pwl(0 0 3.35u 0 4.5u 3.3 22.5u 3.3 22.501u 0)
-vgp xana.xosw.gp 0 pwl(0 3.3 3.35u 3.3 4u 0 22.5u 0 22.501u 3.3)
+vgn xana.xopen.xosw.gn 0 pwl(0 0 3.35u 0 4.5u 3.3 22.5u 3.3 22.501u 0)
+vgp xana.xopen.xosw.gp 0 pwl(0 3.3 3.35u 3.3 4u 0 22.5u 0 22.501u 3.3)
 
 .control
 set num_threads=1
