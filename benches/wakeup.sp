@@ -2,7 +2,7 @@ ISAVO wakeup -- EN to VOUT within 1 LSB, through the sequencer (d_cosim) and the
 * CLK 10 MHz (edges at 50 ns + k 100 ns); RST_N released at 0.5 us; EN up 2 ns after the edge at
 * 2.05 us (the longest synchroniser wait) with code 1023, held 10 us; then code 0 for 10 us.
 * Second wake-up (design review MR10): EN low 22.152-23.052 us at code 0; CODE to 1023 2 ns after the
-* edge at 27.35 us, on which READY rises again, and back to 0 at 30.852 us.
+* edge at 27.75 us, on which READY rises again, and back to 0 at 31.252 us.
 * Figures: README, section Measurements (wakeup).
 
 * ---- Include
@@ -28,9 +28,9 @@ rrefl refl VREFL 10
 vclk clk 0 pulse(0 {vdd_lv} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd_lv})
 ven en 0 pwl(0 0 2.052u 0 2.053u {vdd_lv} 22.152u {vdd_lv} 22.153u 0 23.052u 0 23.053u {vdd_lv})
-* all ten code bits high (1023) until 12.052 us, then low (0); high again 27.352-30.852 us
-vcode code 0 pwl(0 {vdd_lv} 12.052u {vdd_lv} 12.053u 0 27.352u 0 27.353u {vdd_lv} 30.852u {vdd_lv}
-+ 30.853u 0)
+* all ten code bits high (1023) until 12.052 us, then low (0); high again 27.752-31.252 us
+vcode code 0 pwl(0 {vdd_lv} 12.052u {vdd_lv} 12.053u 0 27.752u 0 27.753u {vdd_lv} 31.252u {vdd_lv}
++ 31.253u 0)
 
 * ---- DUT: the macro, isavo_ctrl + isavo_analog
 xctrl vddl 0 clk rst_n pok_l en code code code code code code code code code code
@@ -54,7 +54,7 @@ xload VOUT 0 varactor_load
 .save v(VOUT) v(ready) v(en) v(bias_en_l) v(buf_en_l) v(out_en_l) v(vdda) v(xana.xopen.xosw.gn) v(xana.xopen.xosw.gp)
 .control
 set num_threads=1
-tran 2n 34.4u 0 10n
+tran 2n 34.8u 0 10n
 .endc
 .include meas/wakeup.meas
 * ---- Plot data (make plots): VOUT, READY, EN and the three enables, into the run folder; the

@@ -5,9 +5,10 @@
 // RST_N and POK: either low asserts reset asynchronously; release through a two-flop synchroniser.
 
 module isavo_ctrl #(
-  parameter int unsigned C_BUF   = 10,  // counts of 100 ns: bias start-up (<= 1 us budget)
-  parameter int unsigned C_OUT   = 20,  // buffer biased and settled with the switch open
-  parameter int unsigned C_READY = 40   // VOUT from 0 V to within 1 LSB after out_en
+  parameter int unsigned C_BUF   = 8,   // counts of 100 ns: bias start-up (0.26 us at worst, startup bench)
+  parameter int unsigned C_OUT   = 18,  // buffer biased and settled with the switch open (1 us)
+  parameter int unsigned C_READY = 44   // VOUT within 1 LSB and the switch's gates at their rails,
+                                        // READY within 5 us of EN with the synchroniser
 ) (
   input  logic        clk,
   input  logic        rst_n,     // asynchronous assert, synchronous release

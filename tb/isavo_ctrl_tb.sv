@@ -23,7 +23,7 @@
 `timescale 1ns/1ps
 module isavo_ctrl_tb;
   // The plan's counts (architecture, Blocks and ports), in edges of the 100 ns CLK.
-  localparam int C_BUF = 10, C_OUT = 20, C_READY = 40;
+  localparam int C_BUF = 8, C_OUT = 18, C_READY = 44;
   localparam real VREFH = 0.8, VREFL = 0.1;
   localparam real LSB = 2.0 * (VREFH - VREFL) / 1024.0;   // 1.367 mV at the pin
   localparam real T_CLK = 100.0;                         // ns

@@ -296,7 +296,7 @@ def last_outside(rows, t0, t1, vf, tol, col=1):
     return a[0] + (b[0] - a[0]) * ea / (ea - eb) if ea != eb else b[0]
 
 
-def wake_params(rows, t_bias_en=1e-6, t_buf_en=2e-6, t_out_en=3e-6, t_code0=13e-6,
+def wake_params(rows, t_bias_en=1e-6, t_buf_en=1.8e-6, t_out_en=2.8e-6, t_code0=13e-6,
                 t_off=23e-6, t_end=25e-6):
     """From wake.sp's rows (time, v(VOUT), i(vmib)): the bias start-up, the wake-up from out_en
     and the pull-down's time constant."""

@@ -2,8 +2,8 @@ ISAVO model wake -- bias start-up, wake-up from out_en and the pin's pull-down, 
 * Run by benches/model/model.py in its run folder: corner.spice there holds the corner's header,
 * the cells (the extracted ladder) and benches/lib/varactor_load.spice. Ladder, bias, buffer and
 * output switch; the switch gates and the enables are ideal sources at VDDA or 0 with 5 ns edges.
-* The sequencer's counts (rtl/isavo_ctrl.sv, 100 ns clocks): bias_en at 1 us, buf_en 10 clocks
-* later (2 us), out_en 20 clocks after bias_en (3 us). The code lines follow the bias enable (the
+* The sequencer's counts (rtl/isavo_ctrl.sv, 100 ns clocks): bias_en at 1 us, buf_en 8 clocks
+* later (1.8 us), out_en 18 clocks after bias_en (2.8 us). The code lines follow the bias enable (the
 * shifters' reset): code 1023 from 1 us to 13 us, then code 0 to 23 us; out_en falls at 23 us,
 * buf_en and bias_en one clock later; the run ends at 25 us.
 * wrdata writes wake.txt: time, v(VOUT), i(vmib) (the bias current into the buffer).
@@ -27,10 +27,10 @@ vrl vrl0 0 {vrefl}
 rrl vrl0 VREFL {rref}
 vbias_en  bias_en  0 pwl(0 0 1u 0 '1u+tr' {vdd} 23.1u {vdd} '23.1u+tr' 0)
 vbias_enb bias_enb 0 pwl(0 {vdd} 1u {vdd} '1u+tr' 0 23.1u 0 '23.1u+tr' {vdd})
-vbuf_en  buf_en  0 pwl(0 0 2u 0 '2u+tr' {vdd} 23.1u {vdd} '23.1u+tr' 0)
-vbuf_enb buf_enb 0 pwl(0 {vdd} 2u {vdd} '2u+tr' 0 23.1u 0 '23.1u+tr' {vdd})
-vout_en  out_en  0 pwl(0 0 3u 0 '3u+tr' {vdd} 23u {vdd} '23u+tr' 0)
-vout_enb out_enb 0 pwl(0 {vdd} 3u {vdd} '3u+tr' 0 23u 0 '23u+tr' {vdd})
+vbuf_en  buf_en  0 pwl(0 0 1.8u 0 '1.8u+tr' {vdd} 23.1u {vdd} '23.1u+tr' 0)
+vbuf_enb buf_enb 0 pwl(0 {vdd} 1.8u {vdd} '1.8u+tr' 0 23.1u 0 '23.1u+tr' {vdd})
+vout_en  out_en  0 pwl(0 0 2.8u 0 '2.8u+tr' {vdd} 23u {vdd} '23u+tr' 0)
+vout_enb out_enb 0 pwl(0 {vdd} 2.8u {vdd} '2.8u+tr' 0 23u 0 '23u+tr' {vdd})
 * code 1023 from 1 us to 13 us: every leg and bit on VREFH
 vt0 t0 0 pwl(0 0 1u 0 '1u+tr' {vdd} 13u {vdd} '13u+tr' 0)
 vtb0 tb0 0 pwl(0 {vdd} 1u {vdd} '1u+tr' 0 13u 0 '13u+tr' {vdd})

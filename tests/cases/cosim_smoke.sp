@@ -85,7 +85,7 @@ foreach m bias1 buf1 out1 rdy1 code_reset code_sync code_first code_changed code
   let $m = 1e9
 end
 
-* ---- wake-up from EN rising at 1.06 us: bias_en 3 edges on, then counts 10, 20, 40 after it
+* ---- wake-up from EN rising at 1.06 us: bias_en 3 edges on, then counts 8, 18, 44 after it
 meas tran bias1 when v(bias_en_l)=th rise=1
 meas tran buf1 when v(buf_en_l)=th rise=1
 meas tran out1 when v(out_en_l)=th rise=1
@@ -156,8 +156,8 @@ if (t_bias_us < 0.28) | (t_bias_us > 0.30)
   echo "FAIL: bias_en not 3 edges after EN"
   let fails = fails + 1
 end
-if (abs(buf_count - 10) > 0.05) | (abs(out_count - 20) > 0.05) | (abs(ready_count - 40) > 0.05)
-  echo "FAIL: wake-up counts are not 10, 20, 40"
+if (abs(buf_count - 8) > 0.05) | (abs(out_count - 18) > 0.05) | (abs(ready_count - 44) > 0.05)
+  echo "FAIL: wake-up counts are not 8, 18, 44"
   let fails = fails + 1
 end
 if (code_reset <> 0) | (code_sync <> 0) | (code_pd <> 0) | (code_pd_mid <> 0) | (code_rst <> 0)
@@ -188,8 +188,8 @@ if (t_rst_off_ns > 5) | (t_rst_bias_us < 0.41) | (t_rst_bias_us > 0.43)
   echo "FAIL: RST_N did not force power-down at once, or the release took the wrong count"
   let fails = fails + 1
 end
-if (abs(rst_ready_count - 40) > 0.05)
-  echo "FAIL: wake-up after reset does not reach ready at count 40"
+if (abs(rst_ready_count - 44) > 0.05)
+  echo "FAIL: wake-up after reset does not reach ready at count 44"
   let fails = fails + 1
 end
 if (abs(vhigh_awake - v(vddl)[0]) > 0.01) | (vsum_unpowered_mv > 1)

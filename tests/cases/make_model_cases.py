@@ -149,12 +149,12 @@ def step_rows(tau=100e-9, dv=0.011, t_end=13e-6):
 def wake_rows(t_dead=0.4e-6, tau=0.1e-6, tau_bias=30e-9, tau_pd=30e-9, ib=5e-6, ring=0.0,
               t_end=25e-6):
     rows = []
-    v13 = 1.5986 * (1.0 - math.exp(-(13e-6 - 3e-6 - t_dead) / tau))
-    for t in grid(t_end, 20e-9, fine=((1e-6, 1.3e-6), (3.3e-6, 4.5e-6), (23e-6, 23.5e-6))):
-        if t < 3e-6 + t_dead:
+    v13 = 1.5986 * (1.0 - math.exp(-(13e-6 - 2.8e-6 - t_dead) / tau))
+    for t in grid(t_end, 20e-9, fine=((1e-6, 1.3e-6), (3.1e-6, 4.3e-6), (23e-6, 23.5e-6))):
+        if t < 2.8e-6 + t_dead:
             v = 0.0
         elif t < 13e-6:
-            v = 1.5986 * (1.0 - math.exp(-(t - 3e-6 - t_dead) / tau))
+            v = 1.5986 * (1.0 - math.exp(-(t - 2.8e-6 - t_dead) / tau))
             v += ring * math.sin(2 * math.pi * t / 0.3e-6)
         elif t < 23e-6:
             v = 0.2 + (v13 - 0.2) * math.exp(-(t - 13e-6) / tau)

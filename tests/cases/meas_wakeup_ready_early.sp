@@ -9,7 +9,7 @@ ISAVO wakeup measurement test -- VOUT rising without overshoot, READY before VOU
 * expect: overshoot_mv = 0 +- 0.01
 
 vvout VOUT 0 pwl(0 0 3u 0 5u 1.5986 12.052u 1.5986 12.5u 0.2 22.2u 0.2 22.4u 0 25u 0 25.5u 0.2
-+ 27.45u 0.2 28u 1.5986 30.95u 1.5986 31.5u 0.2 34.4u 0.2)
++ 27.45u 0.2 28u 1.5986 31.35u 1.5986 32u 0.2 34.8u 0.2)
 vready ready 0 pwl(0 0 4u 0 4.001u 1.8 22.5u 1.8 22.501u 0 25u 0 25.001u 1.8)
 * gates and the second wake-up as in meas_wakeup_known (READY again 21 us after its first rise)
 vvdda vdda 0 3.3
@@ -18,7 +18,7 @@ vgp xana.xopen.xosw.gp 0 pwl(0 3.3 3.35u 3.3 4u 0 22.5u 0 22.501u 3.3)
 
 .control
 set num_threads=1
-tran 2n 34.4u 0 10n
+tran 2n 34.8u 0 10n
 .endc
 .include ../../benches/meas/wakeup.meas
 .end

@@ -1,10 +1,10 @@
 ISAVO wakeup measurement test -- VOUT rings 10 mV at 1 MHz after the down-step to the end of the run
-* As meas_wakeup_known, with a 10 mV ring on VOUT from 31.752 us on.
+* As meas_wakeup_known, with a 10 mV ring on VOUT from 32.152 us on.
 * expect: no figures
 
 vbase base 0 pwl(0 0 3u 0 4u 2.0 5u 1.5986 12.052u 1.5986 12.5u 0.2 22.2u 0.2 22.4u 0 25u 0 25.5u 0.2
-+ 27.45u 0.2 28u 1.7 28.5u 1.5986 30.95u 1.5986 31.5u 0.1 31.752u 0.2 34.4u 0.2)
-bvout VOUT 0 v = v(base) + 10m*sin(2*pi*1meg*time)*u(time - 31.752u)
++ 27.45u 0.2 28u 1.7 28.5u 1.5986 31.35u 1.5986 32u 0.1 32.152u 0.2 34.8u 0.2)
+bvout VOUT 0 v = v(base) + 10m*sin(2*pi*1meg*time)*u(time - 32.152u)
 vready ready 0 pwl(0 0 6u 0 6.001u 1.8 22.5u 1.8 22.501u 0 27u 0 27.001u 1.8)
 vvdda vdda 0 3.3
 vgn xana.xopen.xosw.gn 0 pwl(0 0 4.35u 0 5.5u 3.3 22.5u 3.3 22.501u 0)
@@ -12,7 +12,7 @@ vgp xana.xopen.xosw.gp 0 pwl(0 3.3 4.35u 3.3 5u 0 22.5u 0 22.501u 3.3)
 
 .control
 set num_threads=1
-tran 2n 34.4u 0 10n
+tran 2n 34.8u 0 10n
 .endc
 .include ../../benches/meas/wakeup.meas
 .end
