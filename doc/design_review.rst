@@ -168,8 +168,14 @@ the README's results table, with the run that made them.
    * - MR11
      - a full-scale up-step overshoots by 56-151 mV (3.5 kHz/mV at 1.6 V: over three channels)
      - medium
-     - open: a class-AB output stage in the next issue (the buffer rebuilt)
-     - printed today by the settle bench (overshoot_up_mv), no row yet; pending row MR11
+     - isavo_buf's output stage rebuilt class-AB (floating class-AB control in the mirror's output
+       branch, pull-up Mdp and pull-down Mdn at about 100 uA each at tt, two Miller paths); the
+       wake-up's load step, the rest of the overshoot, cut by slowing the output switch's soft
+       ramp (MLP L 14, MLN L 7) and the sequencer's counts moved to 8, 18, 44 so READY still
+       follows the switch's gates at their rails (design notes, Issue: the buffer class-AB)
+     - project rows overshoot_up, overshoot_dn and wakeup_overshoot (10 mV) at every corner, with
+       the locked rows settling, wakeup and phase_margin; stretch rows pm_wide (1 and 100 pF) and
+       i_active_corners; each row's failing case in the design notes
    * - MR12
      - the model's buffer is a table of its own residual; no slew or overshoot; it latched the pin
        at 0 V where the transistors overshoot; it switched off on VDDL loss where the circuit stayed
@@ -201,8 +207,11 @@ the README's results table, with the run that made them.
    * - P2
      - once the stability probes leave isavo_buf, nowhere to break the loop
      - medium
-     - open for the next issue (the divider tap and the inverting gate as two pins of isavo_buf)
-     - pending row MR12
+     - the divider tap fb and the inverting gate fbg are pins of isavo_buf, joined in
+       isavo_analog; isavo_analog_open brings them out, and the stability bench and the model's
+       buf_dc deck break the loop with their own sources
+     - rows phase_margin, pm_open and pm_wide (stability bench); the model's loop-gain fit (row
+       model_inl)
    * - P3
      - noise read through fully-on switches: the kit gives a fully-on nfet_g5v0d10v5 negative
        thermal noise

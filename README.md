@@ -29,8 +29,8 @@ layout of the other blocks and the sequencer.
  RST_N ┤ isavo_ctrl (SystemVerilog) │ 24 x isavo_ls      isavo_ladder           isavo_buf   │
  EN ───┤  EN synchroniser           │  skewed latch      15 MSB legs (2R)       PMOS input, │
  CODE ─┤  code register ─ therm[15],│─ level shifters ─► + 6-bit R-2R (2R) vlad folded      │
-       │  bin[6], registered        │  1.8 -> 3.3 V      NMOS switch pairs ───► cascode +   │
- READY◄┤  wake-up sequencer:        │  (t, tb per line)  VREFH 0.8 V, VREFL 0.1 V  Miller,x2│
+       │  bin[6], registered        │  1.8 -> 3.3 V      NMOS switch pairs ───► cascode,    │
+ READY◄┤  wake-up sequencer:        │  (t, tb per line)  VREFH 0.8 V, VREFL 0.1 V  class-AB │
        │  bias_en, buf_en, out_en   │                                              │     vo │
        │  pok: clears as RST_N ◄────│─ isavo_mon: VDDL present (resets the shifters,      │ │
        │                            │    cuts their input pull-downs), VDDA good -> pok_l │ │
@@ -218,15 +218,15 @@ EN rises at 2.052 us, 2 ns after a CLK edge (the longest synchroniser wait), wit
   output switch's NMOS gate more than 50 mV under VDDA (gn), or its PMOS gate more than 50 mV over
   0 V (gp), to READY's first rise; gate_margin_us: the smaller of the two.
 - Second wake-up (design review MR10): EN low 22.152-23.052 us at code 0, so READY rises again on
-  the CLK edge at 27.35 us, 21 us after its first rise; CODE goes to 1023 2 ns after that edge (the
-  code register takes it on the next one) and back to 0 at 30.852 us. t_step_up_us: from READY's
-  second rise to the last sample before 30.852 us with |VOUT - V(1023)| over 1 LSB; t_step_dn_us:
-  from 30.852 us to the last sample before 34.352 us outside 1 LSB of V(0); t_step_ready_us: the
+  the CLK edge at 27.75 us, 21 us after its first rise; CODE goes to 1023 2 ns after that edge (the
+  code register takes it on the next one) and back to 0 at 31.252 us. t_step_up_us: from READY's
+  second rise to the last sample before 31.252 us with |VOUT - V(1023)| over 1 LSB; t_step_dn_us:
+  from 31.252 us to the last sample before 34.752 us outside 1 LSB of V(0); t_step_ready_us: the
   larger of the two. V(1023), V(0) and the LSB are those of the first wake-up.
 - No figures: an endpoint missing or more than 50 mV off the ideal transfer, VOUT outside 1 LSB of
   V(1023) in the last 1 us of the segment, no READY rise after EN; VDDA or a gate not read, or a
   gate never away from its rail after EN; no second READY rise, or one not 21 us after the first;
-  a run shorter than 34.352 us; VOUT already at a step's final when it is taken, or outside 1 LSB of
+  a run shorter than 34.752 us; VOUT already at a step's final when it is taken, or outside 1 LSB of
   it in the last 1 us of its segment.
 
 **stability** (rows phase_margin, pm_open; design review DR9). Passes: switch closed, then open,
@@ -319,7 +319,7 @@ flow/ctrl_flow_figures.sh.
   2 ns after an edge): failures, the failed checks; checked at every falling edge: buf_en only with
   bias_en, out_en only with buf_en, ready only with out_en; the code lines equal CODE's decode one
   edge after an edge where the synchronised EN (a reference synchroniser of the pins) was high, else
-  0, and 0 whenever bias_en is 0; buf_en, out_en and ready 10, 20 and 40 edges after bias_en, which
+  0, and 0 whenever bias_en is 0; buf_en, out_en and ready 8, 18 and 44 edges after bias_en, which
   rises on the third edge after EN; READY within 5 us of EN; |VOUT| < 10 mV once out_en has been low
   1 us; at each READY rise VOUT within 1 LSB of its final (VOUT 5 us later) and that final within
   2 LSB of 2 (VREFL + (VREFH - VREFL) CODE/1024). Scenarios: reset with CODE moving; wake-up at 1023;

@@ -602,3 +602,86 @@ is 150. The review's 292 CPU-minutes for the baseline came from a slower run tha
 its shares above are this machine's. What is left for the next issue to pay for its buffer and
 noise runs: the INL bench at ff_hot, vddl_off's step limit and the system bench's 10 ns limit (the
 items above), and the wakeup deck's 10 samples.
+
+## Issue: the buffer class-AB, noise, model, layout
+
+### The buffer rebuilt class-AB (design review MR11)
+
+**The cause.** The class-A pull-up (Mld, 100 units of ib/4, 135 uA at tt) could only source its own
+bias current, slower than the first stage slews; on a full-scale up-step the driver's gate collapsed
+and needed about 80 ns to recover, so VOUT overshot by 54.8-153.4 mV (CI run of 52f5c8c). The
+down-step, pulled by the NMOS driver, overshot by 0.00003 mV.
+
+**The fix.** The first stage is unchanged (PMOS pair, folded cascode, wide-swing PMOS mirror). Its
+output branch now carries a floating class-AB control (Monticelli): a PMOS Mabp and an NMOS Mabn in
+parallel between the mirror's output np and the cascode's output nn. np drives a PMOS pull-up Mdp
+(W 200 L 1), nn the NMOS pull-down Mdn (W 500 L 1, as the old driver). Two replica stacks set the
+quiescent current by translinear loops: VDDA - vabp = VSG(Mbp2) + VSG(Mbp1) = VSG(Mdp) + VSG(Mabp),
+vabn = VGS(Mbn1) + VGS(Mbn2) = VGS(Mabn) + VGS(Mdn). Each stack runs at one unit (1.25 uA at tt);
+the floating pair is 2.75 times its replica at about 2.75 times the current (half of the branch's
+6.9 uA), so Mdp and Mdn carry about 100 times the unit: 107 and 102 uA at tt, vo 0.9 V (scratch
+operating point of the buffer with the bias cell, gm 1.34 and 1.87 mS). Two Miller paths, Cc1/Rz1
+to nn and Cc2/Rz2 to np, each 1 pF with 10 kOhm, replace the single 2 pF. Power-down adds np and
+vabp to VDDA and vabn to VSS.
+
+Sizing runs (scratch deck: the buffer with the bias cell and the output switch into the 20 pF
+load, vin stepped 0.1 to 0.7993 V by an ideal source with 5 ns edges; the switch's enable stepped
+for the wake-up; loop gain T = -v(fb)/v(fbg) with 1 V injected at the break; all at tt unless
+named):
+
+| variant | output quiescent | up / down overshoot | wake-up overshoot | PM at 50 pF (least code) | VDDA current of the deck |
+|---|---|---|---|---|---|
+| replicas Mbn2 W 10, Mbp2 W 4 (about 50 uA) | about 50 uA | 2.3 / 6.7 mV | 19.7 mV | 54.5 deg | 118 uA |
+| Mbn2 W 5, Mbp2 W 2 (about 100 uA), taken | 102-107 uA | 0 / 0 mV | 13.5 mV | 63.9 deg | 164 uA |
+| the same, output pair doubled (about 200 uA) | about 200 uA | 0 / 0 mV | 9.0 mV | 72.2 deg | 266 uA |
+
+The step overshoot was gone with the first class-AB cut; the wake-up overshoot was not.
+
+**Design failure: the wake-up overshoot is the buffer's load step, not its slew.** At wake-up the
+output switch closes onto the pin at 0 V while vo already sits at its final value. The switch's
+NMOS half closes as a source follower at its soft ramp's rate S (about 2.9 V/us with MLP W 0.74 L 8),
+so the buffer sources C S, about 55 uA into 20 pF, at nearly constant vo (within 0.3 mV). When
+VOUT reaches vo the switch's current stops within Delta t, about 0.15 us, and the closed loop, whose
+output impedance is inductive below its unity gain (L = 1/(gm2' wu)), lets vo overshoot by about
+C S / (gm2' wu Delta t): 20 mV at tt with the first cut (scratch deck above; the same mechanism read
+20.6 mV at tt on the class-A buffer in the CI run of 52f5c8c). Delta t itself goes as 1/S, so the
+overshoot goes as S squared, and only as the first power of the output stage's current. Fix: the
+output stage at about 100 uA, and the soft ramp slowed: MLP W 0.74 L 8 -> L 14 (about 0.07 uA into
+gn at tt, 6 times the area of a W 0.42 L 4 device) and MLN L 4 -> L 7, so that the PMOS half keeps
+step with the NMOS half (with MLP alone slowed, fs_hot read 7.7 mV, the fast PMOS half then closing
+first; 3.6 mV with both). Scratch deck, same conditions:
+
+| corner | wake-up overshoot | up / down overshoot | PM at 50 pF (least code) | loop gain at vo 0.2 V | VDDA current of the deck |
+|---|---|---|---|---|---|
+| tt | 5.1 mV | 0 / 0 mV | 63.9 deg | 104.9 dB | 164 uA |
+| ss_cold | 4.8 mV | 0 / 0 mV | 65.2 deg | 111.4 dB | 87 uA |
+| ff_hot | 5.0 mV | 1.4 / 1.4 mV | 63.4 deg | 79.1 dB | 345 uA |
+| fs_cold | 4.2 mV | 0 / 0 mV | 64.2 deg | 110.3 dB | 125 uA |
+| fs_hot | 3.6 mV | 0.2 / 0.02 mV | 64.6 deg | 91.0 dB | 238 uA |
+
+The loop gain at vo 0.2 V falls to 79 dB at ff_hot, where Mdn's 0.2 V of VDS is near the edge of
+saturation at 125 C; at 79 dB the gain error at 0.2 V is about 22 uV, far inside the INL budget.
+
+**Design failure: READY before the switch's gates reach their rails.** The slower ramp takes gn
+longer from where the NMOS half has brought VOUT to vo up to the comparator's trip 80 mV under
+VDDA. With the old counts (10, 20, 40) the wakeup bench read gate_margin_us 0.262 at tt, 0.328 at
+ss_cold and -0.134 us at fs_cold (gates at the rail after READY; row gates_before_ready, limit
+0.2 us; signoff sim wakeup on 383e75d). Two fixes were tried:
+- A late boost into gn (scratch): a sense NMOS with its source on vo, which turns on once gn is a
+  threshold above vo, switching a 1.3 uA source into gn. With the sense at W 0.84 L 0.5 the gates
+  came 0.6-0.8 us earlier but the boost began before VOUT reached vo: the overshoot rose to
+  14.2 mV (tt) and 10.8 mV (fs_cold). With a long, weak sense (W 0.42 L 4 or L 8 against 1.3 uA)
+  it never tripped before the comparator. Not taken.
+- The sequencer's counts, taken: C_READY 40 -> 45 read READY 5.03-5.05 us after EN in two
+  ctrl_bench scenarios (failures 2, the bench's 5 us check), so the counts became 8, 18, 44: the
+  bias gets 0.8 us (its start-up is 0.26 us at worst, startup bench), the buffer still 1.0 us
+  before the switch, and READY 4.4 us after bias_en, within 5 us of EN (ctrl_bench failures 0,
+  ready_rises 7, on dc8864d). The wakeup bench on dc8864d: gate_margin_us 0.862 (tt), 0.928
+  (ss_cold), 0.465 (fs_cold); overshoot_mv 5.24, 4.74, 4.33; t_wake_us 3.305, 3.726, 3.469.
+
+**The rows' failing cases.** overshoot_up fails on the class-A buffer (54.8-153.4 mV, CI run of
+52f5c8c). overshoot_dn failed on a scratch copy of the class-AB buffer with both Miller
+capacitors at 0.25 pF (down 174.8 mV, up 274.0 mV at tt, scratch deck above). wakeup_overshoot
+failed with the class-AB buffer and the old soft ramp (MLP L 8, MLN L 4): 13.5 mV at tt (scratch
+deck above); the class-A buffer read 15.0-24.8 mV in the CI run of 52f5c8c. pm_wide is a stretch
+row (printed).
