@@ -447,15 +447,15 @@ C {lab_pin.sym} -1100 340 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {Rz 10k nulling (nn side)} -1120 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -910 340 0 0 {name=Cc1 
 model=cap_mim_m3_1
-W=22.36
-L=22.36
+W=25.5
+L=25.5
 MF=1
 spiceprefix=X}
 N -910 310 -910 290 {lab=nz1}
 C {lab_pin.sym} -910 290 1 0 {name=l103 sig_type=std_logic lab=nz1}
 N -910 370 -910 390 {lab=vo}
 C {lab_pin.sym} -910 390 3 0 {name=l104 sig_type=std_logic lab=vo}
-T {Cc1 1.0 pF MIM} -970 395 0 0 0.2 0.2 {}
+T {Cc1 1.3 pF MIM} -970 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -720 340 0 0 {name=Rf1
 W=1.41
 L=207
@@ -777,15 +777,15 @@ C {lab_pin.sym} -1100 900 0 0 {name=l247 sig_type=std_logic lab=VSS}
 T {Rz2 10k nulling (np side)} -1120 955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -910 900 0 0 {name=Cc2
 model=cap_mim_m3_1
-W=22.36
-L=22.36
+W=25.5
+L=25.5
 MF=1
 spiceprefix=X}
 N -910 870 -910 850 {lab=nz2}
 C {lab_pin.sym} -910 850 1 0 {name=l248 sig_type=std_logic lab=nz2}
 N -910 930 -910 950 {lab=vo}
 C {lab_pin.sym} -910 950 3 0 {name=l249 sig_type=std_logic lab=vo}
-T {Cc2 1.0 pF MIM} -970 955 0 0 0.2 0.2 {}
+T {Cc2 1.3 pF MIM} -970 955 0 0 0.2 0.2 {}
 C {capa.sym} -720 900 0 0 {name=Cw_np 
 m=1
 value=20f
@@ -798,7 +798,7 @@ C {lab_pin.sym} -720 950 3 0 {name=l251 sig_type=std_logic lab=VSS}
 T {wire load estimate 20f} -780 955 0 0 0.2 0.2 {}
 T {isavo_buf: x2 buffer. Folded-cascode first stage (PMOS pair, NMOS sinks and cascodes, self-biased wide-swing} -1400 -1100 0 0 0.25 0.25 {}
 T {PMOS cascode mirror) into a class-AB second stage: pull-up Mdp and pull-down Mdn, their gates np and nn held apart by a} -1400 -1082 0 0 0.25 0.25 {}
-T {floating class-AB control (Mabp, Mabn) in series in the mirror's output branch (Monticelli); two Miller paths Cc1/Rz1, Cc2/Rz2.} -1400 -1064 0 0 0.25 0.25 {}
+T {floating class-AB control (Mabp, Mabn) in series in the mirror's output branch (Monticelli); two Miller paths Cc1/Rz1, Cc2/Rz2 (1.3 pF each: 60 deg at 100 pF).} -1400 -1064 0 0 0.25 0.25 {}
 T {Why class-AB (design review MR11): the class-A pull-up (135 uA) slewed slower than the first stage, its driver's gate collapsed} -1400 -1046 0 0 0.25 0.25 {}
 T {and a full-scale up-step overshot 56-151 mV; now either device can take many times its quiescent current, so neither edge waits.} -1400 -1028 0 0 0.25 0.25 {}
 T {Quiescent current (translinear loops): VDDA - vabp = VSG(Mbp2) + VSG(Mbp1) = VSG(Mdp) + VSG(Mabp) and vabn = VGS(Mbn1) + VGS(Mbn2)} -1400 -1010 0 0 0.25 0.25 {}

@@ -685,3 +685,13 @@ capacitors at 0.25 pF (down 174.8 mV, up 274.0 mV at tt, scratch deck above). wa
 failed with the class-AB buffer and the old soft ramp (MLP L 8, MLN L 4): 13.5 mV at tt (scratch
 deck above); the class-A buffer read 15.0-24.8 mV in the CI run of 52f5c8c. pm_wide is a stretch
 row (printed).
+
+**Design failure: 50 deg at 100 pF.** With 1 pF in each Miller path, the stretch row pm_wide
+read 50.2 deg at ff_hot and 52.9 deg at ss_cold with 100 pF on VOUT (signoff sim stability on
+dc8864d; at 50 pF 60.4 and 64.3 deg). Fix: 1.3 pF each (MIM W = L = 25.5 um): 58.8 deg at ff_hot
+and 61.1 deg at ss_cold with 100 pF, 68.9 and 71.7 deg with 50 pF; the loop's unity gain at
+ss_cold with 20 pF is still 1.33 MHz, over the plan's 1.3 MHz (signoff sim stability after the
+change). The wake-up overshoot rose about as the unity gain fell: 5.24 -> 5.85 mV at tt, 4.33 ->
+4.82 mV at fs_cold (signoff sim wakeup); a scratch run of the same change read 5.15 -> 5.76 mV at
+tt, 5.01 -> 5.67 mV at ff_hot and 4.82 -> 5.42 mV at ss_cold. So pm_wide's failing case is the
+1 pF compensation.
