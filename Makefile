@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout layout-doc model-doc test check crossings bench-% clean
+.PHONY: all netlists cosim layout layout-doc model-doc test check crossings ladder-wires bench-% clean
 all: netlists cosim layout
 	signoff sim signoff/isavo.toml system --corner tt
 
@@ -47,6 +47,7 @@ $(COSIM_SO): $(COSIM_SRC)
 # .mag (with its device cells), the GDS and the placement map in build/layout. Always redrawn
 # (about 1 s), so that a patched script is never judged by an older drawing.
 PYTHON_EXE ?= python3
+comma := ,
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
@@ -77,6 +78,30 @@ bench-%: netlists cosim layout
 # doc/crossings.md (misses and unfinished runs included; exit 1 if there are any).
 crossings: netlists cosim layout
 	python3 signoff/crossings/crossings.py
+
+# Outside CI: the ladder's wire resistance (design review MR14). Extraction stays capacitance only;
+# the inl bench at tt (signoff sim) gives the capacitance-only figure, then layout/ladder_wires.py
+# measures the buses, tracks and risers on the same fresh drawing and adds them as resistors to
+# copies of that run's cells.spice: all of them (rc) and the buses' share alone (bus). The run's own
+# deck (benches/inl.sp as signoff wrote it, run.sp) runs again on each copy, with the run's ngspice
+# start-up file (its spice/ folder), two at a time. Prints the three inl_mv; about 3 CPU-minutes (2.3 min wall).
+WIRES := build/ladder-wires
+WIRES_RUN = rm -rf $(WIRES)/$(1) && mkdir -p $(WIRES)/$(1) && cp $(WIRES)/c/spec/inl/tt/run.sp $(WIRES)/$(1)/ && \
+  $(PYTHON_EXE) layout/ladder_wires.py build/layout/isavo_ladder.gds build/layout/ladder-placement.md \
+  $(WIRES)/c/spec/inl/tt/cells.spice $(WIRES)/$(1)/cells.spice $(2) > $(WIRES)/$(1)/wires.txt && \
+  cd $(WIRES)/$(1) && SPICE_USERINIT_DIR=$(abspath $(WIRES)/c/spice) PDK=sky130A ngspice -b run.sp > run.log 2>&1
+ladder-wires: netlists cosim layout
+	rm -rf $(WIRES) && mkdir -p $(WIRES)
+	signoff sim signoff/isavo.toml inl --corner tt --samples 0 -j 1 --out $(WIRES)/c > $(WIRES)/c.log 2>&1 \
+	  || { tail -5 $(WIRES)/c.log; echo "make ladder-wires: signoff sim inl failed (log $(WIRES)/c.log)"; exit 1; }
+	@status=0; { $(call WIRES_RUN,rc,); } & p1=$$!; { $(call WIRES_RUN,bus,--only VREFH$(comma)VREFL); } & p2=$$!; \
+	wait $$p1 || status=1; wait $$p2 || status=1; cat $(WIRES)/rc/wires.txt; \
+	for r in c/spec/inl/tt rc bus; do f=$(WIRES)/$$r/run.log; \
+	  v=$$(grep -E '^inl_mv = -?[0-9.]+(e[-+]?[0-9]+)?$$' $$f 2>/dev/null | awk '{printf "%.5f\n", $$3}'); \
+	  if [ $$(echo "$$v" | grep -c .) -ne 1 ] || grep -q -E '^(Error|ERROR)|error:|aborted' $$f; then \
+	    echo "make ladder-wires: no figures from $$f"; status=1; \
+	  else echo "inl_mv = $$v at tt, $$(case $$r in c*) echo capacitance only;; rc) echo with the wire resistance;; \
+	    bus) echo with the buses alone;; esac) ($(WIRES)/$$r)"; fi; done; exit $$status
 
 # Each bench's measurement text (benches/meas) on signals with known answers: tests/cases/meas_*.sp;
 # the sequencer's figure scripts (flow/ctrl_flow_figures.sh, tb/ctrl_*.sh): tests/cases/ctrl_*;
