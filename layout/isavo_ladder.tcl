@@ -67,7 +67,7 @@ set sw_pitch 4.56        ;# guard rings overlap; HV N tip implants 0.74 apart (h
 set ys 157.5             ;# switch row centre
 set y_vlad {107.5 110.5} ;# vlad 3 um wide: the branch currents meet on it
 set y_track0 111.2       ;# first narrow track centre; pitch 0.8, width 0.4
-set y_vrefh {165.5 168.5} ;# reference buses in metal4, 3 um wide (low resistance)
+set y_vrefh {165.5 168.5} ;# reference buses in metal4, 3 um wide, a pin at each end
 set y_vrefl {169.5 172.5}
 set y_top 174.0          ;# gate ports
 set x_edge 100.5
@@ -204,8 +204,13 @@ proc pin {n name layer x1 y1 x2 y2} {
 set n 1
 foreach p $ports {
   switch -glob $p {
-    VREFH {pin $n $p m4 -$x_edge [lindex $y_vrefh 0] [+ -$x_edge 2] [lindex $y_vrefh 1]}
-    VREFL {pin $n $p m4 -$x_edge [lindex $y_vrefl 0] [+ -$x_edge 2] [lindex $y_vrefl 1]}
+    VREFH - VREFL {
+      # a pin at each end of the bus, both fed by the level above: fed from the left end alone,
+      # the bus's 3.1 ohm cost 23 uV of INL at VOUT (make ladder-wires at tt, design notes)
+      set yb [expr {$p eq "VREFH" ? $y_vrefh : $y_vrefl}]
+      pin $n $p m4 -$x_edge [lindex $yb 0] [+ -$x_edge 2] [lindex $yb 1]
+      pin $n $p m4 [- $x_edge 2] [lindex $yb 0] $x_edge [lindex $yb 1]
+    }
     VSS   {pin $n $p m1 -$x_edge $yv0 [+ -$x_edge 2] $yv1}
     vlad  {
       set x0 [lindex [lsort -real [dict get $on_track vlad]] 0]
