@@ -84,7 +84,7 @@ crossings: netlists cosim layout
 # measures the buses, tracks and risers on the same fresh drawing and adds them as resistors to
 # copies of that run's cells.spice: all of them (rc) and the buses' share alone (bus). The run's own
 # deck (benches/inl.sp as signoff wrote it, run.sp) runs again on each copy, with the run's ngspice
-# start-up file (its spice/ folder), two at a time. Prints the three inl_mv; about 3 CPU-minutes (2.3 min wall).
+# start-up file (its spice/ folder), two at a time. Prints the three inl_mv; 195 CPU-s, 132 s wall (on 4c51d9b).
 WIRES := build/ladder-wires
 WIRES_RUN = rm -rf $(WIRES)/$(1) && mkdir -p $(WIRES)/$(1) && cp $(WIRES)/c/spec/inl/tt/run.sp $(WIRES)/$(1)/ && \
   $(PYTHON_EXE) layout/ladder_wires.py build/layout/isavo_ladder.gds build/layout/ladder-placement.md \

@@ -190,8 +190,11 @@ the README's results table, with the run that made them.
      - benches/model/__pycache__ committed; extraction capacitance only, so the reference buses
        (about 3 ohm end to end) carry no resistance in any run
      - low
-     - the bytecode removed and ignored; the wire resistance is open for the next issue
-     - .gitignore; pending row MR14
+     - the bytecode removed and ignored; make ladder-wires (outside CI) adds the buses', tracks' and
+       risers' resistance measured on the drawn GDS to a copy of the extracted netlist and runs the
+       inl bench at tt on it; each bus now has a pin at both ends
+     - .gitignore; make ladder-wires on 7e1af0a (fed from the left: INL 0.1719 -> 0.1971 mV) and
+       on 4c51d9b (both ends: 0.1719 -> 0.1795 mV); design notes, ladder wire resistance
    * - P1
      - the CPU budget had no room for the new work (about 140 CPU-minutes more at the review's rate)
      - high

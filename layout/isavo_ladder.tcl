@@ -24,7 +24,8 @@ set switches {
   MH8 ML8 MH13 ML13 MH4 ML4 MH2 ML2 MH10 ML10 MH1 ML1 MH7 ML7 MH11 ML11
   MH3 ML3 MH14 ML14 MH0 ML0 MH6 ML6 MH5 ML5 MH12 ML12 MH9 ML9
 }
-# Channel tracks (metal2), bottom to top. Wire resistance adds 0.013 mV to vlad's INL (scratch rc run, tt).
+# Channel tracks (metal2), bottom to top. With the buses, risers and stubs, their resistance adds
+# 7.6 uV to the INL at VOUT (0.1719 -> 0.1795 mV; make ladder-wires at tt on 4c51d9b, design notes).
 set tracks {vlad mt14 mt13 mt12 mt11 mt10 mt9 mt8 mt7 mt6 mt5 mt4 mt3 mt2 mt1 mt0
   mb5 mb4 mb3 mb2 mb1 mb0 mx n0 n1 n2 n3 n4 n5
   st14 st13 st12 st11 st10 st9 st8 st7 st6 st5 st4 st3 st2 st1 st0
@@ -206,7 +207,8 @@ foreach p $ports {
   switch -glob $p {
     VREFH - VREFL {
       # a pin at each end of the bus, both fed by the level above: fed from the left end alone,
-      # the bus's 3.1 ohm cost 23 uV of INL at VOUT (make ladder-wires at tt, design notes)
+      # the bus's 3.1 ohm cost 23 uV of INL at VOUT, both ends 6 uV (make ladder-wires at tt on
+      # 7e1af0a and 4c51d9b, design notes)
       set yb [expr {$p eq "VREFH" ? $y_vrefh : $y_vrefl}]
       pin $n $p m4 -$x_edge [lindex $yb 0] [+ -$x_edge 2] [lindex $yb 1]
       pin $n $p m4 [- $x_edge 2] [lindex $yb 0] $x_edge [lindex $yb 1]

@@ -45,6 +45,7 @@ layout of the other blocks and the sequencer.
 | xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch, isavo_mon.sch | the six leaf cells, edited as schematics; isavo_mon is the supply monitor (VDDL present, VDDA good, pok_l to the sequencer) |
 | spice/isavo_analog.spice | the analog level: supply monitor, 24 shifters, bias, ladder, buffer, output switch |
 | layout/isavo_ladder.tcl | the ladder and its switches in Magic Tcl, with the kit's device generators (make layout) |
+| layout/ladder_wires.py | the ladder's wire resistance (buses, tracks, risers) measured on its GDS with the kit's sheet and cut resistances, added to a copy of the extracted netlist (make ladder-wires, outside CI) |
 | rtl/isavo_ctrl.sv | EN and reset synchronisers, code register and thermometer decoder, wake-up sequencer |
 | benches/*.sp, benches/meas/, benches/lib/ | plain ngspice decks, one per row group; their measurement text, shared with the tests; the varactor load, the register outputs (the kit's buf_1) and the d_cosim subcircuit of isavo_ctrl |
 | signoff/isavo.toml, signoff/isavo_ladder.toml | the sign-off configurations (the macro, kind models; the drawn ladder, kind analog); signoff/isavo.limits.toml is the locked copy of the specification's limits |
@@ -447,6 +448,7 @@ off-grid staircase, an unknown or garbled model parameter). It ends with `model:
     make layout       # the ladder's .mag and GDS under build/layout (Magic, the kit's generators)
     make layout-doc   # doc/isavo_ladder_layout.png and doc/ladder-placement.md from a fresh drawing
     make crossings    # outside CI: each block's shortest bench at the crossings, table in doc/crossings.md
+    make ladder-wires # outside CI: the inl bench at tt with the ladder's wire resistance (layout/ladder_wires.py) beside the capacitance-only figure (3.3 CPU-minutes)
 
     make plots        # the datasheet's plots from fresh signoff sim runs in build/plots (9.4 min, two at a time), and make model-doc
     make model-doc    # doc/model_inl.png: the model's INL against the transistors' at tt, from a fresh model run

@@ -602,3 +602,48 @@ is 150. The review's 292 CPU-minutes for the baseline came from a slower run tha
 its shares above are this machine's. What is left for the next issue to pay for its buffer and
 noise runs: the INL bench at ff_hot, vddl_off's step limit and the system bench's 10 ns limit (the
 items above), and the wakeup deck's 10 samples.
+
+## Issue: the buffer class-AB, noise, model, layout — ladder wire resistance
+
+**The ladder's wires had no resistance in any run (design review MR14).** Extraction is capacitance
+only (tool notes), so the reference buses, the channel tracks and their risers were ideal wires in
+every signoff run, and the layout script's "0.013 mV" of wire resistance came from a scratch run
+that nothing reproduced. `make ladder-wires` (outside CI) now measures them: layout/ladder_wires.py
+reads the GDS of a fresh `make layout` with KLayout's Python module, finds each bus, track, riser,
+strap and stub with its cuts, takes the sheet and cut resistances from the kit's
+ngspice/r+c/res_typical__cap_typical.spice (met1 and met2 0.125, met3 and met4 0.047 ohm/sq; mcon
+9.3, via1 4.5, via2 and via3 3.41 ohm a cut), and adds them as 326 resistors (328 with the second
+pins below) to a copy of the cells.spice of a `signoff sim ... inl --corner tt` run, matching every
+via of the layout to one device terminal of the extracted netlist through the placement map; the
+run's own deck then runs again on that copy. It refuses (a "no figures" line, exit 1) when layout,
+map and netlist do not match one to one: tried with the msb_contact fault's drawing (a missing via1:
+"layout taps and netlist terminals differ: RT7A in"), a netlist without the ladder, a cut placement
+map and a netlist with one segment moved to another track. The bus's figure agrees with a hand
+count: 201 um of metal4, 3 um wide, is 67 squares, 3.149 ohm.
+
+What it found (make ladder-wires on 7e1af0a, the buses fed from the left end only):
+- each bus 3.149 ohm end to end; from its pin to its farthest switch 3.03 ohm (VREFH, 21 switches)
+  and 3.10 ohm (VREFL, 23), 0.143 ohm between neighbouring switches (4.56 um pitch); each switch's
+  source path to its bus (via1 cuts and strap, via2, metal3 riser, via3) 9.20 ohm on VREFH and 9.67
+  on VREFL, the same for every switch of a bus;
+- each switch to its unit along its track (drain path, metal2 track, metal1 stub): 36.9-61.4 ohm
+  for the MSB legs, 33.7-40.0 for the R-2R legs; between the two units of a leg (mt, mb, mx tracks)
+  19-53 ohm for the MSB legs and 63.5-86.4 ohm for the R-2R legs; the unit ends to vlad's pin
+  6.7-11.4 ohm (the vlad track, 3 um wide, 4.7 ohm along its taps). Each MSB leg (switch to vlad,
+  about 190 kohm: four 207.5/1.41 um segments at the kit's 325 ohm/sq) carries 86-104 ohm of wire:
+  its spread is about 1e-4 of a leg.
+- INL at VOUT, tt: 0.17186 mV capacitance only, 0.19714 mV with all the wires (+25 uV), 0.19526 mV
+  with the buses and their risers alone (+23 uV). A scratch run on the same copy with every bus
+  resistor set to 1 uohm gave 0.17378 mV (+2 uV): the tracks' series resistance is a fixed, small
+  leg error; the buses' drop moves with the code, since which legs draw current from VREFH and from
+  VREFL changes with it.
+
+**Fix: each bus fed from both ends.** layout/isavo_ladder.tcl puts a VREFH and a VREFL pin at each
+end of its bus (one port each, both labels on one metal4 polygon); the level above feeds both. The
+figures take both pins as the port's node, so they assume the macro's assembly (later work) joins
+the two ends with a feed much lower than the bus's 3.1 ohm. The farthest switch is then 0.78 ohm
+from its pins. signoff run signoff/isavo_ladder.toml on 4c51d9b: SIGNOFF PASS (DRC, LVS, pex,
+ladder_inl 0.0952 mV at its worst corner as in the CI run of 52f5c8c, the msb_contact fault caught;
+185 CPU-s, 54 s wall). make ladder-wires on 4c51d9b: 0.17186 mV capacitance only, 0.17950 mV with
+all the wires (+7.6 uV), 0.17760 mV with the buses alone (+5.7 uV); the target took 195 CPU-s (user
++ system), 132 s wall. The layout script's comment now quotes these runs.
