@@ -24,7 +24,8 @@ set switches {
   MH8 ML8 MH13 ML13 MH4 ML4 MH2 ML2 MH10 ML10 MH1 ML1 MH7 ML7 MH11 ML11
   MH3 ML3 MH14 ML14 MH0 ML0 MH6 ML6 MH5 ML5 MH12 ML12 MH9 ML9
 }
-# Channel tracks (metal2), bottom to top. Wire resistance adds 0.013 mV to vlad's INL (scratch rc run, tt).
+# Channel tracks (metal2), bottom to top. With the buses, risers and stubs, their resistance adds
+# 7.6 uV to the INL at VOUT (0.1719 -> 0.1795 mV; make ladder-wires at tt on 4c51d9b, design notes).
 set tracks {vlad mt14 mt13 mt12 mt11 mt10 mt9 mt8 mt7 mt6 mt5 mt4 mt3 mt2 mt1 mt0
   mb5 mb4 mb3 mb2 mb1 mb0 mx n0 n1 n2 n3 n4 n5
   st14 st13 st12 st11 st10 st9 st8 st7 st6 st5 st4 st3 st2 st1 st0
@@ -67,7 +68,7 @@ set sw_pitch 4.56        ;# guard rings overlap; HV N tip implants 0.74 apart (h
 set ys 157.5             ;# switch row centre
 set y_vlad {107.5 110.5} ;# vlad 3 um wide: the branch currents meet on it
 set y_track0 111.2       ;# first narrow track centre; pitch 0.8, width 0.4
-set y_vrefh {165.5 168.5} ;# reference buses in metal4, 3 um wide (low resistance)
+set y_vrefh {165.5 168.5} ;# reference buses in metal4, 3 um wide, a pin at each end
 set y_vrefl {169.5 172.5}
 set y_top 174.0          ;# gate ports
 set x_edge 100.5
@@ -204,8 +205,14 @@ proc pin {n name layer x1 y1 x2 y2} {
 set n 1
 foreach p $ports {
   switch -glob $p {
-    VREFH {pin $n $p m4 -$x_edge [lindex $y_vrefh 0] [+ -$x_edge 2] [lindex $y_vrefh 1]}
-    VREFL {pin $n $p m4 -$x_edge [lindex $y_vrefl 0] [+ -$x_edge 2] [lindex $y_vrefl 1]}
+    VREFH - VREFL {
+      # a pin at each end of the bus, both fed by the level above: fed from the left end alone,
+      # the bus's 3.1 ohm cost 23 uV of INL at VOUT, both ends 6 uV (make ladder-wires at tt on
+      # 7e1af0a and 4c51d9b, design notes)
+      set yb [expr {$p eq "VREFH" ? $y_vrefh : $y_vrefl}]
+      pin $n $p m4 -$x_edge [lindex $yb 0] [+ -$x_edge 2] [lindex $yb 1]
+      pin $n $p m4 [- $x_edge 2] [lindex $yb 0] $x_edge [lindex $yb 1]
+    }
     VSS   {pin $n $p m1 -$x_edge $yv0 [+ -$x_edge 2] $yv1}
     vlad  {
       set x0 [lindex [lsort -real [dict get $on_track vlad]] 0]
