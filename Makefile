@@ -112,7 +112,7 @@ check: netlists cosim layout
 # fhss bench missing from signoff/isavo.toml, leaves its plot undrawn and make plots fails.
 PLOT_CORNERS := tt ss_cold ff_hot fs_cold fs_hot
 PLOT_PYTHON ?= python3
-PLOT_RUNS := $(PLOT_CORNERS:%=build/plots/inl_%) build/plots/stability_tt build/plots/fhss \
+PLOT_RUNS := $(PLOT_CORNERS:%=build/plots/inl_%) build/plots/stability_tt build/plots/noise_tt build/plots/fhss \
   $(PLOT_CORNERS:%=build/plots/settle_%) $(PLOT_CORNERS:%=build/plots/wakeup_%)
 PLOT_SIM = rm -rf $@ $@.ok && mkdir -p build/plots && \
   signoff sim signoff/isavo.toml $(1) --samples 0 -j 1 --out $@ > $@.log 2>&1 && touch $@.ok \
@@ -135,6 +135,8 @@ build/plots/wakeup_%: plot-force
 	@$(call PLOT_SIM,wakeup --corner $*)
 build/plots/stability_%: plot-force
 	@$(call PLOT_SIM,stability --corner $*)
+build/plots/noise_%: plot-force
+	@$(call PLOT_SIM,noise --corner $*)
 build/plots/fhss: plot-force
 	@rm -rf $@ $@.ok; mkdir -p build/plots; grep -q '^name = "fhss"' signoff/isavo.toml || \
 	  { echo "make plots: signoff/isavo.toml has no bench fhss (the model's command bench): isavo_fhss.png not drawn" \

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """plots -- the datasheet's plots from the fresh runs of make plots.
 
-Usage: python3 doc/plots.py RUNS OUTDIR [PLOT ...]   (PLOT: isavo_inl ...; default all five)
+Usage: python3 doc/plots.py RUNS OUTDIR [PLOT ...]   (PLOT: isavo_inl ...; default all six)
 RUNS holds one signoff sim folder a bench and corner (inl_CORNER, settle_CORNER, wakeup_CORNER,
-stability_tt, fhss), each with its NAME.ok beside it, written only when signoff sim ended with
-status 0; the benches' plot-data lines left their readings in each run folder. Writes
-isavo_inl.png, isavo_step.png, isavo_wakeup.png, isavo_loop.png and isavo_fhss.png to OUTDIR, each
-under 150 kB and footed with the commit and the runs. A plot whose runs are missing, failed or
+stability_tt, noise_tt, fhss), each with its NAME.ok beside it, written only when signoff sim ended
+with status 0; the benches' plot-data lines left their readings in each run folder. Writes
+isavo_inl.png, isavo_step.png, isavo_wakeup.png, isavo_loop.png, isavo_noise.png and
+isavo_fhss.png to OUTDIR, each under 150 kB and footed with the commit and the runs. A plot whose runs are missing, failed or
 disagree with the figures the run printed is not drawn, and the script ends with status 1 after
 drawing the others.
 """
@@ -21,6 +21,7 @@ try:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 except ImportError:
     sys.exit("plots: python3 has no matplotlib (pip install matplotlib); no plots drawn")
 
@@ -224,6 +225,41 @@ def plot_loop(runs, out, foot):
                            "dashed: -125 deg, 55 deg margin")
 
 
+def plot_noise(runs, out, foot):
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    d = run_dir(runs, "noise_tt", "noise", "tt")
+    p = figures(d)
+    colours = {"0": "k", "512": "tab:blue", "1023": "tab:red"}
+    for code in ("0", "512", "1023"):
+        f, vn = columns(os.path.join(d, f"noise_c{code}.txt"), 2)
+        # the readings are the ones the bench printed at 1, 10 and 100 kHz
+        for fx, name in ((1e3, "vn1k_nv"), (1e4, "vn10k_nv"), (1e5, "vn100k_nv")):
+            at = [y for x, y in zip(f, vn) if abs(x / fx - 1) < 1e-6]
+            printed = p[f"{name}_c{code}"]
+            if len(at) != 1 or abs(at[0] / printed - 1) > 1e-4:
+                raise Missing(f"{d}: code {code} reads {at} nV/rtHz at {fx:g} Hz, printed {printed}")
+        ax.loglog(f, vn, color=colours[code], lw=0.9,
+                  label=f"code {code}, VOUT {p[f'vout_c{code}']:.2f} V: {p[f'vn450k_nv_c{code}']:.1f} "
+                        f"nV/rtHz at 450 kHz, L_dac {p[f'ldac_dbc_c{code}']:.1f} dBc/Hz")
+        # the density at which L_dac reaches -110 dBc/Hz, at the code's tank slope
+        vmax = 450e3 * (2 * 10 ** (-11.0)) ** 0.5 / (p[f"kv_khz_mv_c{code}"] * 1e6) * 1e9
+        ax.plot([450e3], [vmax], marker="v", color=colours[code], ms=6, ls="none")
+    ax.axvline(450e3, color="0.5", ls="--", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise density at VOUT (nV/rtHz)")
+    ax.set_title("Output noise at VOUT at tt, 20 pF (each MOS at rest taken as 4kT Ron)", fontsize=9)
+    ax.set_xlim(1e3, 1e6)
+    ax.set_ylim(80, 1000)
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    ax.set_yticks([100, 200, 500, 1000])
+    ax.grid(lw=0.3, which="both")
+    ax.legend(fontsize=7, loc="lower left",
+              title="triangles: the density where L_dac reaches -110 dBc/Hz", title_fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    close(fig, out, foot + "; signoff sim noise --corner tt --samples 0, build/plots/noise_tt")
+
+
 def plot_fhss(runs, out, foot):
     top = os.path.join(runs, "fhss")
     if not os.path.exists(top + ".ok"):
@@ -271,7 +307,7 @@ def plot_fhss(runs, out, foot):
 
 def main():
     plots = {"isavo_inl": plot_inl, "isavo_step": plot_step, "isavo_wakeup": plot_wakeup,
-             "isavo_loop": plot_loop, "isavo_fhss": plot_fhss}
+             "isavo_loop": plot_loop, "isavo_noise": plot_noise, "isavo_fhss": plot_fhss}
     if len(sys.argv) < 3 or any(p not in plots for p in sys.argv[3:]):
         sys.exit("usage: plots.py RUNS OUTDIR [" + " | ".join(plots) + " ...]")
     runs, outdir = sys.argv[1], sys.argv[2]

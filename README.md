@@ -244,6 +244,43 @@ any linear loading at the break).
 - No figures: vo more than 50 mV off 2 (VREFL + (VREFH - VREFL) code/1024) with the switch closed,
   a pass where |T| never falls through 0 dB, or other than three passes of each state.
 
+**noise** (row noise_ldac; design review P3). The analog level at codes 0, 512 and 1023, output
+switch closed, 20 pF varactor load, the references through the bench's 10 ohm from ideal sources;
+.noise without KLU (KLU breaks .noise), densities in V^2/Hz (`set sqrnoise`, so that a negative
+term stays negative), at VOUT. Each code: an operating point; the kit's own .noise at 450 kHz alone;
+the correction below; .noise from 1 kHz to 1 MHz at 20 points a decade, and at 450 kHz alone with
+each noise generator's value (the last .noise argument, 1), which meas/noise_code.meas reads.
+- The fully-on switches. The kit's g5v0d10v5 models (BSIM4 4.5, holistic thermal noise, tnoimod 1)
+  give a MOS in deep triode a negative channel noise, about -2.4 x 4kT gds for a ladder switch, and
+  read a fully-on PMOS 17% low (scratch deck, design notes). Every MOS at rest, |vds| under 1% of
+  its vdsat in the kit's run (the ladder's 22 conducting switches and the idle ones beside them,
+  both of the output switch's transistors, the shifters' and the logic's rail devices: 291-313 at
+  tt), has the holistic partition turned off on its own model (altermod rnoia = 0, rnoib = 0;
+  reset restores the kit's models before the next code). Its channel generator is then
+  4kT gds^2/IdovVds, the Johnson noise of the channel at vds = 0, and its drain and source
+  resistors give 4kT/R unchanged: together 2.5-3.2% under 4kT Ron, Ron = 1/gds + Rd + Rs from its
+  operating point. ngspice refers each term to VOUT by the same adjoint solution as the kit's own
+  term of that device, so the replacement is 4kT Ron times the device's own transfer to VOUT. Every
+  other device keeps the kit's noise; the figures come from the corrected runs.
+- `vn1k_nv_c<code>`, `vn10k_nv_c<code>`, `vn100k_nv_c<code>`: the density at VOUT (nV/rtHz) at 1,
+  10 and 100 kHz, points of the sweep; `vn450k_nv_c<code>`: at 450 kHz, the run at that frequency
+  alone; `vn_int_uv_c<code>`: ngspice's integral of the sweep, 1 kHz to 1 MHz (uV rms).
+- `kv_khz_mv_c<code>`: the bench tank's slope df/dV at the code's VOUT (`vout_c<code>`, the operating
+  point), tank of benches/model/tank.py (L = 4.1 nH, C = 7.0501 pF + 0.46170 pF/sqrt(1 + V/0.7 V):
+  13.8 kHz/mV at 0.2 V, 3.5 kHz/mV at 1.6 V); `ldac_dbc_c<code>` = 10 log10((Kv vn450k / 450 kHz)^2
+  / 2). ldac_dbc: the largest of the three (the row's figure); vn450k_nv: the largest density at 450 kHz.
+- `terms_c<code>`: the devices with a noise term; `at_rest_c<code>`: the MOS taken as at rest;
+  `vn450k_kit_nv_c<code>`: the kit's own total at 450 kHz before the correction (signed). A text
+  line names the three largest terms at 450 kHz with their share of the total.
+- No figures: VOUT more than 50 mV off 0.2 V + 1.4 V code/1024; a sweep other than 1 kHz to 1 MHz
+  with 1, 10 and 100 kHz on it; a 450 kHz run of other than one point at 450 kHz; a device's term
+  at 450 kHz negative or not a number (a device's term is ngspice's total of its generators, named
+  after them: every noisy device has a 1/f generator); terms that do not add up to ngspice's total
+  within 1e-6; a total at any point of the sweep that is not positive (a nan term anywhere makes it
+  nan); no integral; other than three codes.
+- `make plots` draws doc/isavo_noise.png (the density against frequency at the three codes at tt)
+  from the wrdata files noise_c<code>.txt that the bench writes into its run folder.
+
 **supply** (rows i_active, i_powerdown, vout_pd). Means over windows of one transient, never an operating point.
 - iactive_ua: the mean VDDA current over 15-20 us, enabled at code 512.
 - ipd_ua: the mean over 30.1-40.1 us, EN low since 20 us (power-down after activity; design review DR8).
@@ -349,9 +386,10 @@ The CI run's figures of the sequencer are in Results; the scratch run of ctrl_fl
 **Tests.** `make test` runs tests/run-meas over tests/cases/meas_*.sp: each a small ngspice deck
 that makes signals with a known answer on the bench's node names and includes the same measurement
 file. They check known answers (tight enough to catch a factor of 2, a swapped edge or sign), both
-orders where a figure is the worst of several (settle up and down; the stability codes with the
-worst first, in the middle and last; each of startup's cases), and garbled input (endpoints off, a
-signal that never settles, a missing vector, a short run), which passes only when the measurement
+orders where a figure is the worst of several (settle up and down; the stability and noise codes
+with the worst first, in the middle and last; each of startup's cases), and garbled input (endpoints
+off, a signal that never settles, a missing vector, a short run; a noise term that is negative, as
+a negative resistor's, or not a number), which passes only when the measurement
 refuses with its "no figures" line and exit status 1. They run in ngspice's HSPICE compatibility
 mode, as the benches do under signoff. The runner prints a line a case and ends with
 `meas: N passed, N failed`; a case listed in tests/misses with its reason prints as a listed miss
