@@ -1,16 +1,19 @@
 ISAVO noise -- output noise at VOUT and the DAC's phase-noise contribution, codes 0, 512, 1023
 * .noise at each code: densities at VOUT over 1 kHz-1 MHz (20 a decade) and at 450 kHz alone, each
 * device's term read from ngspice's per-generator curves (the last .noise argument, 1).
-* The kit's fully-on switch: sky130's g5v0d10v5 models (BSIM4 4.5, holistic thermal noise,
-* tnoimod 1) give a MOS in deep triode a channel noise of about -2.4 x 4kT gds (design notes), so a
-* switch would lower the total. Each MOS at rest (|vds| under 1% of its vdsat, read in the kit's own
-* run at 450 kHz: the ladder's 22 conducting switches, the output switch, the shifters' and the
-* logic's rail devices) has its noise partition turned off on its own model (rnoia = rnoib = 0):
-* its channel generator is then 4kT gds^2/IdovVds, within 3% of 4kT/Ron (Ron = 1/gds from its
-* operating point; scratch deck of the design notes), and its drain and source resistors' 4kT/R
-* are the kit's; ngspice refers each term to VOUT by the same adjoint as the kit's own term.
-* Every other device keeps the kit's noise. The judged figures come from the corrected runs;
-* a negative or nan term from any device refuses the figures (meas/noise_code.meas).
+* The fully-on switches: sky130's g5v0d10v5 models (BSIM4 4.5, holistic thermal noise, tnoimod 1)
+* give a MOS in deep triode a negative channel noise (about -2.4 x 4kT gds for a ladder switch) and
+* read a fully-on PMOS 17% low (design notes), so the switches would lower the total. Each MOS at
+* rest (|vds| under 1% of its vdsat in the kit's own run at 450 kHz: the ladder's 22 conducting
+* switches and the idle ones beside them, the output switch's NMOS and PMOS, the shifters' and the
+* logic's rail devices) has the holistic partition turned off on its own model (rnoia = rnoib = 0).
+* Its channel generator is then 4kT gds^2/IdovVds, the channel's Johnson noise at vds = 0, and its
+* drain and source resistors give their 4kT/R: together 2.5-3.2% under 4kT Ron, Ron = 1/gds + Rd +
+* Rs from its operating point (scratch deck of the design notes). ngspice refers each of these
+* terms to VOUT by the same adjoint solution as the kit's own term of that device: the term is
+* 4kT Ron times the device's own transfer to VOUT. Every other device keeps the kit's noise; the
+* judged figures come from the corrected runs, and a negative or nan term from any device refuses
+* them (meas/noise_code.meas).
 * L_dac = 10 log10((Kv vn / 450 kHz)^2 / 2): vn at 450 kHz, Kv the bench tank's df/dV at VOUT
 * (benches/model/tank.py). Figures: README, section Measurements (noise).
 
