@@ -602,3 +602,102 @@ is 150. The review's 292 CPU-minutes for the baseline came from a slower run tha
 its shares above are this machine's. What is left for the next issue to pay for its buffer and
 noise runs: the INL bench at ff_hot, vddl_off's step limit and the system bench's 10 ns limit (the
 items above), and the wakeup deck's 10 samples.
+
+## Issue: the buffer class-AB, noise, model, layout — noise
+
+**The kit in ngspice's .noise (scratch deck, not committed).** Each element alone, from an ideal
+source into 1 pF, at tt and 25 C, read at 1 kHz (flat), densities in V^2/Hz (`set sqrnoise`):
+- res_high_po, the ladder's unit (W 1.41, L 415 um): 95.76 kOhm (1 V over its current),
+  39.708 nV/rtHz, sqrt(4kTR) to the five digits printed. The kit's poly resistors make thermal noise
+  (their 1/f term is zero).
+- nfet_g5v0d10v5 W 40 nf 4 L 0.5 (a ladder switch) at 0.1 V, gate 3.3 V: the kit gives
+  -1.811e-18, against 4kT Ron = 9.438e-19 (Ron = 1/gds + Rd + Rs = 50.76 + 3.28 + 3.28 ohm, Rd and Rs
+  the model's rsh times nrd, nrs): -1.92 times the truth. The output switch's NMOS (W 60 nf 12) at
+  0.2 V: -9.357e-19 against 6.543e-19 (-1.43 times). Its PMOS (W 120 nf 24) at 1.6 V, gate 0:
+  4.793e-18 against 5.784e-18, 17% low and positive, so a sign check alone would not catch it.
+- Cause: the g5v0d10v5 cards are BSIM4 version 4.5 with the holistic thermal noise (tnoimod 1),
+  which ngspice evaluates with its BSIM4v5 code: channel noise 4kT (T1^2 - theta^2 T0^2)/IdovVds,
+  T1 = beta (gm + gmbs) + gds, T0 = gm + gmbs + gds, with theta = rnoib (1 + (Vgsteff/EsatL)^2
+  tnoib Leff) not clamped at 0.9 (the clamp came in 4.6.2). At a 3.3 V gate theta is about 1.8, so
+  wherever gds outweighs gm the channel noise is negative: a W 10 L 0.5 NMOS at vgs 3.3 V read
+  -2.37 x 4kT gds at vds = 0, stayed negative up to vds = 0.65 V, and in saturation (vds 3 V) read
+  11 times 8kT gm/3. theta also scales one of the drain and source resistors' terms (divided by
+  about 100 for the switch above), so the whole device's term is wrong, not only its channel's.
+- Fix, in benches/noise.sp: every MOS at rest (|vds| under 1% of vdsat, read in a first .noise run
+  of the kit as it is) gets `altermod rnoia = 0` and `altermod rnoib = 0` on its own model (each
+  instance has its own model copy; `reset` restores them before the next code). Its channel noise
+  is then 4kT gds^2/IdovVds and its resistors' 4kT/R are plain: the same three elements read
+  9.206e-19, 6.378e-19 and 5.600e-18, 2.5%, 2.5% and 3.2% under 4kT Ron. ngspice refers these terms
+  to VOUT with the same adjoint solution as the kit's own, so each is 4kT Ron times that device's
+  own transfer to VOUT. In the bench at tt, code 0, the output switch's corrected term is 6.46e-19
+  V^2/Hz at VOUT, against 6.54e-19 for its NMOS alone above (its PMOS is off at 0.2 V, and the
+  20 pF load is 17.7 kOhm at 450 kHz, so the transfer is about 1). Every other device keeps the
+  kit's noise, however large; the amplifying devices are in saturation, where theta is under
+  beta and the kit's term is positive.
+- In this circuit the correction moves little: 291-313 MOS are at rest at each code (88 conducting
+  ladder fingers of the extracted ladder and 4 idle ones, both output switch transistors, the
+  shifters' footers, keepers and rail devices, the monitor's and the register outputs' rail
+  devices), and the kit's reading at 450 kHz is 118.628 nV/rtHz at tt, code 0, against 118.638
+  corrected (noise bench, tt, commit 18c7519): the switches sit in series with 96 kOhm legs or
+  with the load. The bench still refuses any negative or nan term, so a switch that escapes the
+  rule refuses the figures rather than lowering them.
+
+**ngspice 45, met while building the bench** (not yet in the tool notes). A .noise whose input
+source has no AC value fails its operating point with "doAnalyses: Too many iterations without
+convergence", not with a word about the source. `altermod DEVICE p1=v1 p2=v2` applies only the
+first parameter, and `altermod` on a name that matches nothing says nothing: one parameter a line,
+checked by its effect. Per-generator curves (the last .noise argument) make about 9400 vectors
+here, and each vector look-up in such a plot costs about 3 ms, as does a `let` into it: the
+measurement works in a small plot of its own and reads each device's total once, at 450 kHz. A
+list variable holds about 1000 words (`set: too many args` past that): names are read in lots of
+400. Inside backquotes `$var` is substituted and `{$var}` is not; an `if` does not substitute
+`@{$d}[vds]` (take it into a vector with `let` first). Each `reset` here costs about 3.7 s, the
+first load 5.7 s, an operating point 1.4-1.7 s.
+
+**Figures** (noise bench, `signoff sim signoff/isavo.toml noise --samples 0`, commit 18c7519; tt
+is the run of `make build/plots/noise_tt` that doc/isavo_noise.png is drawn from). Densities at
+VOUT in nV/rtHz, the integral over 1 kHz-1 MHz in uV rms, L_dac in dBc/Hz; the row noise_ldac
+allows -110 dBc/Hz, 146 nV/rtHz at code 0 (13.8 kHz/mV), 339 at 512, 578 at 1023.
+
+| corner | code 0: 1k / 10k / 100k / 450k | 450k at 512 / 1023 | integral 0 / 512 / 1023 | L_dac 0 / 512 / 1023 | ldac_dbc |
+|---|---|---|---|---|---|
+| tt | 755.1 / 289.6 / 145.2 / 118.6 | 119.5 / 120.3 | 131.6 / 132.7 / 133.6 | -111.79 / -119.04 / -123.61 | -111.79 |
+| ss_cold | 653.2 / 253.1 / 131.5 / 109.4 | 111.1 / 112.9 | 119.6 / 121.7 / 123.9 | -112.50 / -119.68 / -124.16 | -112.50 |
+| ff_hot | 924.5 / 350.1 / 167.5 / 132.5 | 132.8 / 132.9 | 150.0 / 150.4 / 150.5 | -110.82 / -118.12 / -122.75 | -110.82 |
+| fs_cold | 665.8 / 255.0 / 127.3 / 103.9 | 104.8 / 105.8 | 115.4 / 116.6 / 117.7 | -112.94 / -120.18 / -124.73 | -112.94 |
+| fs_hot | 849.4 / 326.9 / 166.0 / 136.4 | 137.2 / 137.7 | 150.6 / 151.5 / 152.2 | -110.57 / -117.84 / -122.44 | -110.57 |
+
+The row is met at every corner on today's class-A buffer, by 0.57 dB at fs_hot and 0.82 dB at
+ff_hot (code 0, where the tank is steepest); the density is nearly the same at every code, so the
+worst code is always 0. CPU seconds a corner (user + system of signoff sim, nothing else on the
+machine but one other run): tt 30.3, ss_cold 32.9, ff_hot 33.6, fs_cold 36.1, fs_hot 33.1, about
+2.8 CPU-minutes for CI's five.
+
+**Which devices dominate** (the same decks, each with a `write` of its 450 kHz terms added:
+scratch runs of build/plots/noise_tt's and fs_hot's run.sp). At 450 kHz, share of the density's
+power, the same within 0.2% at codes 0, 512 and 1023:
+
+| device (isavo_buf unless named) | tt | fs_hot |
+|---|---|---|
+| XMs1 + XMs2, the folded cascode's current sinks (NMOS 11 x W 3 L 2) | 56.8% | 54.5% |
+| XRf1, XRf2, XRg1, XRg2, the feedback divider (4 x about 48 kOhm) | 21.6% | 23.2% |
+| XMt1 + XMt2, the PMOS mirror's lower pair | 7.4% | 7.6% |
+| XMp1 + XMp2, the PMOS input pair | 7.2% | 7.4% |
+| the ladder's resistors (its output resistance) | 5.5% | 5.9% |
+| isavo_bias | 1.0% | 0.7% |
+| the output switch; the ladder's switches; the bench's 10 ohm | 0.005%; 0.001%; 0.005% | |
+
+The buffer makes 93.5% of the noise and its current sinks more than half: their noise reaches the
+input scaled by their gm over the input pair's, and the kit's holistic model gives these 3.3 V
+NMOS a large excess factor. For the class-AB rebuild (margin under 1 dB at fs_hot and ff_hot):
+less gm in the folded cascode's sinks (longer, lower-overdrive devices) or more in the input pair,
+and a lower-resistance divider, are where the dB are. The 1/f corner is near 100 kHz (755 nV/rtHz
+at 1 kHz at tt, code 0).
+
+**The row's failing case, run once each** (scratch copies of the tree of commit 18c7519's bench,
+tt): (1) the four divider units 4 times long (W 1.41, L 828 um, the same ratio): 158.6 nV/rtHz at
+450 kHz and ldac_dbc = -109.26 at code 0, "row noise_ldac, missed on the schematic: -109.264 dBc/Hz
+(at most -110) at tt". (2) The bench with the switch correction left out (no altermod): the
+measurement refused at code 0, "term onoise.m.xdut.xopen.xlad.x0.msky130_fd_pr__nfet_g5v0d10v5 at
+code 0 is negative or not a number; no figures", and signoff reported the row not measured (exit
+code 1): the kit's reading never reaches the row.
