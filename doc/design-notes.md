@@ -657,7 +657,7 @@ first load 5.7 s, an operating point 1.4-1.7 s.
 **Figures** (noise bench, `signoff sim signoff/isavo.toml noise --samples 0`, commit 18c7519; tt
 is the run of `make build/plots/noise_tt` that doc/isavo_noise.png is drawn from). Densities at
 VOUT in nV/rtHz, the integral over 1 kHz-1 MHz in uV rms, L_dac in dBc/Hz; the row noise_ldac
-allows -110 dBc/Hz, 146 nV/rtHz at code 0 (13.8 kHz/mV), 339 at 512, 578 at 1023.
+allows -110 dBc/Hz, 146 nV/rtHz at code 0 (13.8 kHz/mV), 338 at 512, 577 at 1023.
 
 | corner | code 0: 1k / 10k / 100k / 450k | 450k at 512 / 1023 | integral 0 / 512 / 1023 | L_dac 0 / 512 / 1023 | ldac_dbc |
 |---|---|---|---|---|---|
@@ -688,14 +688,15 @@ power, the same within 0.2% at codes 0, 512 and 1023:
 | the output switch; the ladder's switches; the bench's 10 ohm | 0.005%; 0.001%; 0.005% | |
 
 The buffer makes 93.5% of the noise and its current sinks more than half: their noise reaches the
-input scaled by their gm over the input pair's, and the kit's holistic model gives these 3.3 V
-NMOS a large excess factor. For the class-AB rebuild (margin under 1 dB at fs_hot and ff_hot):
+input scaled by their gm over the input pair's, and the kit's holistic model gives 3.3 V NMOS at
+high overdrive a large excess factor (11 times 8kT gm/3 in the sweep above; not measured for these
+devices at their own bias). For the class-AB rebuild (margin under 1 dB at fs_hot and ff_hot):
 less gm in the folded cascode's sinks (longer, lower-overdrive devices) or more in the input pair,
 and a lower-resistance divider, are where the dB are. The 1/f corner is near 100 kHz (755 nV/rtHz
 at 1 kHz at tt, code 0).
 
-**The row's failing case, run once each** (scratch copies of the tree of commit 18c7519's bench,
-tt): (1) the four divider units 4 times long (W 1.41, L 828 um, the same ratio): 158.6 nV/rtHz at
+**The row's failing case, run once each** (scratch copies of the working tree between commits
+c4e75d5 and e8233c8, the bench as committed in e8233c8, tt): (1) the four divider units 4 times long (W 1.41, L 828 um, the same ratio): 158.6 nV/rtHz at
 450 kHz and ldac_dbc = -109.26 at code 0, "row noise_ldac, missed on the schematic: -109.264 dBc/Hz
 (at most -110) at tt". (2) The bench with the switch correction left out (no altermod): the
 measurement refused at code 0, "term onoise.m.xdut.xopen.xlad.x0.msky130_fd_pr__nfet_g5v0d10v5 at
