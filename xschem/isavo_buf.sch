@@ -281,7 +281,7 @@ N -700 -180 -680 -180 {lab=VSS}
 C {lab_pin.sym} -680 -180 2 0 {name=l63 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -530 -180 0 0 {name=Mnb
 W=3
-L=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -315,7 +315,7 @@ C {lab_pin.sym} -300 -180 2 0 {name=l71 sig_type=std_logic lab=VSS}
 T {cascode bias (Sooch)} -430 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -910 80 0 0 {name=Ms1
 W=3
-L=2
+L=4
 nf=1
 mult=11
 model=nfet_g5v0d10v5
@@ -329,10 +329,11 @@ N -930 80 -950 80 {lab=vbn}
 C {lab_pin.sym} -950 80 0 0 {name=l74 sig_type=std_logic lab=vbn}
 N -890 80 -870 80 {lab=VSS}
 C {lab_pin.sym} -870 80 2 0 {name=l75 sig_type=std_logic lab=VSS}
-T {sinks 11 units} -1000 135 0 0 0.2 0.2 {}
+T {sinks 11 units of W 3 L 4: L 4 for less gm,} -1000 135 0 0 0.2 0.2 {}
+T {the noise's largest share} -1000 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -720 80 0 0 {name=Ms2
 W=3
-L=2
+L=4
 nf=1
 mult=11
 model=nfet_g5v0d10v5
@@ -458,7 +459,7 @@ C {lab_pin.sym} -910 390 3 0 {name=l104 sig_type=std_logic lab=vo}
 T {Cc1 1.3 pF MIM} -970 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -720 340 0 0 {name=Rf1
 W=1.41
-L=207
+L=103.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -471,7 +472,7 @@ C {lab_pin.sym} -760 340 0 0 {name=l107 sig_type=std_logic lab=VSS}
 T {Rf = Rf1+Rf2} -780 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -530 340 0 0 {name=Rf2
 W=1.41
-L=207
+L=103.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -483,7 +484,7 @@ N -550 340 -570 340 {lab=VSS}
 C {lab_pin.sym} -570 340 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -340 340 0 0 {name=Rg1
 W=1.41
-L=207
+L=103.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -496,7 +497,7 @@ C {lab_pin.sym} -380 340 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {Rg = Rg1+Rg2} -400 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -150 340 0 0 {name=Rg2
 W=1.41
-L=207
+L=103.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -676,7 +677,7 @@ C {lab_pin.sym} 80 640 2 0 {name=l224 sig_type=std_logic lab=VSS}
 T {PD: vabn low} -50 695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 230 640 0 0 {name=Mnb2
 W=3
-L=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -808,8 +809,8 @@ T {gain there; this one keeps the pair drains at the fold nodes (about 0.3 V), f
 T {Bias: own PMOS diode Mpd at ib (4 units of W 2 L 1, 1.25 uA each). L = 1 on the PMOS mirrors: the sky130 g5v0d10v5 PMOS bins} -1400 -938 0 0 0.25 0.25 {}
 T {with L in [1.5, 4) model a large impact-ionisation current at high VSD.} -1400 -920 0 0 0.25 0.25 {}
 T {Currents at tt (ib 5 uA): ref 5, stage 1 about 29 (tail 13.75, top 2 x 6.9, bias 2 x 1.25), class-AB stacks 2 x 1.25, output} -1400 -902 0 0 0.25 0.25 {}
-T {about 100 quiescent, divider 4.7 at mid-scale (8.3 at 1.6 V). Scale all by ib/5 uA. Divider: four equal res_high_po units} -1400 -884 0 0 0.25 0.25 {}
-T {W 1.41 L 207 (about 48 k each), drawn A B B A (Rf1 Rg1 Rg2 Rf2). The loop closes at vo, before the output switch.} -1400 -866 0 0 0.25 0.25 {}
+T {about 100 quiescent, divider 9.4 at mid-scale (16.6 at 1.6 V). Scale all by ib/5 uA. Divider: four equal res_high_po units} -1400 -884 0 0 0.25 0.25 {}
+T {W 1.41 L 103.5 (about 24 k each; its thermal noise was 22 % of VOUT's at 450 kHz at L 207), drawn A B B A (Rf1 Rg1 Rg2 Rf2). The loop closes at vo, before the output switch.} -1400 -866 0 0 0.25 0.25 {}
 T {The divider tap fb and the inverting gate fbg are pins, joined in isavo_analog, so a bench can break the loop there.} -1400 -848 0 0 0.25 0.25 {}
 T {Power-down (en low, enb high): ib, gp, np and vabp to VDDA (all PMOS off), nn, vabn, vbn, vcn and vo to VSS.} -1400 -830 0 0 0.25 0.25 {}
 T {Capacitors named Cw_* are wire-load estimates; remove them when the block is drawn.} -1400 -812 0 0 0.25 0.25 {}

@@ -839,3 +839,20 @@ c4e75d5 and e8233c8, the bench as committed in e8233c8, tt): (1) the four divide
 measurement refused at code 0, "term onoise.m.xdut.xopen.xlad.x0.msky130_fd_pr__nfet_g5v0d10v5 at
 code 0 is negative or not a number; no figures", and signoff reported the row not measured (exit
 code 1): the kit's reading never reaches the row.
+
+### Noise margin of the class-AB buffer
+
+**Design failure: 0.7 dB of margin.** On the class-AB buffer (f3e32ec, the first stage and
+divider unchanged) the noise bench read ldac_dbc -110.67 dBc/Hz at fs_hot and -110.88 at ff_hot
+against the row's -110 (signoff sim noise on d18b6b6); the folded cascode's sinks Ms1 and Ms2 gave
+57 % of VOUT's noise power at 450 kHz and the feedback divider 22 % (noise section above). Fix:
+the sinks and their mirror (Ms1, Ms2, Mnb, Mnb2) from L 2 to L 4 at the same W, so their gm falls
+about 22 % at the same current (115 against 148 uS at ss_cold, scratch operating point; the fold
+nodes keep 80 mV over the sinks' saturation voltage there, 0.185 V against 0.106 V), and the
+divider's four units halved (L 207 -> 103.5 um, about 24 kOhm each), which halves its noise and
+doubles its current (9.4 uA at mid-scale, 16.6 uA at 1.6 V, taken by the class-AB pull-up).
+After: ldac_dbc -112.43 dBc/Hz at fs_hot and -112.85 at ff_hot (signoff sim noise), the sinks
+now 50 % (25.1 % each at every code at fs_hot), then Mt2 at 5.8 %; i_active 169.2 uA at tt
+(supply bench); phase_margin 72.6 deg at 50 pF and pm_wide 62.1 deg at 100 pF at ff_hot
+(stability); wakeup_overshoot 5.71 mV, gate_margin_us 0.864 at tt (wakeup). The divider units'
+mismatch grows as 1/sqrt(L) (about 0.17 % a unit), which moves the gain, not the INL.
