@@ -219,8 +219,15 @@ the README's results table, with the run that made them.
      - noise read through fully-on switches: the kit gives a fully-on nfet_g5v0d10v5 negative
        thermal noise
      - medium
-     - open for the next issue's noise bench
-     - pending row noise
+     - the noise bench gives every MOS at rest (VDS under 1 % of its saturation voltage) a copy of
+       its model without the kit's noise partition, so its term is the channel's and its contacts'
+       Johnson noise (2.5-3.2 % under 4kT Ron); every term at 450 kHz must be a non-negative
+       number and the terms must sum to ngspice's total, else the bench refuses; the buffer's
+       sinks and divider resized for margin (design notes, Noise; Noise margin of the class-AB
+       buffer)
+     - project row noise_ldac (-110 dBc/Hz) at every corner; tests tests/cases/meas_noise_* (a
+       negative and a nan term refused); the row failed on a scratch copy with the divider four
+       times longer (-109.26 dBc/Hz at tt)
    * - P4
      - a slow VDDL fall makes a latch reset fight the shifters' inputs (1.0-20 uA per shifter in a
        scratch run)
