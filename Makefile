@@ -43,9 +43,10 @@ $(COSIM_SO): $(COSIM_SRC)
 	mv "$$so" $(CURDIR)/$@
 	@echo "built $@"
 
-# The ladder drawn in Magic from layout/isavo_ladder.tcl with the kit's device generators: the
-# .mag (with its device cells), the GDS and the placement map in build/layout. Always redrawn
-# (about 1 s), so that a patched script is never judged by an older drawing.
+# The ladder and the buffer drawn in Magic from layout/isavo_ladder.tcl and layout/isavo_buf.tcl
+# with the kit's device generators: the .mag (with its device cells), the GDS, the ladder's
+# placement map and the buffer's terminal list in build/layout. Always redrawn (about 2 s), so
+# that a patched script is never judged by an older drawing.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
@@ -54,11 +55,17 @@ layout:
 	  < /dev/null > magic.log 2>&1; \
 	if grep -q '^Error' magic.log || [ ! -s isavo_ladder.mag ] || [ ! -s isavo_ladder.gds ]; then \
 	  cat magic.log; echo "make layout: Magic drew no ladder"; exit 1; fi
-	@echo "built build/layout/isavo_ladder.mag and .gds"
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/isavo_buf.tcl \
+	  < /dev/null > magic_buf.log 2>&1; \
+	if grep -q '^Error' magic_buf.log || [ ! -s isavo_buf.mag ] || [ ! -s isavo_buf.gds ]; then \
+	  cat magic_buf.log; echo "make layout: Magic drew no buffer"; exit 1; fi
+	@grep '^isavo_buf:' build/layout/magic_buf.log
+	@echo "built build/layout/isavo_ladder.mag, isavo_buf.mag and their .gds"
 
 # The layout plot and the placement map in doc/, from a fresh drawing.
 layout-doc: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_ladder.gds doc/isavo_ladder_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_buf.gds doc/isavo_buf_layout.png
 	cp build/layout/ladder-placement.md doc/ladder-placement.md
 
 # The model's plot in doc/ from a fresh run: the model bench at tt (about 3 minutes), then

@@ -1,4 +1,4 @@
-"""isavo_ladder layout plot: the GDS drawn with the kit's layer colours (KLayout, batch)."""
+"""Layout plot of a drawn block (the ladder, the buffer): the GDS drawn with the kit's layer colours (KLayout, batch)."""
 import sys
 import os
 import klayout.lay as lay

@@ -516,56 +516,6 @@ C {lab_pin.sym} 230 290 1 0 {name=l119 sig_type=std_logic lab=VSS}
 N 230 370 230 390 {lab=fbg}
 C {lab_pin.sym} 230 390 3 0 {name=l120 sig_type=std_logic lab=fbg}
 T {inverting gate from pin fbg} 170 395 0 0 0.2 0.2 {}
-C {capa.sym} 460 340 0 0 {name=Cw_nn 
-m=1
-value=20f
-footprint=1206
-device="wire load estimate"}
-N 460 310 460 290 {lab=nn}
-C {lab_pin.sym} 460 290 1 0 {name=l121 sig_type=std_logic lab=nn}
-N 460 370 460 390 {lab=VSS}
-C {lab_pin.sym} 460 390 3 0 {name=l122 sig_type=std_logic lab=VSS}
-T {wire load estimate 20f} 400 395 0 0 0.2 0.2 {}
-C {capa.sym} 650 340 0 0 {name=Cw_vo 
-m=1
-value=100f
-footprint=1206
-device="wire load estimate"}
-N 650 310 650 290 {lab=vo}
-C {lab_pin.sym} 650 290 1 0 {name=l123 sig_type=std_logic lab=vo}
-N 650 370 650 390 {lab=VSS}
-C {lab_pin.sym} 650 390 3 0 {name=l124 sig_type=std_logic lab=VSS}
-T {wire load estimate 100f} 590 395 0 0 0.2 0.2 {}
-C {capa.sym} 840 340 0 0 {name=Cw_fbg 
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-N 840 310 840 290 {lab=fbg}
-C {lab_pin.sym} 840 290 1 0 {name=l125 sig_type=std_logic lab=fbg}
-N 840 370 840 390 {lab=VSS}
-C {lab_pin.sym} 840 390 3 0 {name=l126 sig_type=std_logic lab=VSS}
-T {wire load estimate 10f} 780 395 0 0 0.2 0.2 {}
-C {capa.sym} 1030 340 0 0 {name=Cw_f1 
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-N 1030 310 1030 290 {lab=f1}
-C {lab_pin.sym} 1030 290 1 0 {name=l127 sig_type=std_logic lab=f1}
-N 1030 370 1030 390 {lab=VSS}
-C {lab_pin.sym} 1030 390 3 0 {name=l128 sig_type=std_logic lab=VSS}
-T {wire load estimate 10f} 970 395 0 0 0.2 0.2 {}
-C {capa.sym} 1220 340 0 0 {name=Cw_f2 
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-N 1220 310 1220 290 {lab=f2}
-C {lab_pin.sym} 1220 290 1 0 {name=l129 sig_type=std_logic lab=f2}
-N 1220 370 1220 390 {lab=VSS}
-C {lab_pin.sym} 1220 390 3 0 {name=l130 sig_type=std_logic lab=VSS}
-T {wire load estimate 10f} 1160 395 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -910 640 0 0 {name=Mabp
 W=11
@@ -786,16 +736,6 @@ C {lab_pin.sym} -910 850 1 0 {name=l248 sig_type=std_logic lab=nz2}
 N -910 930 -910 950 {lab=vo}
 C {lab_pin.sym} -910 950 3 0 {name=l249 sig_type=std_logic lab=vo}
 T {Cc2 1.0 pF MIM} -970 955 0 0 0.2 0.2 {}
-C {capa.sym} -720 900 0 0 {name=Cw_np 
-m=1
-value=20f
-footprint=1206
-device="wire load estimate"}
-N -720 870 -720 850 {lab=np}
-C {lab_pin.sym} -720 850 1 0 {name=l250 sig_type=std_logic lab=np}
-N -720 930 -720 950 {lab=VSS}
-C {lab_pin.sym} -720 950 3 0 {name=l251 sig_type=std_logic lab=VSS}
-T {wire load estimate 20f} -780 955 0 0 0.2 0.2 {}
 T {isavo_buf: x2 buffer. Folded-cascode first stage (PMOS pair, NMOS sinks and cascodes, self-biased wide-swing} -1400 -1100 0 0 0.25 0.25 {}
 T {PMOS cascode mirror) into a class-AB second stage: pull-up Mdp and pull-down Mdn, their gates np and nn held apart by a} -1400 -1082 0 0 0.25 0.25 {}
 T {floating class-AB control (Mabp, Mabn) in series in the mirror's output branch (Monticelli); two Miller paths Cc1/Rz1, Cc2/Rz2.} -1400 -1064 0 0 0.25 0.25 {}
@@ -812,4 +752,4 @@ T {about 100 quiescent, divider 4.7 at mid-scale (8.3 at 1.6 V). Scale all by ib
 T {W 1.41 L 207 (about 48 k each), drawn A B B A (Rf1 Rg1 Rg2 Rf2). The loop closes at vo, before the output switch.} -1400 -866 0 0 0.25 0.25 {}
 T {The divider tap fb and the inverting gate fbg are pins, joined in isavo_analog, so a bench can break the loop there.} -1400 -848 0 0 0.25 0.25 {}
 T {Power-down (en low, enb high): ib, gp, np and vabp to VDDA (all PMOS off), nn, vabn, vbn, vcn and vo to VSS.} -1400 -830 0 0 0.25 0.25 {}
-T {Capacitors named Cw_* are wire-load estimates; remove them when the block is drawn.} -1400 -812 0 0 0.25 0.25 {}
+T {Drawn (layout/isavo_buf.tcl): its wire loads come from the extraction; the estimated Cw_* capacitors are gone.} -1400 -812 0 0 0.25 0.25 {}
