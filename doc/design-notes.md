@@ -602,3 +602,95 @@ is 150. The review's 292 CPU-minutes for the baseline came from a slower run tha
 its shares above are this machine's. What is left for the next issue to pay for its buffer and
 noise runs: the INL bench at ff_hot, vddl_off's step limit and the system bench's 10 ns limit (the
 items above), and the wakeup deck's 10 samples.
+
+## Issue: the buffer class-AB, noise, model, layout — buffer layout
+
+**Placement.** layout/isavo_buf.tcl draws isavo_buf in six rows of the kit's generated devices, each
+in its own guard ring, neighbouring rings overlapping (substrate ties around the NMOS, n-well ties
+around the PMOS; Mabp and Mbp1, whose bodies are np and xp, in wells of their own 4 um away). Bottom
+to top: the four divider units in one array of 24 segments (L 51.75, four in series a unit), A B B A
+(Rf1 Rg1 Rg2 Rf2) with a dummy unit on VSS at each end, Rt (six segments), Rz1 and Rz2, and Mdn (10
+fingers of 50); the sinks Ms1/Ms2 (11 units each of W 3 L 2, mirrored about the row's centre, where
+Mnb and Mnb2 sit) between dummies; the cascodes Mc1/Mc2 (4 units of W 10 each, A B B A A B B A)
+between dummies, then the class-AB NMOS stack, Mcb and the power-down switches; the bias mirror on
+ib (Mpd 4, Mtail 11, Mpb1-3 spread through the tail) between dummies, Mbp2 and the PMOS power-down
+switches; Mt1/Mt2 and Mt3/Mt4 (two units each, A B B A) between dummies; the input pair (two units of
+W 16 L 3 each) in common centroid A B B A between dummies, Mdp (10 fingers of 20) and the two Miller
+capacitors side by side. Wiring: drains and sources rise in metal3 to a channel of metal2 tracks
+above their row, gates and ring ties drop to the channel below; each net's tracks meet on a metal3
+trunk left of the rows, and the nine ports end their trunks on the top edge. The cell is 129.0 x
+195.9 um, 24,940 um2 (signoff's isavo_buf.area_um2; make layout on commit b530850).
+
+**DRC and LVS.** `signoff run signoff/isavo_buf.toml`: SIGNOFF PASS, DRC clean in KLayout and Magic,
+LVS matched uniquely (51 devices a side once parallel units and series segments are merged; the
+dummies are dropped as shorted devices, as the ladder's dummy units are, so the schematic has none),
+row buf_inl met at the five corners, fault miller_via caught (commit b530850). Its CPU: make layout
+1.6 s (ladder and buffer), signoff extract of the buffer 3.1 s, the whole run 65.9 s (17.6 s wall).
+
+**The estimated wire loads are gone.** The Cw_* capacitors (20, 100, 10, 10, 10 and 20 fF on nn, vo,
+fbg, f1, f2 and np) left the schematic; every bench simulates the extraction (1,405 fF of wiring in
+351 capacitors). Summed over every capacitor that touches the net, the extraction gives nn 154 fF,
+np 135 fF, vo 269 fF, fbg 19 fF, f1 and f2 84 fF (build/extracted/isavo_buf.spice of b530850): the
+long tracks and trunks of a row-and-channel cell.
+
+**Extraction against schematic, tt** (signoff sim, --samples 0; the schematic with its wire loads
+on 383e75d, the extraction on this branch):
+
+| figure | schematic | extracted |
+|---|---|---|
+| settle.t_settle_us | 0.431 | 0.4058 |
+| settle.overshoot_up_mv, overshoot_dn_mv | -0.0002, -0.00004 | 0.00034, 0.0172 |
+| stability.pm_deg at 1, 5, 20, 50, 100 pF | 81.7, 79.9, 73.2, 62.2, 51.0 | 79.2, 77.4, 70.9, 60.2, 49.1 |
+| stability.pm_open_deg | 83.2 | 80.6 |
+| stability.gm_db at 50 pF | 20.4 | 17.7 |
+| wakeup.t_wake_us, overshoot_mv, t_step_ready_us | 3.509, 5.22, 0.528 | 3.509, 5.86, 0.503 |
+| supply.iactive_ua | 167.5 | 167.4 |
+
+The extraction costs about 2 degrees of phase margin at every load: the wiring on nn and np (about
+150 fF each against the 20 fF estimated) adds to the output pair's gates. Not run here: the other
+four corners of stability, where the locked row phase_margin (55 deg at 5-50 pF) has the least room.
+
+**Row buf_inl.** The buffer's own nonlinearity: vo against vin over 0.1-0.8 V (vo 0.2-1.6 V), fb on
+fbg, from its endpoint line: 0.00021, 0.00021, 0.00092, 0.00011 and 0.00066 mV at tt, ss_cold,
+ff_hot, fs_cold and fs_hot (signoff run signoff/isavo_buf.toml, b530850), far under the plan's
+0.12 mV for the loop-gain term. Its failing case, a scratch copy of the tt run: with Mt4 bypassed
+(1 ohm from np to a2) and 200 ohm from vo to VSS, 0.757 mV; with Mt3 and Mt4 bypassed and 1 kOhm,
+0.278 mV; both fail the row. Bypassing Mt4 alone gives 0.0078 mV: the loop gain is large enough that
+only a gross fault reaches the budget.
+
+**Planted fault miller_via.** Cc2's top-plate via3 left out of the script: LVS fails with 27 nets
+against 26 (Cc2's top plate and Rz2's end on separate nets), caught (signoff run, b530850).
+
+**Diffusion read from the wrong layer.** The script reads each generated device's diffusion back
+with `select area`; in an NMOS cell the PMOS diffusion selects nothing, and `select bbox` then gave
+0 0 0 0, so the drain and source vias of every NMOS sat 0.29 um apart (45 via1, 49 via2 spacing
+errors). Fix: the diffusion layer is chosen by the device's type.
+
+**Ring metal broken between neighbours (m1.2).** Rings overlap all but 0.06 um (the HV N implant
+spacing, as on the ladder's switches), and the generator's metal1 on the bottom ring side ends
+inside the ring: 0.11 um gaps between neighbours, 84 errors. Fix: metal1 painted along each ring's
+bottom side, 0.1 um past it.
+
+**A Miller capacitor's via3 beside its bottom plate (capm.2b, m3.3cd).** The top plate's strap came
+down to metal3 0.3 um above the bottom plate, which must keep 1.2 um. Fix: via3 1.45 um above it.
+
+**The gate via of a ten-finger device over a drain.** On Mdn (an even number of fingers) the gate
+strap's via sat under the middle drain strip, its metal1 0.115 um from it. Fix: the gate via over
+the first finger.
+
+**Latch-up spacing on Mdn (LU.2).** Mdn's 50 um fingers were more than 15 um from a contacted tap:
+the ring sides, shared between neighbours elsewhere, carry no contacts. Fix: the multi-finger
+devices (Mdn, Mdp) stand alone and get contacts on their ring sides.
+
+**Tcl integer division.** `$l / 2` with L = 1 gave 0 and put gate vias of the L = 1 devices 0.5 um
+off, against their ring ties (m3.2). Fix: `/ 2.0`.
+
+**The buf bench's sweep fell back to gmin stepping.** In 1 mV steps every step of the .dc failed
+its Newton run and went through gmin stepping (86 s at tt); itl2 400 cured tt but not ff_hot, and
+itl2 2000 brought it back at tt for every step (over 11 minutes). Fix: 10 mV steps, 71 readings
+(1.2-1.5 s in ngspice at tt and ff_hot; inl_mv 2.127e-4 mV against 2.121e-4 mV in 1 mV steps at tt).
+
+**The overshoot rows on the extraction.** settle.overshoot_dn_mv read 0.017 mV on the extracted
+buffer, and signoff took it as mis-scaled (not measured); on the schematic both overshoots were
+negative, which a lone max also refuses. Fix: the settle bench lists them in as_printed: they are
+uV-level, of either sign, because the class-AB buffer does not overshoot.
