@@ -1,6 +1,7 @@
 # isavo_buf -- the class-AB x2 buffer, drawn with the kit's device generators.
 # Run by `make layout` in build/layout (magic -dnull -noconsole, the kit's magicrc); writes
-# isavo_buf.mag with its device cells and isavo_buf.gds. Lengths in um. The schematic
+# isavo_buf.mag with its device cells, isavo_buf.gds and buf-terminals.txt (rows, tracks and
+# terminals, for reading the drawing). Lengths in um. The schematic
 # (xschem/isavo_buf.sch) gives the nets and sizes; a device may be drawn as parallel units
 # (same L, same total W) or a resistor as series segments (same total L).
 #
