@@ -1,29 +1,51 @@
 // isavo_model -- real-number model of isavo_analog (spice/isavo_analog.spice), the same ports
 //
-// Static transfer: the ladder is solved as its network for each code (nodal analysis of nine
-// nodes: the two reference pins behind their 10 ohm, vlad and the six R-2R nodes n0..n5); every
-// leg is its two units plus the on-resistance of the switch on its side; the buffer is a gain of
-// 1/beta with its input offset (a function of the input, the pair's common-mode dependence) and
-// the loop gain T(vo); the output switch carries no DC current.
+// Each parameter below names the block run of benches/model that gives it (README, Measurements,
+// model); every one is taken from that corner's run by benches/model/extract.py, none is fitted to
+// the residual of this model's own equations.
 //
-//   VOUT_final = (vlad - vos(vlad)) / beta * T(vo) / (1 + T(vo))
+// Ladder: solved as its network for each code (nodal analysis of nine nodes: the two reference pins
+// behind their 10 ohm, vlad and the six R-2R nodes n0..n5); every leg is its two units plus the
+// on-resistance of the switch on its side. A code change reaches vlad through the ladder's own lag,
+//   vt' = (vo_final - vt) / tau_lad
+// (vt: the buffer's target as it follows vlad, in output volts).
+//
+// Buffer, static: a non-inverting gain 1/beta with an input offset vos (a constant) and the loop
+// gain T(vo), a function of the output (the driver nearing triode below the knee lg_vk):
+//   1/T(vo) = lg_g0 + lg_g1 vo + lg_gk / (vo - lg_vk)
+//   beta vo = vin - vos - E(vo),   E(vo) = beta * integral from vo_ref to vo of du / T(u)
+// E is the input error that the finite gain costs away from the reference output vo_ref, where
+// vos is defined (mid-scale). The output switch carries no DC current.
+//
+// Buffer, dynamics: the two-pole Miller loop. The first stage integrates the error into the Miller
+// node u at no more than its slew rate sr_int; the output stage carries vo towards u with the
+// output pole tau_2 into the load, its current limited to the slew rates sr_up and sr_dn:
+//   u'  = clamp((vt - vo) / tau_d, -sr_int, +sr_int),   tau_d = 2 zeta / wn
+//   vo' = clamp((u - vo) / tau_2,  -sr_dn,  +sr_up),     tau_2 = 1 / (2 zeta wn)
+// so that vo'' + 2 zeta wn vo' + wn^2 vo = wn^2 vt for small steps. While the output stage is at
+// its limit the first stage runs on at sr_int (it winds up) and the step overshoots. With the
+// switch open vo carries no load: vo = u less the output stage's drop for the pin's current,
+// (i_pin / C_load) tau_2.
+//
+// Output switch (isavo_outsw), from out_en: its NMOS half's gate ramps, so from t_close the pin
+// follows it up at sr_close as from a source follower while it is below vo (the buffer carries
+// that current: vo = u - sr_close tau_2); once the ramp reaches vo the pin is joined to vo (the
+// switch's r_on times 20 pF, about 1.6 ns, is below the model's step); at t_full the PMOS half
+// closes and its gate kicks the pin by dv_full. With out_en or the bias off the switch opens and
+// the pull-down takes the pin to 0 V with tau_pd.
 //
 // Supply monitor (isavo_mon): with VDDL under vddl_trip or VDDA under VDDL + vdda_margin every shifter is
 // reset (every leg on VREFL; bias, buffer and switch off; the pin held low); pok_l, the line into
 // the sequencer, rises t_pok after both supplies are back, so that the sequencer starts again from
 // its reset and wakes in its order.
 //
-// Dynamics on a fixed 10 ns step: code changes settle as one pole, tau_settle; after out_en rises
-// with the buffer ready, the soft-closing switch conducts after t_dead and VOUT then settles with
-// tau_settle, t_dead chosen so that VOUT is within 1 LSB of full scale at t_wake after out_en;
-// with out_en or the bias off the pull-down holds the pin at 0 V with tau_pd.
+// Misuse (design review DR7, sequencer order): if the output switch closes while the buffer is not
+// enabled or not yet biased, vo is held at 0 V by the buffer's power-down devices and the pin goes
+// with it; the buffer then wakes into the load and slews up with its overshoot, as the circuit
+// does. The model says so once, with a warning.
 //
-// Misuse, visibly wrong (design review DR7, sequencer order): if the output switch closes while
-// the buffer is not enabled or not yet biased, vo is held at 0 V by the buffer's power-down
-// devices and the model latches the pin at 0 V until out_en falls again, with a warning; a
-// correct value never appears in that case.
-//
-// Parameters: built-in defaults are the design's tt figures (set_defaults names the run);
+// The dynamics run on a fixed 10 ns step of ten 1 ns sub-steps, for the 20 pF load of the block
+// runs. Parameters: built-in defaults are the design's tt figures (set_defaults names the run);
 // +isavo_params=FILE replaces any of them from "name value" lines (SI units, # comments).
 // An unknown name, a garbled line or an unreadable file is $fatal.
 `timescale 1ns/1ps
@@ -35,35 +57,48 @@ module isavo_model (
   input  logic        bias_en_l, buf_en_l, out_en_l,
   output logic        pok_l                           // VDDA in range and VDDL present, delayed
 );
-  localparam real DT_NS = 10.0;     // fixed time step of the dynamics
-  localparam int  NLG = 15;         // buffer grid: vo = 0.2 + 0.1 i V (T), vin = 0.1 + 0.05 i V (vos)
+  localparam real DT_NS = 10.0;     // fixed time step of the enables, the monitor and the pull-down
+  localparam int  NSUB = 10;        // sub-steps of the buffer's dynamics in each step (1 ns)
 
-  // ---- parameters (SI units)
-  real r_leg [0:14];  // MSB leg k: its two units RT_kA + RT_kB, ohm
-  real r_bit [0:5];   // R-2R bit j: RB_jA + RB_jB, ohm
-  real r_ser [0:4];   // RS_j between n(j+1) and n(j), one unit, ohm
-  real r_out;         // RO between n5 and vlad, one unit, ohm
-  real r_term;        // terminator RXA + RXB, ohm
-  real ron_h;         // switch on-resistance, VREFH side (source at 0.8 V, body effect), ohm
-  real ron_l;         // switch on-resistance, VREFL side (also the terminator's), ohm
-  real r_ref_h;       // the bench's series resistance at VREFH, ohm
-  real r_ref_l;       // the bench's series resistance at VREFL, ohm
-  real beta;          // feedback divider ratio Rg / (Rf + Rg)
-  real vos [0:NLG-1];        // buffer input offset at vin = 0.1 + 0.05 i V, V (the pair's CMRR)
-  real loop_gain [0:NLG-1];  // loop gain T at vo = 0.2 + 0.1 i V, V/V
-  real tau_settle;    // small-step settling constant into 20 pF, s
-  real t_wake;        // out_en rising to VOUT within 1 LSB of full scale, s
-  real t_bias;        // bias_en rising to the bias settled, s
-  real tau_pd;        // pull-down time constant of the pin, s
+  // ---- parameters (SI units); the block run of benches/model that gives each, in brackets
+  real r_leg [0:14];  // MSB leg k: its two units RT_kA + RT_kB, ohm                  [ladder_dc]
+  real r_bit [0:5];   // R-2R bit j: RB_jA + RB_jB, ohm                               [ladder_dc]
+  real r_ser [0:4];   // RS_j between n(j+1) and n(j), one unit, ohm                  [ladder_dc]
+  real r_out;         // RO between n5 and vlad, one unit, ohm                        [ladder_dc]
+  real r_term;        // terminator RXA + RXB, ohm                                    [ladder_dc]
+  real ron_h;         // switch on-resistance, VREFH side (source at 0.8 V, body effect), ohm [ladder_dc]
+  real ron_l;         // switch on-resistance, VREFL side (also the terminator's), ohm [ladder_dc]
+  real r_ref_h;       // the bench's series resistance at VREFH, ohm (not extracted)
+  real r_ref_l;       // the bench's series resistance at VREFL, ohm (not extracted)
+  real tau_lad;       // the ladder's lag at vlad: its Elmore delay on a code step, s   [buf_step]
+  real beta;          // feedback divider ratio v(fb) / v(vo)                          [buf_dc]
+  real vos;           // input offset at vo_ref: vin - v(fb) - E(vo), mean of the points, V [buf_dc]
+  real lg_g0, lg_g1, lg_gk, lg_vk;  // 1/T(vo) = lg_g0 + lg_g1 vo + lg_gk / (vo - lg_vk),
+                      // 1/T at the ac point of each operating point, least squares [buf_dc]
+  real lg_vlo, lg_vhi;  // the fit's range of vo; 1/T is held at its ends outside, V  [buf_dc]
+  real vo_ref;        // the output at which vos is defined (mid-scale), V             [buf_dc]
+  real wn;            // closed-loop natural frequency, rad/s: the second-order fit of
+                      // VOUT's response to the measured vlad on a code step           [buf_step]
+  real zeta;          // closed-loop damping, same fit                                  [buf_step]
+  real sr_up;         // output stage's rising slew rate: the steepest tenth of the
+                      // full-scale up-step, V/s                                        [wake]
+  real sr_dn;         // output stage's falling slew rate, the same on the down-step, V/s [wake]
+  real sr_int;        // first stage's slew rate (Miller integrator's limit): the value whose
+                      // full-scale overshoots come nearest the transistors', V/s       [wake]
+  real sr_close;      // the pin's rise while the output switch closes (its NMOS half a
+                      // follower of its ramping gate): its steepest tenth, V/s         [wake]
+  real t_close;       // out_en to the start of that ramp (its line at the pin's start), s [wake]
+  real t_full;        // out_en to the switch's gates at their rails (PMOS half on), s  [wake]
+  real dv_full;       // the pin's kick from the PMOS half closing, V                  [wake]
+  real t_bias;        // bias_en rising to the bias settled, s                          [wake]
+  real tau_pd;        // pull-down time constant of the pin, s                          [wake]
   real vdda_margin;   // the monitor's VDDA-good compare: VDDA above VDDL + vdda_margin (|Vtp|), V
   real vddl_trip;     // the monitor's VDDL threshold, V
   real t_pok;         // both supplies back to pok_l rising, s
 
   task automatic set_defaults;
-    // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt (run folder
-    // build/scratch/model_tt, tree of commit 99b9c7d; isavo_params.txt there, rounded).
-    real lg [0:NLG-1] = '{1.3207e+05, 2.6751e+05, 3.6629e+05, 4.3153e+05, 4.7466e+05, 5.0336e+05, 5.2222e+05, 5.3402e+05, 5.4054e+05, 5.4294e+05, 5.4199e+05, 5.3824e+05, 5.3208e+05, 5.2378e+05, 5.1352e+05};
-    real os [0:NLG-1] = '{88.344e-6, 88.882e-6, 89.144e-6, 89.332e-6, 89.493e-6, 89.640e-6, 89.783e-6, 89.924e-6, 90.064e-6, 90.206e-6, 90.349e-6, 90.495e-6, 90.643e-6, 90.793e-6, 90.946e-6};
+    // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt (DEFAULTS_RUN;
+    // isavo_params.txt there, rounded).
     // every unit pair (res_high_po W 1.41 L 415 as two extracted 207.5 um segments) is equal
     for (int k = 0; k < 15; k++) r_leg[k] = 192072.6;
     for (int j = 0; j < 6; j++)  r_bit[j] = 192072.6;
@@ -74,12 +109,27 @@ module isavo_model (
     ron_l   = 53.926;
     r_ref_h = 10.0;      // the bench's series resistors, not extracted
     r_ref_l = 10.0;
-    beta    = 0.5;       // 0.499999999983: Rf = Rg
-    for (int i = 0; i < NLG; i++) begin loop_gain[i] = lg[i]; vos[i] = os[i]; end
-    tau_settle = 97.99e-9;
-    t_wake     = 1.0582e-6;
-    t_bias     = 144.5e-9;
-    tau_pd     = 28.84e-9;
+    tau_lad = 39.36e-9;
+    beta    = 0.5;       // 0.50000000000006: Rf = Rg
+    vos     = 90.834e-6;
+    lg_g0   = 7.8884e-7;
+    lg_g1   = 5.1624e-7;
+    lg_gk   = 4.7397e-7;
+    lg_vk   = 0.12896;
+    lg_vlo  = 0.19982;
+    lg_vhi  = 1.59981;
+    vo_ref  = 0.89982;
+    wn      = 43.44e6;
+    zeta    = 1.2336;
+    sr_up   = 5.2308e6;
+    sr_dn   = 9.2868e6;
+    sr_int  = 6.548e6;
+    sr_close = 3.0297e6;
+    t_close = 77.04e-9;
+    t_full  = 1.0116e-6;
+    dv_full = -1.4896e-3;
+    t_bias  = 144.6e-9;
+    tau_pd  = 28.86e-9;
     // the supply monitor at tt: lok falls at VDDL 0.85 V (it rises again at 0.96 V; the model
     // keeps one threshold), VDDA good trips at 2.29 V with VDDL at 1.8 V (a scratch deck of
     // isavo_mon alone, commit eac22d7), pok_l held 1.71 us after VDDL is back at 1.6 V (supply_order
@@ -95,22 +145,38 @@ module isavo_model (
     byte ch;
     string stem;
     set_param = 1;
-    if      (name == "r_out")      r_out = v;
-    else if (name == "r_term")     r_term = v;
-    else if (name == "ron_h")      ron_h = v;
-    else if (name == "ron_l")      ron_l = v;
-    else if (name == "r_ref_h")    r_ref_h = v;
-    else if (name == "r_ref_l")    r_ref_l = v;
-    else if (name == "beta")       beta = v;
-    else if (name == "tau_settle") tau_settle = v;
-    else if (name == "t_wake")     t_wake = v;
-    else if (name == "t_bias")     t_bias = v;
-    else if (name == "tau_pd")     tau_pd = v;
+    if      (name == "r_out")       r_out = v;
+    else if (name == "r_term")      r_term = v;
+    else if (name == "ron_h")       ron_h = v;
+    else if (name == "ron_l")       ron_l = v;
+    else if (name == "r_ref_h")     r_ref_h = v;
+    else if (name == "r_ref_l")     r_ref_l = v;
+    else if (name == "tau_lad")     tau_lad = v;
+    else if (name == "beta")        beta = v;
+    else if (name == "vos")         vos = v;
+    else if (name == "lg_g0")       lg_g0 = v;
+    else if (name == "lg_g1")       lg_g1 = v;
+    else if (name == "lg_gk")       lg_gk = v;
+    else if (name == "lg_vk")       lg_vk = v;
+    else if (name == "lg_vlo")      lg_vlo = v;
+    else if (name == "lg_vhi")      lg_vhi = v;
+    else if (name == "vo_ref")      vo_ref = v;
+    else if (name == "wn")          wn = v;
+    else if (name == "zeta")        zeta = v;
+    else if (name == "sr_up")       sr_up = v;
+    else if (name == "sr_dn")       sr_dn = v;
+    else if (name == "sr_int")      sr_int = v;
+    else if (name == "sr_close")    sr_close = v;
+    else if (name == "t_close")     t_close = v;
+    else if (name == "t_full")      t_full = v;
+    else if (name == "dv_full")     dv_full = v;
+    else if (name == "t_bias")      t_bias = v;
+    else if (name == "tau_pd")      tau_pd = v;
     else if (name == "vdda_margin") vdda_margin = v;
-    else if (name == "vddl_trip")  vddl_trip = v;
-    else if (name == "t_pok")      t_pok = v;
+    else if (name == "vddl_trip")   vddl_trip = v;
+    else if (name == "t_pok")       t_pok = v;
     else begin
-      // indexed names: r_leg_K, r_bit_J, r_ser_J, loop_gain_I, vos_I (one or two decimal digits)
+      // indexed names: r_leg_K, r_bit_J, r_ser_J (one or two decimal digits)
       set_param = 0;
       u = -1;
       for (int n = name.len() - 1; n > 0; n--) begin ch = name[n]; if (ch == 8'h5f) begin u = n; break; end end
@@ -126,8 +192,6 @@ module isavo_model (
           if      (stem == "r_leg" && idx < 15)       begin r_leg[idx] = v; set_param = 1; end
           else if (stem == "r_bit" && idx < 6)        begin r_bit[idx] = v; set_param = 1; end
           else if (stem == "r_ser" && idx < 5)        begin r_ser[idx] = v; set_param = 1; end
-          else if (stem == "loop_gain" && idx < NLG)  begin loop_gain[idx] = v; set_param = 1; end
-          else if (stem == "vos" && idx < NLG)        begin vos[idx] = v; set_param = 1; end
         end
       end
     end
@@ -222,66 +286,67 @@ module isavo_model (
     return x[VL];
   endfunction
 
-  // ---- the buffer: vo = (vin - vos(vin)) / beta * T / (1 + T), T(vo); each linear on its grid
-  function automatic real vos_at(input real vin);   // vin = 0.1 + 0.05 i V
-    real u;
-    int i;
-    u = (vin - 0.1) / 0.05;
-    if (u <= 0.0) return vos[0];
-    if (u >= NLG - 1) return vos[NLG-1];
-    i = int'($floor(u));
-    return vos[i] + (u - i) * (vos[i+1] - vos[i]);
+  // ---- the buffer, static: beta vo = vin - vos - E(vo)
+  function automatic real inv_t(input real vo);          // 1/T(vo) inside the fitted range
+    return lg_g0 + lg_g1 * vo + lg_gk / (vo - lg_vk);
   endfunction
 
-  function automatic real loop_gain_at(input real vo);   // vo = 0.2 + 0.1 i V
-    real u;
-    int i;
-    u = (vo - 0.2) / 0.1;
-    if (u <= 0.0) return loop_gain[0];
-    if (u >= NLG - 1) return loop_gain[NLG-1];
-    i = int'($floor(u));
-    return loop_gain[i] + (u - i) * (loop_gain[i+1] - loop_gain[i]);
+  function automatic real inv_t_area(input real vo);     // integral of 1/T from lg_vlo to vo, with
+    real a, b;                                           // 1/T held at the range's ends outside it
+    a = lg_vlo; b = lg_vhi;
+    if (vo < a) return (vo - a) * inv_t(a);
+    if (vo > b) return inv_t_area(b) + (vo - b) * inv_t(b);
+    return lg_g0 * (vo - a) + lg_g1 * (vo * vo - a * a) / 2.0 + lg_gk * $ln((vo - lg_vk) / (a - lg_vk));
+  endfunction
+
+  function automatic real gain_error(input real vo);     // E(vo) = beta * integral vo_ref..vo of du / T(u)
+    return beta * (inv_t_area(vo) - inv_t_area(vo_ref));
   endfunction
 
   function automatic real buffer_out(input real vin);
-    real vo, tl, e;
-    e = vin - vos_at(vin);
-    vo = e / beta;
-    for (int it = 0; it < 4; it++) begin   // T depends on vo; it varies slowly, so 4 passes suffice
-      tl = loop_gain_at(vo);
-      vo = e / beta * tl / (1.0 + tl);
-    end
+    real vo;
+    vo = (vin - vos) / beta;
+    for (int it = 0; it < 4; it++)   // E is microvolts and varies slowly: 4 passes suffice
+      vo = (vin - vos - gain_error(vo)) / beta;
     return vo;
   endfunction
 
   // ---- the level shifters, the static target and the dynamics, on the fixed step
-  localparam real VFS_NOM = 1.6;               // full scale at the nominal references, V
-  localparam real LSB_NOM = 1.4 / 1024.0;      // nominal LSB, V
   logic vdda_ok, vddl_ok, bias_en, buf_en, out_en;
   logic [14:0] t_eff, t_prev;
   logic [5:0]  b_eff, b_prev;
   real vh_prev, vl_prev;
   real vlad, vo_final;                  // the code's static vlad and vo
+  real vt, u, vo, pin;                  // the target through the ladder's lag, the Miller node,
+                                        // the buffer's output and the pin, V
   real t_bias_on, t_out_on;             // when bias_en and out_en rose, ns (-1: off)
   real t_sup_on;                        // since when both supplies are in range, ns (-1: not)
-  real t_dead_ns, vout_r, a_set, a_pd;
-  bit  bias_ready, collapsed, sw_on, first;
+  real tau_d, tau_2, a_lad, a_2, a_pd, dt, lvl, load;
+  bit  bias_ready, buf_on, sw_on, joined, kicked, warned, first;
 
   initial begin
     string file;
     set_defaults();
     if ($value$plusargs("isavo_params=%s", file)) read_params(file);
-    vout_r = 0.0; collapsed = 0; first = 1;
+    if (!(wn > 0.0 && zeta > 0.0 && tau_lad > 0.0 && tau_pd > 0.0 && sr_up > 0.0 && sr_dn > 0.0 &&
+          sr_int > 0.0 && sr_close > 0.0 && beta > 0.0 && lg_vk < lg_vlo && lg_vlo < lg_vhi))
+      $fatal(1, "isavo_model: a dynamic or loop-gain parameter out of its range");
+    dt    = DT_NS * 1e-9 / NSUB;
+    tau_d = 2.0 * zeta / wn;               // the first stage's integrator (dominant) time constant
+    tau_2 = 1.0 / (2.0 * zeta * wn);       // the output pole: the load over the output stage's gm
+    a_lad = 1.0 - $exp(-dt / tau_lad);
+    a_2   = 1.0 - $exp(-dt / tau_2);
+    a_pd  = 1.0 - $exp(-dt / tau_pd);
+    vt = 0.0; u = 0.0; vo = 0.0; pin = 0.0;
+    joined = 0; kicked = 0; warned = 0; first = 1;
     t_bias_on = -1.0; t_out_on = -1.0; t_sup_on = -1.0;
     pok_l = 1'b0;
-    // soft-closing switch: dead time, then one pole; within 1 LSB of full scale at t_wake (one
-    // step early, so that the sampled dynamics are inside 1 LSB at t_wake itself)
-    t_dead_ns = (t_wake - tau_settle * $ln(VFS_NOM / LSB_NOM)) * 1e9 - DT_NS;
-    if (t_dead_ns < 0.0) t_dead_ns = 0.0;
-    a_set = 1.0 - $exp(-DT_NS * 1e-9 / tau_settle);
-    a_pd  = 1.0 - $exp(-DT_NS * 1e-9 / tau_pd);
     VOUT = 0.0;
   end
+
+  function automatic real clamp(input real x, input real lo, input real hi);
+    return x < lo ? lo : (x > hi ? hi : x);
+  endfunction
 
   always #(DT_NS) begin
     // the supply monitor resets every shifter while a supply is out; an unknown line counts as off
@@ -303,18 +368,52 @@ module isavo_model (
     end
     // enable times; the bias has started t_bias after its enable
     if (!bias_en) t_bias_on = -1.0; else if (t_bias_on < 0.0) t_bias_on = $realtime;
-    if (!out_en)  t_out_on  = -1.0; else if (t_out_on  < 0.0) t_out_on  = $realtime;
+    // out_en: from the start of the step in which it is seen (the sub-steps run over that step)
+    if (!out_en)  t_out_on  = -1.0; else if (t_out_on  < 0.0) t_out_on  = $realtime - DT_NS;
     bias_ready = t_bias_on >= 0.0 && $realtime - t_bias_on >= t_bias * 1e9;
-    // the output switch: closing onto a buffer not enabled or not biased latches the pin low
-    if (!out_en || !bias_en) collapsed = 0;
-    else if (!collapsed && (!buf_en || !bias_ready)) begin
-      collapsed = 1;
-      $display("isavo_model: %0.1f ns: output switch closed with the buffer %0s; VOUT held at 0 V until out_en falls",
+    buf_on = buf_en && bias_ready;            // the buffer works once enabled and biased
+    sw_on  = out_en && bias_en;               // the switch's gate drive runs on the bias
+    if (!sw_on) begin joined = 0; kicked = 0; warned = 0; end
+    else if (!buf_on && !warned && $realtime - t_out_on >= t_close * 1e9) begin
+      warned = 1;
+      $display("isavo_model: %0.1f ns: output switch closed with the buffer %0s; VOUT follows the buffer as it wakes",
                $realtime, buf_en ? "not yet biased" : "not enabled");
     end
-    sw_on = out_en && bias_en && buf_en && !collapsed && $realtime - t_out_on >= t_dead_ns;
-    if (!(out_en && bias_en) || collapsed) vout_r = vout_r - a_pd * vout_r;   // pull-down, tau_pd
-    else if (sw_on) vout_r = vout_r + a_set * (vo_final - vout_r);            // one pole, tau_settle
-    VOUT = VSS + vout_r;
+    // at rest (joined, kicked, everything at the static target): nothing to integrate
+    if (!(buf_on && joined && kicked && vt == vo_final && u == vo_final && vo == vo_final))
+      for (int n = 1; n <= NSUB; n++) begin
+        // the ladder's lag
+        vt = vt + a_lad * (vo_final - vt);
+        if (!buf_on) begin u = 0.0; vo = 0.0; end   // held low by its power-down devices
+        else u = u + clamp((vt - vo) / tau_d, -sr_int, sr_int) * dt;
+        // the switch: the ramp's level above the pin's start, the PMOS half's closing
+        lvl = sw_on ? sr_close * (($realtime - DT_NS + n * DT_NS / NSUB - t_out_on) * 1e-9 - t_close) : -1.0;
+        if (sw_on && !joined && (lvl >= vo || $realtime - DT_NS + n * DT_NS / NSUB - t_out_on >= t_full * 1e9))
+          joined = 1;
+        if (joined) begin
+          if (buf_on) vo = vo + clamp((u - vo) * a_2, -sr_dn * dt, sr_up * dt);
+          pin = vo;
+        end else begin
+          // the pin follows the ramp while below it; the buffer carries that current
+          load = (sw_on && lvl > pin) ? (sr_close < sr_up ? sr_close : sr_up) : 0.0;
+          pin = load > 0.0 ? (pin + load * dt < lvl ? pin + load * dt : lvl) : pin;
+          if (buf_on) vo = u - load * tau_2;
+          if (!sw_on) pin = pin - a_pd * pin;  // the pull-down
+        end
+      end
+    // the PMOS half closing: its gate's charge kicks the pin by the excursion the wake run shows
+    // there, at the end of the step in which t_full falls (so that the step's VOUT shows it); the
+    // output stage then pulls it back with tau_2
+    if (sw_on && joined && !kicked && $realtime - t_out_on >= t_full * 1e9) begin
+      kicked = 1;
+      vo = vo + dv_full;
+      pin = vo;
+    end
+    // within a nanovolt of the static target: taken as there, so the transfer is exact
+    if (buf_on && joined && kicked && (vt - vo_final) ** 2 < 1e-18 && (u - vo_final) ** 2 < 1e-18 &&
+        (vo - vo_final) ** 2 < 1e-18) begin
+      vt = vo_final; u = vo_final; vo = vo_final; pin = vo;
+    end
+    VOUT = VSS + pin;
   end
 endmodule

@@ -1,11 +1,11 @@
-ISAVO model buf_step -- the settling constant of a small code step into 20 pF, for the model
+ISAVO model buf_step -- the ladder's lag and the closed loop's settling on a small code step into 20 pF
 * Run by benches/model/model.py in its run folder: corner.spice there holds the corner's header,
 * the cells (the extracted ladder) and benches/lib/varactor_load.spice. Ladder, bias, buffer and
 * output switch; the switch gates and the enables are ideal sources at VDDA or 0 with 5 ns edges
 * (the level shifters switch rail to rail), woken in the sequencer's order at 0.5, 1.5, 2.5 us.
 * Code 512 until 8 us, then 520 (bit 3: 8 LSB, about 11 mV at VOUT, far below slewing) until 13 us.
-* wrdata writes buf_step.txt: time, v(VOUT). The script takes tau as the error's area over the
-* step, the integral of (V(13 us) - VOUT) from 8 us over V(13 us) - V(8 us), which is tau for one pole.
+* wrdata writes buf_step.txt: time, v(VOUT), v(vlad). The script takes the ladder's time constant
+* from vlad, and the closed loop's natural frequency and damping from VOUT's response to vlad.
 
 * ---- Include
 .include corner.spice
@@ -91,9 +91,9 @@ xload VOUT VSS varactor_load
 set num_threads=1
 set numdgt=15
 set wr_singlescale
-save v(VOUT)
+save v(VOUT) v(vlad)
 tran 1n 13u 0 5n
-wrdata buf_step.txt v(VOUT)
+wrdata buf_step.txt v(VOUT) v(vlad)
 .endc
 
 .end

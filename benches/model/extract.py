@@ -193,13 +193,85 @@ def ladder_params(rows, vrefh=0.8, vrefl=0.1):
     return p, fig
 
 
-# ---------------------------------------------------------------- the buffer (buf_dc.sp)
-NLG = 15   # the model's buffer grid: vin = 0.1 + 0.05 i V, vo = 0.2 + 0.1 i V
+# ---------------------------------------------------------------- the buffer's static transfer (buf_dc.sp)
+NLG = 15   # buf_dc.sp's points: vin = 0.1 + 0.05 i V, vo = 0.2 + 0.1 i V
+IREF = 7   # the reference point of the offset: mid-scale, vin 0.45 V, vo 0.9 V
+
+
+def _lsq(cols, y, w):
+    """Weighted least squares y ~ sum c_k cols[k] (weights w): the coefficients."""
+    n = len(cols)
+    a = [[sum(wi * ci * cj for wi, ci, cj in zip(w, cols[i], cols[j])) for j in range(n)] for i in range(n)]
+    b = [sum(wi * ci * yi for wi, ci, yi in zip(w, cols[i], y)) for i in range(n)]
+    return solve(a, b)
+
+
+def inv_loop_gain_fit(vo, t):
+    """The loop gain as a function of the output, 1/T(vo) = g0 + g1 vo + gk / (vo - vk): a level
+    term, the output conductance growing with vo, and the driver's approach to triode below vk's
+    knee. Least squares on the relative error for each vk (g0, g1, gk linear), vk searched under
+    the lowest vo (golden section on log(min vo - vk)). Returns (g0, g1, gk, vk, worst |T fit / T - 1|)."""
+    y = [1.0 / x for x in t]
+    w = [1.0 / (x * x) for x in y]
+    lo = min(vo)
+    span = max(vo) - lo
+
+    def fit(d):
+        vk = lo - d
+        g = _lsq([[1.0] * len(vo), vo, [1.0 / (v - vk) for v in vo]], y, w)
+        err = max(abs((g[0] + g[1] * v + g[2] / (v - vk)) / yi - 1.0) for v, yi in zip(vo, y))
+        return err, g, vk
+
+    # a grid of knee distances 1 mV .. 10 spans, then golden section around the best
+    grid = [1e-3 * (10.0 * span / 1e-3) ** (k / 60.0) for k in range(61)]
+    errs = [fit(d)[0] for d in grid]
+    k = errs.index(min(errs))
+    a, b = math.log(grid[max(k - 1, 0)]), math.log(grid[min(k + 1, 60)])
+    r = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(40):
+        c, d = b - r * (b - a), a + r * (b - a)
+        if fit(math.exp(c))[0] < fit(math.exp(d))[0]:
+            b = d
+        else:
+            a = c
+    err, g, vk = fit(math.exp((a + b) / 2.0))
+    for v in vo:
+        if not g[0] + g[1] * v + g[2] / (v - vk) > 0.0:
+            raise ModelError(f"buffer: the loop-gain fit is not positive at vo = {v} V")
+    return g[0], g[1], g[2], vk, err
+
+
+def gain_error(p, vo):
+    """The input error that the finite loop gain costs, from the reference output vo_ref:
+    E(vo) = beta * integral from vo_ref to vo of du / T(u), with T(u) held at its fitted range's
+    ends outside it (the same as the model's)."""
+    g0, g1, gk, vk, vr = p["lg_g0"], p["lg_g1"], p["lg_gk"], p["lg_vk"], p["vo_ref"]
+    a, b = p["lg_vlo"], p["lg_vhi"]
+
+    def prim(v):   # the primitive of 1/T inside [a, b]
+        return g0 * v + g1 * v * v / 2.0 + gk * math.log(v - vk)
+
+    def inv_t(v):
+        return g0 + g1 * v + gk / (v - vk)
+
+    def cum(v):    # integral from a to v, linear beyond the ends
+        if v < a:
+            return (v - a) * inv_t(a)
+        if v > b:
+            return prim(b) - prim(a) + (v - b) * inv_t(b)
+        return prim(v) - prim(a)
+    return p["beta"] * (cum(vo) - cum(vr))
 
 
 def buffer_params(op_rows, ac_rows):
-    """beta, the input offset at each vin and the loop gain at each vo from buf_dc.sp's rows
-    (op: i vin vo vfb vout; ac: i T): vin - vos = vo beta (1 + 1/T) at each point."""
+    """The buffer's physical static parameters from buf_dc.sp's rows (op: i vin vo vfb vout;
+    ac: i T): the divider ratio beta = v(fb)/v(vo) (mean); the loop gain T(vo) as the fitted
+    function of inv_loop_gain_fit; the input offset vos, a constant: the mean over the points of
+    the measured input difference vin - v(fb) less the loop gain's share E(vo) (gain_error).
+    The common-mode dependence is fitted as its own term, vin - v(fb) - E(vo) = vos' + k_cm (vin -
+    vin_ref), and printed (buf_cm_uv, its span over the input range; buf_vos_resid_uv, the largest
+    distance of the points from the constant offset); the model leaves it out (README,
+    Measurements, model)."""
     if len(op_rows) != NLG or len(ac_rows) != NLG:
         raise ModelError(f"buffer: {len(op_rows)} and {len(ac_rows)} points, not {NLG}")
     pts = []
@@ -213,16 +285,24 @@ def buffer_params(op_rows, ac_rows):
         if not t > 1.0:
             raise ModelError(f"buffer: loop gain {t} at point {i}")
         pts.append((vin, vo, vfb, t))
-    beta = sum(vfb / vo for _, vo, vfb, _ in pts) / NLG
-    off = [vin - vo * beta * (1.0 + 1.0 / t) for vin, vo, _, t in pts]
-    p = {"beta": beta}
-    for i, (_, _, _, t) in enumerate(pts):
-        p[f"loop_gain_{i}"] = t
-        p[f"vos_{i}"] = off[i]
-    tl = [t for *_, t in pts]
+    vin = [q[0] for q in pts]
+    vo = [q[1] for q in pts]
+    tl = [q[3] for q in pts]
+    ratios = [q[2] / q[1] for q in pts]
+    beta = sum(ratios) / NLG
+    g0, g1, gk, vk, fit_err = inv_loop_gain_fit(vo, tl)
+    p = {"beta": beta, "lg_g0": g0, "lg_g1": g1, "lg_gk": gk, "lg_vk": vk,
+         "lg_vlo": min(vo), "lg_vhi": max(vo), "vo_ref": vo[IREF]}
+    rest = [q[0] - q[2] - gain_error(p, q[1]) for q in pts]   # vin - v(fb) - E(vo)
+    p["vos"] = sum(rest) / NLG
+    cm = _lsq([[1.0] * NLG, [x - vin[IREF] for x in vin]], rest, [1.0] * NLG)[1]
     fig = {"loop_gain_db": 20.0 * math.log10(min(tl)), "loop_gain_max_db": 20.0 * math.log10(max(tl)),
-           "buf_gain": 1.0 / beta, "buf_vos_uv": sum(off) / NLG * 1e6,
-           "buf_vos_spread_uv": (max(off) - min(off)) * 1e6}
+           "loop_gain_fit_pct": fit_err * 100.0, "buf_gain": 1.0 / beta,
+           "beta_spread_ppm": (max(ratios) - min(ratios)) / beta * 1e6,
+           "buf_vos_uv": p["vos"] * 1e6,
+           "buf_vos_resid_uv": max(abs(x - p["vos"]) for x in rest) * 1e6,
+           "buf_cm_uv": cm * (max(vin) - min(vin)) * 1e6,
+           "buf_gain_err_uv": (gain_error(p, max(vo)) - gain_error(p, min(vo))) * 1e6}
     return p, fig
 
 
@@ -262,23 +342,6 @@ def area(rows, t0, t1, f, col=1):
     return sum((b[0] - a[0]) * (f(a[1]) + f(b[1])) / 2.0 for a, b in zip(pts, pts[1:]))
 
 
-def settle_tau(rows, t_step=8e-6, t_end=13e-6, dv_min=5e-3, dv_max=20e-3):
-    """tau of a small code step: the error's area over the step size (tau for one pole)."""
-    _check_time(rows, t_end, "settle")
-    v0, vf = value_at(rows, t_step), value_at(rows, t_end)
-    dv = vf - v0
-    if not dv_min <= dv <= dv_max:
-        raise ModelError(f"settle: step of {dv * 1e3:.3f} mV, not {dv_min * 1e3:g} to {dv_max * 1e3:g} mV")
-    # settled: the last microsecond within 1 % of the step
-    tail = [r[1] for r in rows if r[0] >= t_end - 1e-6]
-    if max(abs(v - vf) for v in tail) > 0.01 * dv:
-        raise ModelError("settle: not settled in the last microsecond")
-    tau = area(rows, t_step, t_end, lambda v: vf - v) / dv
-    if not tau > 0.0:
-        raise ModelError(f"settle: tau {tau} s")
-    return {"tau_settle": tau}, {"tau_settle_us": tau * 1e6}
-
-
 def last_outside(rows, t0, t1, vf, tol, col=1):
     """The time after which column col stays within tol of vf in [t0, t1], interpolated at the
     last crossing; t0 when it never leaves."""
@@ -296,39 +359,310 @@ def last_outside(rows, t0, t1, vf, tol, col=1):
     return a[0] + (b[0] - a[0]) * ea / (ea - eb) if ea != eb else b[0]
 
 
-def wake_params(rows, t_bias_en=1e-6, t_buf_en=2e-6, t_out_en=3e-6, t_code0=13e-6,
-                t_off=23e-6, t_end=25e-6):
-    """From wake.sp's rows (time, v(VOUT), i(vmib)): the bias start-up, the wake-up from out_en
-    and the pull-down's time constant."""
-    _check_time(rows, t_end, "wake")
-    v1023 = value_at(rows, t_code0 - 10e-9)
-    v0 = value_at(rows, t_off - 10e-9)
-    if abs(v1023 - 1.5986) > 0.05 or abs(v0 - 0.2) > 0.05:
-        raise ModelError(f"wake: endpoints off, V(1023) = {v1023} V, V(0) = {v0} V")
+def first_crossing(rows, t0, t1, level, rising, col=1):
+    """The first time in [t0, t1] at which column col reaches level (from below when rising),
+    interpolated."""
+    seg = [r for r in rows if t0 <= r[0] <= t1]
+    for a, b in zip(seg, seg[1:]):
+        if (b[col] >= level) if rising else (b[col] <= level):
+            if a[col] == b[col]:
+                return b[0]
+            return a[0] + (b[0] - a[0]) * (level - a[col]) / (b[col] - a[col])
+    raise ModelError(f"never reaches {level:.6g} V between {t0} and {t1} s")
+
+
+def max_slope(rows, t0, t1, v_from, v_to, col=1):
+    """The steepest part of a transition from v_from to v_to within [t0, t1]: the largest slope of
+    a chord spanning a tenth of the transition, its start at 10 % to 80 % (first crossings).
+    Returns (slope in V/s, positive; the chord's start level as a fraction, and its start time)."""
+    dv = v_to - v_from
+    rising = dv > 0.0
+    tc = {}
+
+    def at(k):
+        if k not in tc:
+            tc[k] = first_crossing(rows, t0, t1, v_from + dv * k / 100.0, rising, col)
+        return tc[k]
+    best = None
+    for k in range(10, 81):
+        dt = at(k + 10) - at(k)
+        if not dt > 0.0:
+            raise ModelError(f"a transition with no time between {k} % and {k + 10} % at {at(k)} s")
+        s = 0.1 * abs(dv) / dt
+        if best is None or s > best[0]:
+            best = (s, k / 100.0, at(k))
+    return best
+
+
+# ---------------------------------------------------------------- the closed loop's settling (buf_step.sp)
+DT_SUB = 1e-9   # the model's dynamics step (model/isavo_model.sv: 10 ns ticks of 10 sub-steps)
+
+
+def simplex(f, x0, step, iters=200):
+    """Nelder-Mead minimum of f over a list of floats from x0 (initial simplex: step along each
+    axis); stops after iters iterations or when the simplex's values agree to 1e-12 relative."""
+    n = len(x0)
+    pts = [list(x0)] + [[x0[j] + (step if j == i else 0.0) for j in range(n)] for i in range(n)]
+    val = [f(x) for x in pts]
+    for _ in range(iters):
+        order = sorted(range(n + 1), key=lambda i: val[i])
+        pts, val = [pts[i] for i in order], [val[i] for i in order]
+        if abs(val[-1] - val[0]) <= 1e-12 * (abs(val[0]) + 1e-30):
+            break
+        c = [sum(x[j] for x in pts[:-1]) / n for j in range(n)]
+        xr = [c[j] + (c[j] - pts[-1][j]) for j in range(n)]
+        fr = f(xr)
+        if fr < val[0]:
+            xe = [c[j] + 2.0 * (c[j] - pts[-1][j]) for j in range(n)]
+            fe = f(xe)
+            pts[-1], val[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < val[-2]:
+            pts[-1], val[-1] = xr, fr
+        else:
+            xc = [c[j] + 0.5 * (pts[-1][j] - c[j]) for j in range(n)]
+            fc = f(xc)
+            if fc < val[-1]:
+                pts[-1], val[-1] = xc, fc
+            else:
+                pts = [pts[0]] + [[pts[0][j] + 0.5 * (x[j] - pts[0][j]) for j in range(n)] for x in pts[1:]]
+                val = [val[0]] + [f(x) for x in pts[1:]]
+    return pts[val.index(min(val))]
+
+
+def second_order(wn, zeta, inp, dt):
+    """The closed loop's response to the input samples inp (a uniform grid of step dt) from rest at
+    inp[0]: the two-pole Miller loop, u' = (in - vo)/tau_d, vo' = (u - vo)/tau_2 with tau_d =
+    2 zeta/wn, tau_2 = 1/(2 zeta wn), i.e. vo'' + 2 zeta wn vo' + wn^2 vo = wn^2 in; midpoint
+    (second-order Runge-Kutta) steps of dt."""
+    td, t2 = 2.0 * zeta / wn, 1.0 / (2.0 * zeta * wn)
+    u = vo = inp[0]
+    out = []
+    for k, x in enumerate(inp):
+        out.append(vo)
+        xm = 0.5 * (x + inp[k + 1]) if k + 1 < len(inp) else x   # the input at the midpoint
+        a1, b1 = (x - vo) / td, (u - vo) / t2
+        vm = vo + 0.5 * dt * b1
+        u, vo = u + dt * (xm - vm) / td, vo + dt * (u + 0.5 * dt * a1 - vm) / t2
+    return out
+
+
+def step_params(rows, t_step=8e-6, t_end=13e-6, dv_min=5e-3, dv_max=20e-3, t_fit=1e-6, dt=1e-9):
+    """From buf_step.sp's rows (time, v(VOUT), v(vlad)): the ladder's time constant tau_lad (the
+    area of vlad's normalised error after the code step: its Elmore delay, tau for one pole), and
+    the closed loop's natural frequency wn and damping zeta: the least-squares fit over t_fit after
+    the step of the second-order response driven by the measured vlad (both normalised by their
+    steps). Also tau_settle_us, the pin's error area over the step (ladder and loop together)."""
+    _check_time(rows, t_end, "step")
+    v0, vf = value_at(rows, t_step), value_at(rows, t_end)
+    x0, xf = value_at(rows, t_step, 2), value_at(rows, t_end, 2)
+    dv = vf - v0
+    if not dv_min <= dv <= dv_max:
+        raise ModelError(f"step: step of {dv * 1e3:.3f} mV, not {dv_min * 1e3:g} to {dv_max * 1e3:g} mV")
+    if not 0.3 * dv <= xf - x0 <= 0.7 * dv:
+        raise ModelError(f"step: vlad steps {(xf - x0) * 1e3:.3f} mV for {dv * 1e3:.3f} mV at the pin")
+    tail = [r[1] for r in rows if r[0] >= t_end - 1e-6]
+    if max(abs(v - vf) for v in tail) > 0.01 * dv:
+        raise ModelError("step: not settled in the last microsecond")
+    tau_lad = area(rows, t_step, t_end, lambda v: (xf - v) / (xf - x0), col=2)
+    tau_settle = area(rows, t_step, t_end, lambda v: vf - v) / dv
+    if not tau_lad > 0.0 or not tau_settle > tau_lad:
+        raise ModelError(f"step: tau_lad {tau_lad} s, tau_settle {tau_settle} s")
+    n = int(round(t_fit / dt))
+    ts = [t_step + k * dt for k in range(n)]
+    xn = [(value_at(rows, t, 2) - x0) / (xf - x0) for t in ts]
+    yn = [(value_at(rows, t) - v0) / dv for t in ts]
+
+    def cost(wn, z):
+        return sum((a - b) ** 2 for a, b in zip(second_order(wn, z, xn, dt), yn))
+    # a coarse grid around the pin's own time scale, then the simplex in (log wn, log zeta)
+    w0 = 1.0 / (tau_settle - tau_lad)
+    _, wn, z = min((cost(w0 * f, z), w0 * f, z) for f in (0.5, 1.0, 2.0, 4.0) for z in (0.5, 0.8, 1.2, 2.0))
+    wn, z = simplex(lambda x: cost(math.exp(x[0]), math.exp(x[1])), [math.log(wn), math.log(z)], 0.2)
+    wn, z = math.exp(wn), math.exp(z)
+    fit = second_order(wn, z, xn, dt)
+    err = max(abs(a - b) for a, b in zip(fit, yn))
+    p = {"tau_lad": tau_lad, "wn": wn, "zeta": z}
+    fig = {"tau_lad_ns": tau_lad * 1e9, "fn_mhz": wn / (2.0 * math.pi) / 1e6, "zeta": z,
+           "step_fit_err_pct": err * 100.0, "tau_settle_us": tau_settle * 1e6}
+    return p, fig
+
+
+# ---------------------------------------------------------------- the wake block (wake.sp)
+# The sequencer's counts (100 ns clocks): bias_en at 1 us, buf_en 2 us, out_en 3 us; code 1023 to
+# 13 us, 0 to 19 us, 1023 to 25 us, 0 to 31 us (the settle bench's full-scale steps, awake); out_en
+# falls at 31 us, buf_en and bias_en one clock later; the run ends at 33 us.
+WAKE = {"t_bias_en": 1e-6, "t_buf_en": 2e-6, "t_out_en": 3e-6, "t_code0": 13e-6, "t_up": 19e-6,
+        "t_dn": 25e-6, "t_off": 31e-6, "t_end": 33e-6}
+WAKE_COLS = 6   # time, v(VOUT), i(vmib), v(vo), v(xosw.gn), v(xosw.gp)
+
+
+def dynamic_figures(rows, what, w=WAKE):
+    """The wake-up and the full-scale steps of one waveform (time, v(VOUT) in column 1), as the
+    wakeup and settle benches define them: finals at the end of each segment (10 ns before), LSB
+    = (V(1023) - V(0))/1023 of the up and down steps' finals; t_wake from out_en to VOUT staying
+    within 1 LSB of V(1023), the settling times from each code step to VOUT staying within 1 LSB
+    of its final (each interpolated at the last crossing, each within its band over its segment's
+    last microsecond); overshoots: the largest excursion past the final in the segment."""
+    _check_time(rows, w["t_off"], what)
+    e = 10e-9
+    v_wake = value_at(rows, w["t_code0"] - e)
+    v1023, v0 = value_at(rows, w["t_dn"] - e), value_at(rows, w["t_off"] - e)
+    if abs(v1023 - 1.5986) > 0.05 or abs(v0 - 0.2) > 0.05 or abs(v_wake - v1023) > 0.01:
+        raise ModelError(f"{what}: endpoints off, V(1023) = {v1023} and {v_wake} V, V(0) = {v0} V")
     lsb = (v1023 - v0) / 1023.0
-    # within 1 LSB of final over the segment's last microsecond
-    if max(abs(r[1] - v1023) for r in rows if t_code0 - 1e-6 <= r[0] <= t_code0 - 10e-9) > lsb:
-        raise ModelError("wake: VOUT not within 1 LSB of V(1023) in the last microsecond")
-    try:
-        t_wake = last_outside(rows, t_out_en, t_code0 - 10e-9, v1023, lsb) - t_out_en
-    except ModelError as e:
-        raise ModelError(f"wake: {e}")
-    # the bias alone: its current into the buffer within 5 % of its value before buf_en
-    ib = [abs(r[2]) for r in rows if t_buf_en - 0.1e-6 <= r[0] <= t_buf_en - 10e-9]
+    segs = {"wake": (w["t_out_en"], w["t_code0"] - e, v_wake, 1),
+            "up": (w["t_up"], w["t_dn"] - e, v1023, 1), "dn": (w["t_dn"], w["t_off"] - e, v0, -1)}
+    fig = {"lsb_mv": lsb * 1e3}
+    for name, (t0, t1, vf, sign) in segs.items():
+        if max(abs(r[1] - vf) for r in rows if t1 - 1e-6 <= r[0] <= t1) > lsb:
+            raise ModelError(f"{what}: VOUT not within 1 LSB of final in the {name} segment's last microsecond")
+        try:
+            fig[f"{name}_settle_us"] = (last_outside(rows, t0, t1, vf, lsb) - t0) * 1e6
+        except ModelError as err:
+            raise ModelError(f"{what}: {name}: {err}")
+        ext = max(sign * (r[1] - vf) for r in rows if t0 <= r[0] <= t1)
+        fig[f"{name}_overshoot_mv"] = (ext if ext > 0.0 else 0.0) * 1e3
+    return fig
+
+
+def wake_params(rows, w=WAKE):
+    """From wake.sp's rows (time, v(VOUT), i(vmib), v(vo), v(xosw.gn), v(xosw.gp)):
+    - t_bias: bias_en to the bias current into the buffer staying within 5 % of its value before buf_en;
+    - the output switch's soft close from out_en: sr_close, the pin's steepest rise (max_slope) while
+      the NMOS half carries it up as a follower of its ramping gate; t_close, where the line of that
+      slope leaves the pin's level at out_en; t_full, the gates at their rails (the last time gn or
+      gp is more than 50 mV from its value at 13 us: the PMOS half closed, the switch fully on);
+      dv_full, the pin's kick then (its largest excursion within 50 ns of t_full from its value 50 ns
+      before);
+    - the output stage's slew rates sr_up and sr_dn: the steepest rise and fall (max_slope) of the
+      full-scale steps at 19 and 25 us;
+    - tau_pd: the pin's area after out_en falls over its value then (tau for one pole).
+    Figures: those, and the transistors' dynamic_figures."""
+    _check_time(rows, w["t_end"], "wake")
+    tr = dynamic_figures(rows, "wake", w)
+    e = 10e-9
+    # the bias alone
+    ib = [abs(r[2]) for r in rows if w["t_buf_en"] - 0.1e-6 <= r[0] <= w["t_buf_en"] - e]
     ib_final = sum(ib) / len(ib) if ib else 0.0
     if ib_final < 0.5e-6:
         raise ModelError(f"wake: bias current {ib_final * 1e6:.3f} uA, not started")
     absrows = [(r[0], abs(r[2])) for r in rows]
-    t_bias = last_outside(absrows, t_bias_en, t_buf_en - 10e-9, ib_final, 0.05 * ib_final) - t_bias_en
-    # the pull-down from V(0): the pin's area over its start value (tau for one pole)
-    vpd = value_at(rows, t_off)
-    if value_at(rows, t_end) > 0.05 * vpd:
+    t_bias = last_outside(absrows, w["t_bias_en"], w["t_buf_en"] - e, ib_final, 0.05 * ib_final) - w["t_bias_en"]
+    # the switch's soft close
+    v_pre, v_wake = value_at(rows, w["t_out_en"]), value_at(rows, w["t_code0"] - e)
+    sr_close, lev, t_lev = max_slope(rows, w["t_out_en"], w["t_code0"] - e, v_pre, v_wake)
+    t_close = t_lev - lev * (v_wake - v_pre) / sr_close - w["t_out_en"]
+    rails = [value_at(rows, w["t_code0"] - e, c) for c in (4, 5)]
+    last = []
+    for c, rail in zip((4, 5), rails):
+        seg = [r for r in rows if w["t_out_en"] <= r[0] <= w["t_code0"] - e]
+        if not any(abs(r[c] - rail) > 0.05 for r in seg):
+            raise ModelError(f"wake: the switch's gate (column {c}) never away from its rail after out_en")
+        last.append(last_outside(rows, w["t_out_en"], w["t_code0"] - e, rail, 0.05, col=c))
+    t_full_abs = max(last)
+    v_before = value_at(rows, t_full_abs - 50e-9)
+    win = [r[1] - v_before for r in rows if t_full_abs - 50e-9 <= r[0] <= t_full_abs + 50e-9]
+    dv_full = max(win, key=abs)
+    # the output stage's slew rates on the full-scale steps
+    v1023, v0 = value_at(rows, w["t_dn"] - e), value_at(rows, w["t_off"] - e)
+    sr_up = max_slope(rows, w["t_up"], w["t_dn"] - e, value_at(rows, w["t_up"]), v1023)[0]
+    sr_dn = max_slope(rows, w["t_dn"], w["t_off"] - e, value_at(rows, w["t_dn"]), v0)[0]
+    # the pull-down from V(0)
+    vpd = value_at(rows, w["t_off"])
+    if value_at(rows, w["t_end"]) > 0.05 * vpd:
         raise ModelError("wake: the pin not pulled down within the run")
-    tau_pd = area(rows, t_off, t_end, lambda v: v) / vpd
-    p = {"t_wake": t_wake, "t_bias": t_bias, "tau_pd": tau_pd}
-    fig = {"t_wake_us": t_wake * 1e6, "t_bias_us": t_bias * 1e6, "tau_pd_ns": tau_pd * 1e9,
-           "ibias_ua": ib_final * 1e6, "wake_lsb_mv": lsb * 1e3}
+    tau_pd = area(rows, w["t_off"], w["t_end"], lambda v: v) / vpd
+    for name, x in (("t_close", t_close), ("t_bias", t_bias), ("tau_pd", tau_pd)):
+        if not x > 0.0:
+            raise ModelError(f"wake: {name} = {x} s")
+    p = {"t_bias": t_bias, "tau_pd": tau_pd, "sr_close": sr_close, "t_close": t_close,
+         "t_full": t_full_abs - w["t_out_en"], "dv_full": dv_full, "sr_up": sr_up, "sr_dn": sr_dn}
+    fig = {"t_bias_us": t_bias * 1e6, "tau_pd_ns": tau_pd * 1e9, "ibias_ua": ib_final * 1e6,
+           "sr_close_v_us": sr_close / 1e6, "t_close_ns": t_close * 1e9,
+           "t_full_us": (t_full_abs - w["t_out_en"]) * 1e6, "dv_full_mv": dv_full * 1e3,
+           "sr_up_v_us": sr_up / 1e6, "sr_dn_v_us": sr_dn / 1e6}
+    fig.update({f"tr_{k}": v for k, v in tr.items()})
     return p, fig
+
+
+# ---------------------------------------------------------------- the first stage's slew (windup)
+def merged_step(p, v_from, v_to, t_len=4e-6, dt=DT_SUB):
+    """The model's buffer with the switch closed (model/isavo_model.sv, the same discrete
+    equations): settled at v_from, its target stepped to v_to at t = 0 through the ladder's lag.
+    u is the Miller integrator's output, vo the pin:
+      vt += (v_to - vt)(1 - exp(-dt/tau_lad))
+      u  += clamp((vt - vo)/tau_d, -sr_int, sr_int) dt
+      vo += clamp((u - vo)(1 - exp(-dt/tau_2)), -sr_dn dt, sr_up dt)
+    Returns the pin every dt from t = 0."""
+    td, t2 = 2.0 * p["zeta"] / p["wn"], 1.0 / (2.0 * p["zeta"] * p["wn"])
+    a_lad, a_2 = 1.0 - math.exp(-dt / p["tau_lad"]), 1.0 - math.exp(-dt / t2)
+    lo, hi, si = -p["sr_dn"] * dt, p["sr_up"] * dt, p["sr_int"]
+    vt = u = vo = v_from
+    out = []
+    for _ in range(int(round(t_len / dt))):
+        out.append(vo)
+        vt += (v_to - vt) * a_lad
+        u += min(max((vt - vo) / td, -si), si) * dt
+        vo += min(max((u - vo) * a_2, lo), hi)
+    return out
+
+
+def step_overshoot(p, v_from, v_to):
+    """The overshoot of merged_step past v_to, V (0 when none)."""
+    v = merged_step(p, v_from, v_to)
+    return max(0.0, max(x - v_to for x in v) if v_to > v_from else max(v_to - x for x in v))
+
+
+def fit_sr_int(p, v0, v1023, os_up, os_dn):
+    """The first stage's slew rate sr_int (the Miller integrator's largest rate, its tail current
+    over the Miller capacitor): while the output stage is at its current limit the integrator runs
+    on (winds up) at sr_int less the limit, and the overshoot after a large step grows with it. The
+    value whose full-scale up and down overshoots (merged_step from V(0) to V(1023) and back) come
+    nearest the transistors' os_up and os_dn (least squares over the two; a log grid from the lower
+    slew rate to ten times the higher, then golden section). Where the transistors' overshoots are
+    within reach at more than one value, the highest (the least windup-bound first stage)."""
+    lo, hi = min(p["sr_up"], p["sr_dn"]), 10.0 * max(p["sr_up"], p["sr_dn"])
+
+    def cost(s):
+        q = dict(p, sr_int=s)
+        return (step_overshoot(q, v0, v1023) - os_up) ** 2 + (step_overshoot(q, v1023, v0) - os_dn) ** 2
+    n = 40
+    grid = [lo * (hi / lo) ** (k / n) for k in range(n + 1)]
+    c = [cost(s) for s in grid]
+    cmin = min(c)
+    k = max(i for i in range(n + 1) if c[i] <= cmin + 1e-12)
+    a, b = grid[max(k - 1, 0)], grid[min(k + 1, n)]
+    r = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(30):
+        x1, x2 = b - r * (b - a), a + r * (b - a)
+        if cost(x1) < cost(x2):
+            b = x2
+        else:
+            a = x1
+    s = (a + b) / 2.0
+    if cost(grid[k]) <= cost(s):
+        s = grid[k]
+    q = dict(p, sr_int=s)
+    return s, {"sr_int_v_us": s / 1e6, "fit_overshoot_up_mv": step_overshoot(q, v0, v1023) * 1e3,
+               "fit_overshoot_dn_mv": step_overshoot(q, v1023, v0) * 1e3}
+
+
+def compare_dynamics(model_rows, tr_fig):
+    """The model's wake-up and full-scale steps (its waveform from isavo_model_wake.sv: time,
+    VOUT) against the transistors' (tr_fig: wake_params's tr_ figures): each figure of
+    dynamic_figures for the model, and the largest differences: step_dt_settle_us (up and down),
+    step_d_overshoot_mv, wake_dt_settle_us, wake_d_overshoot_mv (each |model - transistors|)."""
+    m = dynamic_figures(model_rows, "model wake")
+    for k in m:
+        if f"tr_{k}" not in tr_fig:
+            raise ModelError(f"compare: the transistors' {k} missing")
+    d = {k: m[k] - tr_fig[f"tr_{k}"] for k in m}
+    fig = {f"model_{k}": v for k, v in m.items() if k != "lsb_mv"}
+    fig.update({"step_dt_settle_us": max(abs(d["up_settle_us"]), abs(d["dn_settle_us"])),
+                "step_d_overshoot_mv": max(abs(d["up_overshoot_mv"]), abs(d["dn_overshoot_mv"])),
+                "wake_dt_settle_us": abs(d["wake_settle_us"]),
+                "wake_d_overshoot_mv": abs(d["wake_overshoot_mv"])})
+    return fig
 
 
 # ---------------------------------------------------------------- INL

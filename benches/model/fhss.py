@@ -25,7 +25,7 @@ import tank     # noqa: E402
 
 
 def main():
-    rundir, _, v = blocks.model_at_corner("fhss")
+    rundir, _, v, _ = blocks.model_at_corner("fhss")
     extract.check_transfer(v, "model")
     inl, lsb, dnl = extract.endpoint_inl(v)
     inl_max, inl_code = extract.worst(inl)

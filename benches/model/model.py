@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 """model -- the real-number model against the transistors at one corner (command bench "model")
 
-1. The block runs of benches/model (ladder, buffer, small step, wake-up) at this corner, through
-   $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the ladder is its extraction); the model's parameters
-   from them (benches/model/extract.py), written to isavo_params.txt in $SIGNOFF_DIR.
-2. The model (model/isavo_model.sv) over all 1024 codes in Icarus.
+1. The block runs of benches/model (ladder, buffer, small step, wake-up with full-scale steps) at
+   this corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the ladder is its extraction); the
+   model's parameters from them (benches/model/extract.py), written to isavo_params.txt in
+   $SIGNOFF_DIR.
+2. The model (model/isavo_model.sv) over all 1024 codes in Icarus, and through the wake block's
+   sequence (benches/model/isavo_model_wake.sv).
 3. The transistors' INL: benches/inl.sp and its measurement, run as they are with the corner's
    header and cells added; its own readings (inl_vout.txt, written by the bench).
 4. Figures: inl_err_lsb, the largest difference at any code between the two INL curves (each
    with its own endpoint fit) in the transistors' endpoint LSB, and err_code, where; the model's
-   and the transistors' INL; the extracted parameters. Definitions: README, Measurements (model).
+   and the transistors' INL; step_dt_settle_us, step_d_overshoot_mv, wake_dt_settle_us and
+   wake_d_overshoot_mv, the largest differences between the model's wake-up and full-scale steps
+   and the transistors' in the wake block run; the extracted parameters. Definitions: README,
+   Measurements (model).
 Exit status 1, and no figure, when any simulation or reading fails.
 """
 import os
@@ -54,7 +59,8 @@ FIG = re.compile(r"^\s*inl_mv\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def main():
-    rundir, figs, v_model = blocks.model_at_corner("model")
+    rundir, figs, v_model, pfile = blocks.model_at_corner("model")
+    figs.update(extract.compare_dynamics(blocks.model_wake(rundir, pfile), figs))
     log = blocks.ngspice(rundir, inl_deck(rundir), ["inl_vout.txt"])
     v_tr = extract.staircase(extract.read_rows(os.path.join(rundir, "inl_vout.txt"), 2))
     cmp = extract.inl_compare(v_model, v_tr)
@@ -69,7 +75,8 @@ def main():
             f.write(f"{k},{v_model[k]:.12e},{v_tr[k]:.12e}\n")
     figs.update(cmp)
     order = ["inl_err_lsb", "err_code", "inl_mv", "inl_code", "inl_tr_mv", "inl_tr_code",
-             "lsb_mv", "lsb_tr_mv", "dnl_max_lsb", "dnl_min_lsb"]
+             "lsb_mv", "lsb_tr_mv", "dnl_max_lsb", "dnl_min_lsb", "step_dt_settle_us",
+             "step_d_overshoot_mv", "wake_dt_settle_us", "wake_d_overshoot_mv"]
     blocks.print_figures(figs, order + sorted(k for k in figs if k not in order))
 
 

@@ -5,6 +5,7 @@ Usage: python3 tests/cases/make_model_cases.py   (from the project's root; rewri
 Each file's first line says it was written here. The ladder's rows come from a nodal solution of
 the network written out here, independently of the model and of benches/model/extract.py.
 """
+import cmath
 import math
 import os
 
@@ -113,55 +114,124 @@ def ladder_rows(i_off=0.0):
     return rows
 
 
-# ---------------------------------------------------------------- the buffer
-def buffer_rows(tl, beta=0.5):
-    """Points at vin = 0.1 + 0.05 i V with loop gains tl and the offset 100 uV + 1 uV i^2."""
+# ---------------------------------------------------------------- the buffer's static transfer
+# A known buffer: 1/T(vo) = G0 + G1 vo + GK / (vo - VK); the input difference vin - v(fb) =
+# VOS + E(vo) + KCM (vin - 0.45 V), E(vo) = beta * integral from 0.9 V to vo of du / T(u).
+LG = {"g0": 8e-7, "g1": 5e-7, "gk": 5e-7, "vk": 0.12}
+VOS = 90e-6
+
+
+def inv_t(v, k=LG):
+    return k["g0"] + k["g1"] * v + k["gk"] / (v - k["vk"])
+
+
+def e_gain(vo, beta=0.5, vr=0.9, k=LG):
+    prim = lambda v: k["g0"] * v + k["g1"] * v * v / 2.0 + k["gk"] * math.log(v - k["vk"])
+    return beta * (prim(vo) - prim(vr))
+
+
+def buffer_rows(kcm=0.0, beta=0.5, vos=VOS, k=LG):
+    """Points at vin = 0.1 + 0.05 i V: vo solves beta vo = vin - vos - E(vo) - kcm (vin - 0.45)."""
     op, ac = [], []
-    for i, t in enumerate(tl):
+    for i in range(15):
         vin = 0.1 + 0.05 * i
-        vos = 1.0e-4 + 1.0e-6 * i * i
-        vo = (vin - vos) / beta * t / (1.0 + t)
+        vo = vin / beta
+        for _ in range(20):
+            vo = (vin - vos - e_gain(vo, beta, 0.9, k) - kcm * (vin - 0.45)) / beta
         op.append([3.3, float(i), vin, vo, beta * vo, vo])
-        ac.append([0.1, float(i), t])
+        ac.append([0.1, float(i), 1.0 / inv_t(vo, k)])
     return op, ac
 
 
 # ---------------------------------------------------------------- waveforms
 def grid(t_end, dt, fine=()):
-    """Times 0..t_end by dt, with 2 ns steps inside the (start, stop) windows in fine."""
+    """Times 0..t_end by dt, with 0.5 ns steps inside the (start, stop) windows in fine."""
     ts, t = [], 0.0
     while t < t_end - 1e-15:
         ts.append(t)
-        step = 2e-9 if any(a <= t < b for a, b in fine) else dt
-        t = round((t + step) * 1e12) / 1e12
+        step = 0.5e-9 if any(a <= t < b for a, b in fine) else dt
+        t = round((t + step) * 1e13) / 1e13
     ts.append(t_end)
     return ts
 
 
-def step_rows(tau=100e-9, dv=0.011, t_end=13e-6):
+def lag_second_order(t, wn, zeta, tau):
+    """The unit step through a one-pole lag tau and then wn^2 / (s^2 + 2 zeta wn s + wn^2), in
+    closed form: 1 + the residues of H(s)/s at the three poles (complex when zeta < 1)."""
+    if t <= 0.0:
+        return 0.0
+    d = cmath.sqrt(zeta * zeta - 1.0)
+    p = [-wn * (zeta - d), -wn * (zeta + d), -1.0 / tau + 0j]
+    y = 1.0 + 0j
+    for k in range(3):
+        num = wn * wn / tau
+        den = p[k]
+        for j in range(3):
+            if j != k:
+                den *= (p[k] - p[j])
+        y += num / den * cmath.exp(p[k] * t)
+    return y.real
+
+
+def step_rows(wn=40e6, zeta=1.2, tau=40e-9, dv=0.011, t_end=13e-6, t_step=8e-6):
+    """buf_step rows: vlad steps dv/2 through the lag tau at t_step; VOUT is its second-order
+    response, times two."""
     rows = []
-    for t in grid(t_end, 50e-9, fine=((8e-6, 9.5e-6),)):
-        v = 0.9 + (dv * (1.0 - math.exp(-(t - 8e-6) / tau)) if t > 8e-6 else 0.0)
-        rows.append([t, v])
+    for t in grid(t_end, 50e-9, fine=((t_step, t_step + 1.5e-6),)):
+        x = t - t_step
+        vl = 0.45 + (dv / 2.0 * (1.0 - math.exp(-x / tau)) if x > 0.0 else 0.0)
+        rows.append([t, 0.9 + dv * lag_second_order(x, wn, zeta, tau), vl])
     return rows
 
 
-def wake_rows(t_dead=0.4e-6, tau=0.1e-6, tau_bias=30e-9, tau_pd=30e-9, ib=5e-6, ring=0.0,
-              t_end=25e-6):
+V1023, V0 = 1.5986, 0.2
+WK = {"t_close": 80e-9, "sr_close": 3e6, "bump_wake": 0.020, "tau_b": 30e-9, "t_full": 1.0e-6,
+      "kick": -1.5e-3, "sr_up": 5e6, "bump_up": 0.050, "sr_dn": 8e6, "bump_dn": 0.0,
+      "tau_bias": 30e-9, "ib": 5e-6, "tau_pd": 30e-9}
+
+
+def bump(x, a, tau):
+    """a (x/tau) e^(1 - x/tau): peak a at x = tau."""
+    return a * x / tau * math.exp(1.0 - x / tau) if x > 0.0 else 0.0
+
+
+def ramp_to(x, v_from, v_to, rate, a, tau):
+    """From v_from at rate (V/s) to v_to, then a bump a past it: the time and the value."""
+    t_c = abs(v_to - v_from) / rate
+    sgn = 1.0 if v_to > v_from else -1.0
+    if x <= 0.0:
+        return v_from
+    if x < t_c:
+        return v_from + sgn * rate * x
+    return v_to + sgn * bump(x - t_c, a, tau)
+
+
+def wake_rows(k=WK, ring=0.0, gate_moves=True, t_end=33e-6):
+    """wake.sp rows (time, VOUT, i(vmib), vo, gn, gp): the pin rises from out_en (3 us) after
+    t_close at sr_close to V1023, with a bump; the gates ramp from out_en and reach their rails
+    (3.3 V and 0) at t_full, when the pin gets a triangular kick (20 ns each side); the full-scale
+    steps at 19 and 25 us at sr_up and sr_dn, with bumps; the pull-down after 31 us."""
     rows = []
-    v13 = 1.5986 * (1.0 - math.exp(-(13e-6 - 3e-6 - t_dead) / tau))
-    for t in grid(t_end, 20e-9, fine=((1e-6, 1.3e-6), (3.3e-6, 4.5e-6), (23e-6, 23.5e-6))):
-        if t < 3e-6 + t_dead:
+    t_out, t_k = 3e-6, 3e-6 + k["t_full"]
+    fine = ((1e-6, 1.3e-6), (3e-6, 4.5e-6), (19e-6, 19.8e-6), (25e-6, 25.6e-6), (31e-6, 31.5e-6))
+    for t in grid(t_end, 20e-9, fine=fine):
+        if t < 3e-6:
             v = 0.0
         elif t < 13e-6:
-            v = 1.5986 * (1.0 - math.exp(-(t - 3e-6 - t_dead) / tau))
+            v = ramp_to(t - t_out - k["t_close"], 0.0, V1023, k["sr_close"], k["bump_wake"], k["tau_b"])
+            v += k["kick"] * max(0.0, 1.0 - abs(t - t_k) / 20e-9)
             v += ring * math.sin(2 * math.pi * t / 0.3e-6)
-        elif t < 23e-6:
-            v = 0.2 + (v13 - 0.2) * math.exp(-(t - 13e-6) / tau)
+        elif t < 19e-6:
+            v = V0 + (V1023 - V0) * math.exp(-(t - 13e-6) / 0.1e-6)
+        elif t < 25e-6:
+            v = ramp_to(t - 19e-6, V0, V1023, k["sr_up"], k["bump_up"], k["tau_b"])
+        elif t < 31e-6:
+            v = ramp_to(t - 25e-6, V1023, V0, k["sr_dn"], k["bump_dn"], k["tau_b"])
         else:
-            v = 0.2 * math.exp(-(t - 23e-6) / tau_pd)
-        i = -ib * (1.0 - math.exp(-(t - 1e-6) / tau_bias)) if t > 1e-6 else 0.0
-        rows.append([t, v, i])
+            v = V0 * math.exp(-(t - 31e-6) / k["tau_pd"])
+        i = -k["ib"] * (1.0 - math.exp(-(t - 1e-6) / k["tau_bias"])) if t > 1e-6 else 0.0
+        f = min(1.0, max(0.0, (t - t_out) / k["t_full"])) if (gate_moves and t < 31e-6) else (1.0 if t < 31e-6 else 0.0)
+        rows.append([t, v, i, v, 3.3 * f, 3.3 * (1.0 - f)])
     return rows
 
 
@@ -194,28 +264,45 @@ def main():
     flipped = [r[:2] + [-r[2]] + r[3:] if 100 <= r[1] < 200 else r for r in rows]
     write("model_ladder_sign.txt", "ladder_dc rows with the sign of i(vrh) swapped in the legs' rows", flipped)
 
-    low_first = [2e4] + [5e4 * (i + 1) for i in range(14)]
-    for name, tl in (("low_first", low_first), ("low_last", low_first[::-1]),
-                     ("low_middle", low_first[7:] + [2e4] + low_first[1:7])):
-        op, ac = buffer_rows(tl)
-        write(f"model_buf_op_{name}.txt", f"buf_dc op rows, vos 100 uV + 1 uV i^2, beta 0.5, loop gains {tl}", op)
-        write(f"model_buf_ac_{name}.txt", f"buf_dc ac rows, loop gains {tl}", ac)
-    op, ac = buffer_rows(low_first)
+    op, ac = buffer_rows()
+    write("model_buf_op_known.txt", "buf_dc op rows of a known buffer: vos 90 uV at vo 0.9 V, 1/T = "
+          "8e-7 + 5e-7 vo + 5e-7/(vo - 0.12), beta 0.5, no common-mode term", op)
+    write("model_buf_ac_known.txt", "buf_dc ac rows of the same buffer: T at each point", ac)
+    op_cm, ac_cm = buffer_rows(kcm=5e-6)
+    write("model_buf_op_cm.txt", "buf_dc op rows of the same buffer with a common-mode term of "
+          "5 uV/V of vin about 0.45 V", op_cm)
+    write("model_buf_ac_cm.txt", "buf_dc ac rows of the same buffer (common-mode term)", ac_cm)
     write("model_buf_op_short.txt", "buf_dc op rows, one point missing", op[:14])
     write("model_buf_op_off.txt", "buf_dc op rows, vo 0.1 V off at point 3",
           [r if r[1] != 3.0 else r[:3] + [r[3] + 0.1] + r[4:] for r in op])
+    write("model_buf_ac_neg.txt", "buf_dc ac rows, the loop gain negative at point 5",
+          [r if r[1] != 5.0 else r[:2] + [-r[2]] for r in ac])
 
-    write("model_step_known.txt", "buf_step rows: 11 mV step at 8 us, one pole, tau 100 ns", step_rows())
-    write("model_step_never.txt", "buf_step rows: tau 2 us, not settled by 13 us", step_rows(tau=2e-6))
+    write("model_step_known.txt", "buf_step rows: vlad steps 5.5 mV through a 40 ns lag at 8 us; "
+          "VOUT its response, wn 40 Mrad/s, zeta 1.2, times two", step_rows())
+    write("model_step_ringing.txt", "buf_step rows: the same with wn 30 Mrad/s, zeta 0.5 (it rings)",
+          step_rows(wn=30e6, zeta=0.5))
+    write("model_step_never.txt", "buf_step rows: wn 1 Mrad/s, zeta 1.2, not settled by 13 us",
+          step_rows(wn=1e6))
     write("model_step_short.txt", "buf_step rows: the run ends at 12 us", step_rows(t_end=12e-6))
     write("model_step_down.txt", "buf_step rows: an 11 mV step down", step_rows(dv=-0.011))
+    write("model_step_no_vlad.txt", "buf_step rows without the vlad column", [r[:2] for r in step_rows()])
 
-    write("model_wake_known.txt", "wake rows: dead 0.4 us, tau 0.1 us; bias tau 30 ns; pull-down "
-          "tau 30 ns", wake_rows())
+    write("model_wake_known.txt", "wake rows: pin ramp 3 V/us from 80 ns after out_en, 20 mV bump; "
+          "gates at their rails 1 us after out_en, kick -1.5 mV; up-step 5 V/us with a 50 mV bump, "
+          "down-step 8 V/us; bias tau 30 ns; pull-down tau 30 ns", wake_rows())
+    kb = dict(WK, bump_up=0.053, bump_dn=0.004, kick=0.0, bump_wake=0.0215)
+    write("model_wake_model.txt", "wake rows as a model's: up-step bump 53 mV, down-step bump "
+          "4 mV, wake-up bump 21.5 mV, no kick (time, VOUT)", [r[:2] for r in wake_rows(kb)])
+    kb = dict(WK, bump_up=0.044, bump_dn=0.002)
+    write("model_wake_model_up.txt", "wake rows as a model's: up-step bump 44 mV, down-step bump "
+          "2 mV (time, VOUT)", [r[:2] for r in wake_rows(kb)])
     write("model_wake_ringing.txt", "wake rows: VOUT rings 5 LSB to 13 us", wake_rows(ring=5 * LSB))
-    write("model_wake_no_bias.txt", "wake rows: the bias never starts", wake_rows(ib=0.0))
-    write("model_wake_two_cols.txt", "wake rows without the bias current column",
-          [r[:2] for r in wake_rows()])
+    write("model_wake_no_bias.txt", "wake rows: the bias never starts", wake_rows(dict(WK, ib=0.0)))
+    write("model_wake_two_cols.txt", "wake rows without the gates' columns", [r[:4] for r in wake_rows()])
+    write("model_wake_gate_stuck.txt", "wake rows: the gates never leave their rails",
+          wake_rows(gate_moves=False))
+    write("model_wake_short.txt", "wake rows: the run ends at 30 us", wake_rows(t_end=30e-6))
 
     ideal = transfer()
     write("model_codes_ideal.txt", "model codes: the ideal line 0.2 V + k LSB", code_rows(ideal))
