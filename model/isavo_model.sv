@@ -97,8 +97,8 @@ module isavo_model (
   real t_pok;         // both supplies back to pok_l rising, s
 
   task automatic set_defaults;
-    // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt (DEFAULTS_RUN;
-    // isavo_params.txt there, rounded).
+    // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt on the tree of
+    // commit 4038fc3 (isavo_params.txt in its run folder, rounded).
     // every unit pair (res_high_po W 1.41 L 415 as two extracted 207.5 um segments) is equal
     for (int k = 0; k < 15; k++) r_leg[k] = 192072.6;
     for (int j = 0; j < 6; j++)  r_bit[j] = 192072.6;
@@ -119,11 +119,11 @@ module isavo_model (
     lg_vlo  = 0.19982;
     lg_vhi  = 1.59981;
     vo_ref  = 0.89982;
-    wn      = 43.44e6;
-    zeta    = 1.2336;
+    wn      = 42.407e6;  // 6.749 MHz
+    zeta    = 1.2139;
     sr_up   = 5.2308e6;
     sr_dn   = 9.2868e6;
-    sr_int  = 6.548e6;
+    sr_int  = 6.5288e6;
     sr_close = 3.0297e6;
     t_close = 77.04e-9;
     t_full  = 1.0116e-6;
@@ -322,6 +322,8 @@ module isavo_model (
   real t_bias_on, t_out_on;             // when bias_en and out_en rose, ns (-1: off)
   real t_sup_on;                        // since when both supplies are in range, ns (-1: not)
   real tau_d, tau_2, a_lad, a_2, a_pd, dt, lvl, load;
+  real lin [0:8];                       // the ten linear sub-steps as one 3 x 3 matrix
+  real lin_safe, dmax, d0, d1, d2;
   bit  bias_ready, buf_on, sw_on, joined, kicked, warned, first;
 
   initial begin
@@ -337,12 +339,35 @@ module isavo_model (
     a_lad = 1.0 - $exp(-dt / tau_lad);
     a_2   = 1.0 - $exp(-dt / tau_2);
     a_pd  = 1.0 - $exp(-dt / tau_pd);
+    // the ten sub-steps as one matrix: each column the image of a unit difference
+    for (int c = 0; c < 3; c++) begin
+      real e0, e1, e2;
+      e0 = c == 0 ? 1.0 : 0.0; e1 = c == 1 ? 1.0 : 0.0; e2 = c == 2 ? 1.0 : 0.0;
+      for (int n = 0; n < NSUB; n++) lin_substep(e0, e1, e2);
+      lin[c] = e0; lin[3 + c] = e1; lin[6 + c] = e2;
+    end
+    // no clamp within a step while the differences' sum is below a tenth of what would clamp at
+    // once (a sub-step's differences stay within a few times the step's start)
+    lin_safe = 0.1 * (sr_int * tau_d < (sr_up < sr_dn ? sr_up : sr_dn) * dt / a_2 ?
+                      sr_int * tau_d : (sr_up < sr_dn ? sr_up : sr_dn) * dt / a_2);
     vt = 0.0; u = 0.0; vo = 0.0; pin = 0.0;
     joined = 0; kicked = 0; warned = 0; first = 1;
     t_bias_on = -1.0; t_out_on = -1.0; t_sup_on = -1.0;
     pok_l = 1'b0;
     VOUT = 0.0;
   end
+
+  function automatic real abs_r(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // one linear sub-step of the joined buffer (no limit active) on the differences from the target
+  // d = (vt, u, vo) - vo_final: the equations of the always block below without their clamps
+  task automatic lin_substep(inout real d0, inout real d1, inout real d2);
+    d0 = d0 - a_lad * d0;
+    d1 = d1 + (d0 - d2) / tau_d * dt;
+    d2 = d2 + (d1 - d2) * a_2;
+  endtask
 
   function automatic real clamp(input real x, input real lo, input real hi);
     return x < lo ? lo : (x > hi ? hi : x);
@@ -379,8 +404,17 @@ module isavo_model (
       $display("isavo_model: %0.1f ns: output switch closed with the buffer %0s; VOUT follows the buffer as it wakes",
                $realtime, buf_en ? "not yet biased" : "not enabled");
     end
-    // at rest (joined, kicked, everything at the static target): nothing to integrate
-    if (!(buf_on && joined && kicked && vt == vo_final && u == vo_final && vo == vo_final))
+    // at rest (joined, kicked, everything at the static target): nothing to integrate. Joined and
+    // kicked with no limit near (every difference far inside what would clamp): the ten linear
+    // sub-steps at once, as the matrix lin (the same arithmetic, one product)
+    dmax = abs_r(vt - vo_final) + abs_r(u - vo_final) + abs_r(vo - vo_final);
+    if (buf_on && joined && kicked && dmax < lin_safe) begin
+      d0 = vt - vo_final; d1 = u - vo_final; d2 = vo - vo_final;
+      vt = vo_final + lin[0] * d0 + lin[1] * d1 + lin[2] * d2;
+      u  = vo_final + lin[3] * d0 + lin[4] * d1 + lin[5] * d2;
+      vo = vo_final + lin[6] * d0 + lin[7] * d1 + lin[8] * d2;
+      pin = vo;
+    end else
       for (int n = 1; n <= NSUB; n++) begin
         // the ladder's lag
         vt = vt + a_lad * (vo_final - vt);
