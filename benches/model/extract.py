@@ -533,7 +533,8 @@ def wake_params(rows, w=WAKE):
       slope leaves the pin's level at out_en; t_full, the gates at their rails (the last time gn or
       gp is more than 50 mV from its value at 13 us: the PMOS half closed, the switch fully on);
       dv_full, the pin's kick then (its largest excursion within 50 ns of t_full from its value 50 ns
-      before);
+      before), read only where the pin is within 1 LSB of V(1023) over the 50 ns before that, and
+      otherwise none (it cannot be told from the pin's own settling; kick_read 0);
     - the output stage's slew rates sr_up and sr_dn: the steepest rise and fall (max_slope) of the
       full-scale steps at 19 and 25 us;
     - tau_pd: the pin's area after out_en falls over its value then (tau for one pole).
@@ -560,9 +561,15 @@ def wake_params(rows, w=WAKE):
             raise ModelError(f"wake: the switch's gate (column {c}) never away from its rail after out_en")
         last.append(last_outside(rows, w["t_out_en"], w["t_code0"] - e, rail, 0.05, col=c))
     t_full_abs = max(last)
-    v_before = value_at(rows, t_full_abs - 50e-9)
-    win = [r[1] - v_before for r in rows if t_full_abs - 50e-9 <= r[0] <= t_full_abs + 50e-9]
-    dv_full = max(win, key=abs)
+    # the kick, where the pin has settled within 1 LSB of V(1023) over the 50 ns before the window;
+    # otherwise it cannot be told from the pin's own settling and is taken as none (kick_read 0)
+    pre = [r[1] for r in rows if t_full_abs - 100e-9 <= r[0] <= t_full_abs - 50e-9]
+    kick_read = bool(pre) and max(abs(v - v_wake) for v in pre) <= tr["lsb_mv"] * 1e-3
+    dv_full = 0.0
+    if kick_read:
+        v_before = value_at(rows, t_full_abs - 50e-9)
+        win = [r[1] - v_before for r in rows if t_full_abs - 50e-9 <= r[0] <= t_full_abs + 50e-9]
+        dv_full = max(win, key=abs)
     # the output stage's slew rates on the full-scale steps
     v1023, v0 = value_at(rows, w["t_dn"] - e), value_at(rows, w["t_off"] - e)
     sr_up = max_slope(rows, w["t_up"], w["t_dn"] - e, value_at(rows, w["t_up"]), v1023)[0]
@@ -580,6 +587,7 @@ def wake_params(rows, w=WAKE):
     fig = {"t_bias_us": t_bias * 1e6, "tau_pd_ns": tau_pd * 1e9, "ibias_ua": ib_final * 1e6,
            "sr_close_v_us": sr_close / 1e6, "t_close_ns": t_close * 1e9,
            "t_full_us": (t_full_abs - w["t_out_en"]) * 1e6, "dv_full_mv": dv_full * 1e3,
+           "kick_read": int(kick_read),
            "sr_up_v_us": sr_up / 1e6, "sr_dn_v_us": sr_dn / 1e6}
     fig.update({f"tr_{k}": v for k, v in tr.items()})
     return p, fig

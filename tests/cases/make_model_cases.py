@@ -297,6 +297,8 @@ def main():
     kb = dict(WK, bump_up=0.044, bump_dn=0.002)
     write("model_wake_model_up.txt", "wake rows as a model's: up-step bump 44 mV, down-step bump "
           "2 mV (time, VOUT)", [r[:2] for r in wake_rows(kb)])
+    write("model_wake_kick_hidden.txt", "wake rows: the bumps' time constant 150 ns, so the pin is "
+          "still about 16 mV over V(1023) before the gates reach their rails", wake_rows(dict(WK, tau_b=150e-9)))
     write("model_wake_ringing.txt", "wake rows: VOUT rings 5 LSB to 13 us", wake_rows(ring=5 * LSB))
     write("model_wake_no_bias.txt", "wake rows: the bias never starts", wake_rows(dict(WK, ib=0.0)))
     write("model_wake_two_cols.txt", "wake rows without the gates' columns", [r[:4] for r in wake_rows()])

@@ -357,13 +357,17 @@ mode, as the benches do under signoff. The runner prints a line a case and ends 
 `meas: N passed, N failed`; a case listed in tests/misses with its reason prints as a listed miss
 and does not fail. `make check` runs the tests, then signoff, and fails if either fails.
 
-**model** (row model_inl; milestone three). A command bench (benches/model/model.py) with the
-real-number model model/isavo_model.sv. At the run's corner it simulates, through the corner's
-header and the cells (the ladder is its extraction), four block decks of benches/model, takes the
-model's parameters from them (benches/model/extract.py), writes them to isavo_params.txt in the
-run folder, runs the model over all 1024 codes in Icarus (benches/model/isavo_model_codes.sv, each
-code held 3 us, VOUT read at its end), and runs benches/inl.sp and its measurement unchanged at the
-same corner for the transistors' 1024 readings.
+**model** (rows model_inl, model_step_settle, model_step_overshoot, model_wake_settle,
+model_wake_overshoot; milestone three, design review MR12). A command bench (benches/model/model.py)
+with the real-number model model/isavo_model.sv. At the run's corner it simulates, through the
+corner's header and the cells (the ladder is its extraction), four block decks of benches/model,
+takes the model's parameters from them (benches/model/extract.py), writes them to isavo_params.txt
+in the run folder, runs the model over all 1024 codes in Icarus (benches/model/isavo_model_codes.sv,
+each code held 3 us, VOUT read at its end) and through the wake block's sequence
+(benches/model/isavo_model_wake.sv), and runs benches/inl.sp and its measurement unchanged at the
+same corner for the transistors' 1024 readings. The model's equations are in its header: the
+ladder solved as its network; the buffer's static transfer beta vo = vin - vos - E(vo); its
+dynamics the two-pole Miller loop with slew limits; the output switch's soft close.
 - ladder_dc: 44 operating points of the ladder, its switch gates at VDDA or 0 and ideal references:
   each leg alone on VREFH and alone on VREFL, each R-2R bit the same, everything on VREFH, everything
   on VREFL. The units' ratios are a least-squares fit of KCL at vlad and n0-n5 (nodes that meet
@@ -372,26 +376,66 @@ same corner for the transistors' 1024 readings.
   drop over its unit pair's current. r_leg_mean_kohm, r_leg_spread_ohm, r_pair_spread_ohm (every
   pair of units, series and output units doubled), ron_h_ohm, ron_l_ohm (the means the model uses),
   ron_h_spread_ohm, ron_l_spread_ohm, ron_term_ohm. The model adds the bench's 10 ohm at each reference.
-- buf_dc: bias, buffer and output switch at vin = 0.1 to 0.8 V; at each point the divider ratio
-  v(fb)/v(vo), and the loop gain T = -v(fb)/v(fbg) at 0.1 Hz with the buffer's own break source
-  Vstb injecting; the offset vos = vin - vo beta (1 + 1/T), averaged. loop_gain_db: the least T over
-  the eight points, loop_gain_max_db the largest; buf_gain = 1/beta; buf_vos_uv; buf_vos_spread_uv
-  (its spread over the points, the input pair's common-mode dependence, which the model leaves out).
+- buf_dc: bias, buffer and output switch at vin = 0.1 to 0.8 V (15 points, vo 0.2 to 1.6 V); at
+  each point the divider ratio beta = v(fb)/v(vo), the loop gain T = -v(fb)/v(fbg) at 0.1 Hz with
+  the bench's break source Vstb injecting, and the input difference vin - v(fb). The loop gain is
+  fitted as a function of the output, 1/T(vo) = lg_g0 + lg_g1 vo + lg_gk/(vo - lg_vk) (least squares
+  on the relative error, the knee lg_vk searched below the lowest vo: the driver nearing triode);
+  E(vo) = beta times the integral of 1/T from vo_ref (the middle point, vo 0.9 V) to vo is the input
+  error that the finite gain costs; the offset vos is the mean over the points of vin - v(fb) - E(vo),
+  a constant. Its common-mode dependence is fitted as its own term (vin - v(fb) - E(vo) = vos' +
+  k_cm (vin - 0.45 V)) and printed, not modelled: buf_cm_uv, its span over the 0.7 V input range;
+  buf_vos_resid_uv, the largest distance of a point from the constant offset (what the model
+  misses). loop_gain_db and loop_gain_max_db: the least and largest measured T; loop_gain_fit_pct:
+  the fit's largest error in T; buf_gain = 1/beta; beta_spread_ppm; buf_vos_uv; buf_gain_err_uv,
+  E over the range.
 - buf_step: ladder, bias, buffer, switch and the 20 pF load woken in the sequencer's order, code 512
-  to 520 at 8 us: tau_settle_us, the error's area over the step (tau for one pole).
+  to 520 at 8 us, v(VOUT) and v(vlad) written. tau_lad_ns: the area of vlad's normalised error (the
+  ladder's Elmore delay, the model's one-pole lag); fn_mhz (wn/2 pi) and zeta: the least-squares fit
+  over the first microsecond of the second-order response vo'' + 2 zeta wn vo' + wn^2 vo = wn^2
+  vlad/beta, driven by the measured vlad, to VOUT (both normalised by their steps; a simplex on log wn
+  and log zeta); step_fit_err_pct, the fit's largest error in percent of the step; tau_settle_us,
+  VOUT's error area over the step (ladder and loop together).
 - wake: the same blocks with the sequencer's counts (bias_en at 1 us, buf_en 1 us and out_en 2 us
-  later), code 1023 to 13 us, code 0 to 23 us, then out_en low. t_wake_us: from out_en's rise to
-  VOUT staying within 1 LSB (the run's (V(1023) - V(0))/1023) of V(1023), interpolated at the last
-  crossing; t_bias_us: bias_en to the bias current into the buffer staying within 5% of its value
-  before buf_en; tau_pd_ns: the pin's area after out_en falls over its value then. ibias_ua, wake_lsb_mv.
+  later), code 1023 to 13 us, 0 to 19 us, then the settle bench's full-scale steps with the buffer
+  awake (1023 at 19 us, 0 at 25 us), out_en low at 31 us; v(VOUT), the bias current, v(vo) and the
+  output switch's gates written. t_bias_us: bias_en to the bias current into the buffer staying
+  within 5% of its value before buf_en; sr_close_v_us: the pin's steepest rise after out_en (the
+  largest slope of a chord over a tenth of the rise, its start at 10-80%), while the switch's NMOS
+  half carries it up as a follower of its ramping gate; t_close_ns: where the line of that chord
+  leaves the pin's level at out_en; t_full_us: the last time either gate is more than 50 mV from
+  its value at 13 us (the PMOS half closed); dv_full_mv: the pin's largest excursion within 50 ns of
+  that time from its value 50 ns before (the PMOS gate's kick); sr_up_v_us and sr_dn_v_us: the
+  steepest rise and fall (the same chords) of the full-scale steps, the output stage's slew rates;
+  tau_pd_ns: the pin's area after out_en falls over its value then; ibias_ua. The transistors'
+  figures of the same waveform, as the settle and wakeup benches define theirs: tr_wake_settle_us
+  (out_en to VOUT within 1 LSB of V(1023)), tr_up_settle_us, tr_dn_settle_us (each code step to
+  VOUT within 1 LSB of its final; each interpolated at the last crossing, and each within its band
+  over its segment's last microsecond), tr_wake_overshoot_mv, tr_up_overshoot_mv,
+  tr_dn_overshoot_mv (the largest excursion past the final), tr_lsb_mv.
+- sr_int_v_us: the first stage's slew rate (the Miller integrator's limit, its tail current over
+  the Miller capacitor). While the output stage is at its limit the integrator runs on at sr_int
+  less that limit (it winds up), and the step overshoots. It is the value at which a copy of the
+  model's equations in extract.py (merged_step) gives the full-scale up and down overshoots nearest
+  the transistors' (least squares over the two; the highest such value where several reach them);
+  fit_overshoot_up_mv and fit_overshoot_dn_mv are that copy's.
 - inl_err_lsb: the largest |INL_model(k) - INL_tr(k)| over all codes in the transistors' endpoint
   LSB, each INL with its own endpoint fit; err_code: the first code where it is largest. inl_mv,
   inl_code, lsb_mv, dnl_max_lsb, dnl_min_lsb: the model's; inl_tr_mv, inl_tr_code, lsb_tr_mv: the
   transistors' (checked against the inl bench's own inl_mv in the same run). inl_codes.csv in the
   run folder: code, vout_model_v, vout_tr_v.
+- The model's wake-up and full-scale steps against the transistors': the model through the wake
+  block's sequence (model_wake.txt in the run folder, VOUT every 10 ns), its figures as the
+  transistors' (model_wake_settle_us, model_up_overshoot_mv, ...), and the largest differences:
+  step_dt_settle_us, the larger |model - transistors| of the up-step's and down-step's settling
+  time (row model_step_settle, at most 0.1 us, one 10 MHz clock); step_d_overshoot_mv, the same of
+  their overshoots (row model_step_overshoot, at most 5 mV: 17.5 kHz at 1.6 V, an eighth of the
+  150 kHz channel spacing); wake_dt_settle_us and wake_d_overshoot_mv, the wake-up's (rows
+  model_wake_settle and model_wake_overshoot, the same limits). The rows are at tt, as model_inl.
 - No figures: an ngspice run with a non-zero exit or an error line in its log, a data file missing,
   short or garbled, a configuration missing, an endpoint off (as in inl), a step, wake-up or
-  pull-down that does not settle in its run, the model refusing its parameter file.
+  pull-down that does not settle in its run, a gate of the output switch that never leaves its rail,
+  a loop-gain fit that is not positive, the model refusing its parameter file or printing a message.
 
 **fhss** (stretch row fhss_error). A command bench (benches/model/fhss.py): the same block runs and
 the model over 1024 codes at the run's corner, then the one table (benches/model/tank.py): the tank
