@@ -11,14 +11,14 @@ transistor level (six xschem leaf cells wired by a hand-written SPICE level, con
 SystemVerilog through d_cosim on a Verilator build) meets every built row at the five corners; the
 ladder and its 44 switches are drawn in Magic Tcl (common-centroid MSB units, dummies), DRC- and
 LVS-clean, and every bench simulates the extracted ladder with the other leaves as schematics. A
-real-number SystemVerilog model (model/isavo_model.sv) takes its parameters from block runs at each
-corner and agrees with the extracted transistors' INL; the sequencer has its self-checking bench
+real-number SystemVerilog model (model/isavo_model.sv) takes its physical parameters from block runs
+at each corner and agrees with the extracted transistors' INL, full-scale steps and wake-up; the sequencer has its self-checking bench
 around the model, an Icarus reset test and the stock OpenROAD flow; the datasheet is
 doc/datasheet.md. A supply monitor (isavo_mon) puts the macro in power-down when VDDL is lost while
 awake and holds the sequencer cleared until VDDA is in range and VDDL is back (design review MR9,
 MR13); the output switch's gates reach their rails before READY under mismatch (MR10); CI installs
 what it needs and prints its CPU time (MR7, MR8). Open for the next issue: the buffer rebuilt
-class-AB, its noise, the model's dynamics, the buffer drawn (signoff/pending). Later work is the
+class-AB, its noise, the buffer drawn (signoff/pending). Later work is the
 layout of the other blocks and the sequencer.
 
 ## Block diagram
@@ -50,7 +50,7 @@ layout of the other blocks and the sequencer.
 | signoff/isavo.toml, signoff/isavo_ladder.toml | the sign-off configurations (the macro, kind models; the drawn ladder, kind analog); signoff/isavo.limits.toml is the locked copy of the specification's limits |
 | signoff/crossings/ | the crossings configuration and its script (make crossings, outside CI) |
 | signoff/pending | every row not met and every part not built yet, each with its reason |
-| model/isavo_model.sv, benches/model/ | the real-number model with isavo_analog's ports; the model and fhss command benches (block decks, parameter extraction, the model over all codes, the tank model) |
+| model/isavo_model.sv, benches/model/ | the real-number model with isavo_analog's ports; the model and fhss command benches (block decks, parameter extraction, the model over all codes and through the wake block's sequence, the tank model) |
 | tb/, flow/ | the sequencer's self-checking bench around the model and its Icarus reset test; the stock OpenROAD flow script for isavo_ctrl with its configuration and SDC |
 | tests/run-meas, run-ctrl, run-model, tests/cases/, tests/faults/ | the tests of the figure scripts and their inputs; the planted faults as patches (powerdown_device, ladder_unit, msb_contact, sequencer_order, monitor_gate) |
 | doc/design_review.rst, doc/design-notes.md, doc/crossings.md | the review record (every finding with its case, severity, fix and cover), the design failures met, the crossings table (generated) |
@@ -449,38 +449,60 @@ frequency is the tank's at the aligned voltage of the table's code.
   fhss_channels.csv in the run folder: channel, f_target_mhz, code, f_reached_mhz, err_khz.
 - No figures: as for model, and a transfer that does not rise from code 0 to 1023.
 
-**Model figures at every corner** (signoff sim model and fhss at each corner, --samples 0, tree of
-commit 99b9c7d, scratch runs before the INL bench's 200 ns ramps; CI runs the model bench at tt
-only, its figures are in Results). The model agrees with the transistors within 0.0017 LSB at
-every code and corner; the rest is the buffer offset's curvature
-between its grid points at the lowest input (codes 0-64) and, at tt, the staircase's reading noise.
+**Model figures at every corner** (signoff sim model at each corner, --samples 0, tree of commit
+e7b15d2, scratch runs; CI runs the model bench at tt only, its figures are in Results; each pair is
+transistors / model, from the wake block run and the model through its sequence). The model's INL
+agrees with the transistors' within 0.0010 LSB at every code and corner but one: at fs_cold code 176
+reads 0.0023 LSB, where the transistors' staircase reading stands 3.3 uV off its neighbours (the
+next largest difference there is 0.00049 LSB). The settling times agree within 0.066 us everywhere
+but the wake-up at ss_cold (0.114 us; the PMOS half closes on the pin's overshoot there, and the
+transistors' larger overshoot sets their time); the model's down-steps settle 0.04-0.06 us early at
+every corner. The full-scale overshoots agree within 0.8 mV (the up-step's is what sr_int is fitted
+to); the wake-up's within 1.9 mV at tt, fs_cold and 3.3 mV at ss_cold, but the model's is 7.9 and
+8.8 mV larger at fs_hot and ff_hot, where the switch's ramp is fastest and the model's abrupt
+handover from ramp to joined pin leaves more current in the output stage (design notes, Issue: the
+buffer class-AB, noise, model, layout -- model). The dynamics rows are at tt.
 
-| corner | model.inl_err_lsb (code) | model.inl_mv | model.inl_tr_mv | fhss.freq_err_khz (channel) | fhss.model_inl_mv |
-|---|---|---|---|---|---|
-| tt | 0.00020 (32) | 0.17186 | 0.17184 | 5.625 (11) | 0.17186 |
-| ss_cold | 0.00112 (8) | 0.15282 | 0.15262 | 5.742 (11) | 0.15282 |
-| ff_hot | 0.00168 (28) | 0.18672 | 0.18673 | 5.721 (15) | 0.18672 |
-| fs_cold | 0.00031 (2) | 0.18166 | 0.18164 | 5.697 (15) | 0.18166 |
-| fs_hot | 0.00079 (40) | 0.17481 | 0.17453 | 5.815 (11) | 0.17481 |
+| corner | inl_err_lsb (code) | inl_mv model / transistors | buf_vos_uv | buf_cm_uv | buf_vos_resid_uv | fn_mhz, zeta | sr_up / sr_dn / sr_int V/us | up-step settle tr / model us | down-step settle tr / model us | up overshoot tr / model mV | wake tr / model us | wake overshoot tr / model mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.00028 (533) | 0.17167 / 0.17186 | 90.83 | 1.79 | 1.01 | 6.749, 1.214 | 5.23 / 9.29 / 6.53 | 0.561 / 0.518 | 0.489 / 0.436 | 111.0 / 110.2 | 1.001 / 1.021 | 20.8 / 22.7 |
+| ss_cold | 0.00020 (555) | 0.15268 / 0.15282 | 52.11 | 1.13 | 0.65 | 5.161, 1.292 | 2.84 / 3.96 / 3.23 | 0.851 / 0.793 | 0.761 / 0.715 | 54.7 / 54.3 | 1.146 / 1.032 | 25.0 / 21.7 |
+| ff_hot | 0.00094 (491) | 0.18609 / 0.18669 | 242.98 | 3.81 | 2.32 | 8.329, 1.106 | 10.23 / 19.58 / 15.64 | 0.358 / 0.322 | 0.337 / 0.293 | 150.2 / 150.2 | 0.570 / 0.533 | 19.5 / 28.3 |
+| fs_cold | 0.00231 (176) | 0.18152 / 0.18166 | 86.87 | 1.77 | 0.97 | 6.322, 1.159 | 3.88 / 6.34 / 4.82 | 0.682 / 0.632 | 0.535 / 0.487 | 137.6 / 137.3 | 1.245 / 1.253 | 20.4 / 21.8 |
+| fs_hot | 0.00101 (512) | 0.17549 / 0.17444 | 126.92 | 2.69 | 1.64 | 6.747, 1.174 | 7.01 / 12.05 / 9.49 | 0.481 / 0.432 | 0.451 / 0.406 | 110.9 / 110.5 | 0.784 / 0.718 | 16.6 / 24.5 |
 
 At tt the parameters are: unit pair 192.07 kOhm (all 28 equal within 1 micro-ohm), ron_h 70.66 ohm,
-ron_l 53.93 ohm, loop gain 102.4 dB least (vo 0.2 V) to 114.7 dB, offset 88.3-90.9 uV, tau_settle
-98.0 ns, t_wake 1.058 us from out_en, t_bias 0.145 us, tau_pd 28.8 ns. The table's own rounding
-is 6.67 kHz (quant_err_khz, channel 11); with each corner's INL the largest error is 5.62-5.82 kHz.
+ron_l 53.93 ohm; beta 0.5, offset 90.83 uV at vo 0.9 V, loop gain 102.4 dB (vo 0.2 V) to 114.7 dB,
+fitted within 0.55% by 1/T = 7.888e-7 + 5.162e-7 vo + 4.740e-7/(vo - 0.1290 V); the common-mode term
+1.79 uV over the input range (not modelled: the constant offset misses the points by 1.01 uV at
+most); tau_lad 39.4 ns; the loop 6.749 MHz, zeta 1.214; slew 5.23 V/us up and 9.29 V/us down at the
+output stage, 6.53 V/us at the first stage; the switch's ramp 3.03 V/us from 77.0 ns after out_en,
+fully on at 1.012 us with a -1.49 mV kick; t_bias 0.145 us, tau_pd 28.9 ns. The table's own rounding
+is 6.67 kHz (quant_err_khz, channel 11); with the model's INL the largest error is 5.63 kHz at tt
+(signoff sim fhss, tree of e7b15d2), and was 5.62-5.82 kHz at the five corners with the former
+model (CI run of 52f5c8c).
 `make model-doc` draws doc/model_inl.png from a fresh model run at tt; `make plots` runs it and
 draws the residual frequency error per channel, doc/isavo_fhss.png, from fresh fhss runs.
 
 ![model and transistor INL at tt](doc/model_inl.png)
 
 **Tests of the model benches.** tests/run-model (also run by `make test` and `make check`) feeds
-tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py (a nodal
-solution of a known ladder network, with and without switch leakage; synthetic buffer points,
-steps, wake-ups and transfers), to each extraction of benches/model/extract.py, to the table of
-benches/model/tank.py, and to the model in Icarus (an ideal parameter set, and the 10 ohm reference
-INL against an independent nodal solution); the worst-of figures in both orders (the least loop
-gain first, middle and last; the largest INL difference and frequency error first and last);
-garbled input refused (a short row, a missing configuration or file, a swapped current, a short or
-off-grid staircase, an unknown or garbled model parameter). It ends with `model: N passed, N failed`.
+tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py, to each
+extraction of benches/model/extract.py, to the table of benches/model/tank.py, and to the model in
+Icarus. Known answers: a nodal solution of a known ladder network, with and without switch leakage;
+a known buffer (offset, the loop gain's function, with and without a common-mode term); the closed
+form of a lag and a second-order loop, overdamped and ringing (wn, zeta, tau_lad); wake rows built
+from ramps, bumps and a kick (slew rates, the switch's ramp and start, the gates' rails, the kick
+read or hidden, the transistors' settling and overshoot figures); the equations' copy against the
+same closed form and its slew limits, and the first stage's slew found again from its own
+overshoots; the model's waveform against the transistors' in both orders of the worst step; the
+model with an ideal parameter set, the 10 ohm reference INL against an independent nodal solution,
+a known offset and loop gain, and its slew rates in the wake sequence against the equations' copy.
+The worst-of figures are tried in both orders (the largest INL difference, frequency error and
+overshoot difference first and last); garbled input is refused (a short row, a missing
+configuration, column or file, a swapped current, a negative loop gain, a step down, a run that
+does not settle or ends early, a gate that never moves, a short or off-grid staircase, an unknown,
+garbled or out-of-range model parameter). It ends with `model: N passed, N failed`.
 
 ## Commands
 

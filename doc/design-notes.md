@@ -602,3 +602,142 @@ is 150. The review's 292 CPU-minutes for the baseline came from a slower run tha
 its shares above are this machine's. What is left for the next issue to pay for its buffer and
 noise runs: the INL bench at ff_hot, vddl_off's step limit and the system bench's 10 ns limit (the
 items above), and the wakeup deck's 10 samples.
+
+## Issue: the buffer class-AB, noise, model, layout — model
+
+The model's buffer follows the circuit (design review MR12). Until now extract.py defined the
+buffer's offset at 15 points as vin - vo beta (1 + 1/T), the residual of the model's own equation, so
+row model_inl tested the ladder solve and the interpolation, not the buffer; the dynamics were one
+pole (tau_settle), the wake-up a dead time chosen to land on t_wake, and a switch closed onto a
+disabled buffer latched the pin at 0 V. Now every buffer parameter is a physical one taken from the
+block runs (model/isavo_model.sv's header has the equations; README, Measurements, model, how each
+is read), and nothing in the extraction is a figure of today's circuit: it reads the buffer's pins
+(vo, fb, fbg), vlad, the pin and the output switch's gates, so it re-fits unchanged to a rebuilt
+buffer.
+
+**The parameters at tt** (signoff sim signoff/isavo.toml model --corner tt --samples 0, tree of
+commit e7b15d2; 80.8 CPU-s):
+
+| part | parameter | tt | block run |
+|---|---|---|---|
+| static | beta | 0.5 (spread 9e-10 ppm) | buf_dc |
+| static | vos (at vo 0.9 V) | 90.83 uV | buf_dc |
+| static | 1/T(vo) = g0 + g1 vo + gk/(vo - vk) | g0 7.888e-7, g1 5.162e-7 /V, gk 4.740e-7 V, vk 0.1290 V; T 102.4 dB at 0.2 V to 114.7 dB, fit within 0.55% | buf_dc |
+| static | E(vo) over 0.2-1.6 V | 1.60 uV | buf_dc |
+| static | common-mode term (printed, not modelled) | 1.79 uV over the 0.7 V input range; the constant offset misses the points by 1.01 uV at most | buf_dc |
+| ladder | tau_lad | 39.4 ns | buf_step |
+| loop | wn/2 pi, zeta | 6.749 MHz, 1.214 (tau_d 57.2 ns, tau_2 9.7 ns; fit within 2.2% of the step) | buf_step |
+| output stage | sr_up, sr_dn | 5.23 V/us, 9.29 V/us | wake |
+| first stage | sr_int | 6.53 V/us (full-scale overshoots 111.0 and 0 mV, as the transistors') | wake |
+| switch | sr_close, t_close | 3.03 V/us from 77.0 ns after out_en | wake |
+| switch | t_full, dv_full | 1.012 us after out_en, -1.49 mV | wake |
+| bias, pull-down | t_bias, tau_pd | 0.145 us, 28.9 ns | wake |
+
+**Whether the common-mode dependence matters.** It is fitted as its own term and printed at each
+corner (buf_cm_uv): 1.79 uV over the input range at tt, 1.13 at ss_cold, 3.81 at ff_hot, 1.77 at
+fs_cold, 2.69 at fs_hot (model runs of e7b15d2 at each corner, table in README, Measurements, model),
+a CMRR of about 112 dB at tt. A term linear
+in vin is a gain error of a few ppm, which the endpoint fit of the INL removes whole; what is left is
+its curvature, buf_vos_resid_uv (1.01 uV at tt, 0.65-2.32 uV at the corners, input-referred; the input LSB is 683
+uV). So it does not matter at 0.3 LSB and the model keeps a constant offset; the figure stays printed
+so that a rebuilt buffer shows whether its input pair's does.
+
+**Why inl_err_lsb grew.** model_inl reads 0.000275 LSB at tt (code 533), from 0.000125 before
+(model bench at tt, commit e8bef82, scratch run folder). The old offset table absorbed every
+microvolt of the buffer's input difference at its 15 points; the constant offset and the fitted T
+do not: the common-mode term's curvature and the loop-gain fit's 0.55% leave about 0.38 uV at the
+pin. It is 0.00094 LSB at ff_hot, where the loop gain is lowest (81.5 dB at vo 0.2 V) and the fit's
+error largest (1.9%), and 0.0023 LSB at fs_cold, at one code (176) where the transistors' staircase
+reading stands 3.3 uV off its neighbours (0.00049 LSB at the next worst code); all far inside the
+row's 0.3 LSB.
+
+**The model's dynamics against the transistors' at tt** (same run; the wake block run against the
+model through the same sequence, benches/model/isavo_model_wake.sv):
+
+| | transistors | model | difference | row |
+|---|---|---|---|---|
+| full-scale up-step, settling to 1 LSB | 0.561 us | 0.518 us | 0.043 us | model_step_settle <= 0.1 us |
+| full-scale down-step, settling | 0.489 us | 0.436 us | 0.053 us | model_step_settle |
+| up-step overshoot | 111.0 mV | 110.2 mV | 0.82 mV | model_step_overshoot <= 5 mV |
+| down-step overshoot | 0 | 0 | 0 | model_step_overshoot |
+| wake-up, out_en to 1 LSB | 1.001 us | 1.021 us | 0.020 us | model_wake_settle <= 0.1 us |
+| wake-up overshoot | 20.8 mV | 22.7 mV | 1.90 mV | model_wake_overshoot <= 5 mV |
+
+The limits are what an integrator using the model needs: a settling or wake-up time within one 10
+MHz clock (0.1 us), the unit the sequencer and its margin rows count in; an overshoot within 5 mV,
+17.5 kHz of the tank at 1.6 V (3.5 kHz/mV), an eighth of the 150 kHz channel spacing. The rows are at
+tt, as model_inl. The up-step's overshoot is what sr_int is fitted to, so its row checks that fit and
+the 10 ns sampling; the settling times, the down-step and the whole wake-up are not fitted to.
+
+**Each new row failed once where it should** (signoff sim model --corner tt, scratch copies of the
+tree of af750df with one slip planted each): sr_up read at half its value in wake_params (a wrong
+slew): model_step_settle missed, 0.241 us; sr_int set to the larger slew rate instead of fitted:
+model_step_overshoot missed, 258.8 mV; the PMOS half's kick left out of the model:
+model_wake_settle missed, 0.234 us; sr_close read twice as fast: model_wake_overshoot missed,
+18.3 mV. The other rows were met in each.
+
+**A symmetric first stage overshot three times over.** The first form took the first stage's slew
+as the faster of the two measured slew rates (the down-step's 9.3 V/us), on the view that the output
+stage limits only one way. A Python run of the equations on the wake run's steps (scratch, tt)
+overshot the up-step by 374 mV against the transistors' 111 mV; 6.5 V/us gave 116 mV. Cause: the
+down-step's steepest slope is not the first stage's limit (it falls fast at first and then settles
+slower than the linear loop does), so no measured slope gives the first stage's. Fix: sr_int fitted
+to the full-scale overshoots. The form's limit, from a scratch deck of the buffer block with steps
+from code 0 to 256, 512, 768 and 1023 at tt: the transistors overshoot 0, 17.2, 65.9 and 111.6 mV,
+the equations with 6.5 V/us 0, 0, 52.9 and 115.9 mV: the windup starts later in the model than in
+the circuit, so mid-size up-steps overshoot up to 17 mV less in the model. The class-A output
+stage's collapse (design review MR11) is what winds up; a class-AB stage that slews as fast as the
+first stage leaves sr_int at the onset, where the model does not wind up.
+
+**The down-step settles about 50 ns early in the model.** At every corner run the model's full-scale
+down-step reaches 1 LSB 0.04-0.06 us before the transistors' (README table). The small-step loop at
+three output levels (scratch deck of buf_step with steps at codes 8, 512 and 1008, tt) gave tau_d
+64, 57 and 58 ns and tau_2 9.5, 9.5 and 10.6 ns, so the loop's level dependence is not the cause;
+the transistors fall faster than the loop at first (9.3 V/us) and slower near the end, a recovery
+that two poles and two clamps do not have. Left as the form's limit, inside the 0.1 us row.
+
+**The coordinate search stopped in the (wn, zeta) valley.** The first fit of buf_step stepped wn and
+zeta one at a time and stopped at 7.49 MHz, zeta 1.34, 2.9% from the pin at worst (tt); the valley
+runs diagonally. Fix: a simplex in (log wn, log zeta): 6.75 MHz, 1.214, 2.2%.
+
+**The fit's input held over each step.** With the input sample at a step's start used for the
+whole 1 ns step, the known-answer case (wn 40 Mrad/s, zeta 1.2, closed form) came back as 41.0
+Mrad/s and 1.22. Fix: the input at the step's midpoint in the midpoint stage; the case is within 1%.
+
+**The wake-up time is the PMOS half's kick.** At tt the transistors' t_wake, 1.001 us, is set by a
+-1.49 mV excursion when the PMOS half's gate swings to 0 V (1.09 LSB: just outside the band); the
+pin had settled within 0.1 mV before it. The model without it read 0.765 us. With the kick added to
+vo inside the sub-steps, the output pole pulled it back within the same 10 ns step (-0.57 mV at the
+step's end), and the model still read 0.765 us. Fix: the kick lands at the end of the step in which
+t_full falls, so the step's VOUT shows what the run shows: 1.021 us. At ss_cold the PMOS half closes
+on the peak of the pin's 25 mV overshoot, where a kick cannot be told from the pin's own settling (a
+first reading took -15.0 mV of that settling as a kick); it is now read only where the pin has
+settled within 1 LSB over the 50 ns before its window, and taken as none elsewhere (kick_read 0).
+The model's wake-up at ss_cold then differs by 0.114 us, over the tt row's 0.1 us (README table):
+the transistors' own decay from a larger overshoot (25.0 against the model's 21.7 mV) sets their
+time there. At fs_hot, too, the kick is hidden (0.066 us).
+
+**The switch's handover is abrupt.** The model's pin follows the ramp at sr_close until it meets vo
+and is then joined to it; in the transistors the NMOS half leaves saturation over the last 100 mV or
+so and the current tapers over about 60 ns (wake run at tt). The abrupt handover leaves more current
+in the output stage when the pin arrives: the model's wake-up overshoot is 22.7 mV against 20.8 at
+tt, 28.3 against 19.5 mV at ff_hot and 24.5 against 16.6 mV at fs_hot, where the ramp is fastest
+(4.41 V/us at ff_hot): 8.8 and 7.9 mV over, beyond the tt row's 5 mV. A taper (the ramp's current
+limited by the switch's conductance read at 95% of the rise, Python run of the equations on each
+corner's wake run, scratch) brought the hot corners to 5.6 and 4.1 mV but took ss_cold from 3.3 to
+6.6 mV and fs_cold from 1.4 to 2.2 mV, so it was not taken; the rows stay at tt, where it holds.
+
+**The misuse case follows the circuit.** A switch closed onto a buffer not enabled or not yet
+biased no longer latches the pin at 0 V: vo is held at 0 V by the buffer's power-down devices and
+the pin goes with it, and the buffer then wakes into the load with its slew and windup, as the
+transistors do (design review MR12); the model prints one warning. ctrl_bench (Verilator, the
+model's built-in tt parameters of 4038fc3) has no failure and 7 READY rises, as before.
+
+**CPU.** The model bench at tt took 79.7 CPU-s on e8bef82 and 80.8 on e7b15d2; fhss at tt 29.8 and
+31.4 CPU-s (/usr/bin/time on signoff sim, tt, --samples 0, with at most one other run beside each).
+The wake block run is 33 us instead of 25 (about 1 s more), the sr_int fit about 0.7 s, the model's
+wake sequence 0.2 s; the model over 1024 codes went from 9.0 to 12.7 s in Icarus with the 1 ns
+sub-steps (4038fc3: model 85.9, fhss 36.5 CPU-s), and to 10.5 s with the ten linear sub-steps taken
+as one matrix where no limit is near (the same 1024 values to the last digit). CI runs model once
+(tt) and fhss ten times (five corners, and the ladder_unit fault at five): about 1.1 + 10 x 1.6 =
+17 CPU-s more, a third of a CPU-minute.
