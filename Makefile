@@ -62,7 +62,8 @@ layout-doc: layout
 	cp build/layout/ladder-placement.md doc/ladder-placement.md
 
 # The model's plot in doc/ from a fresh run: the model bench at tt (about 3 minutes), then
-# doc/model_plots.py (matplotlib) draws doc/model_inl.png; make plots runs it too.
+# doc/model_plots.py (matplotlib) draws doc/model_inl.png and doc/model_dynamics.png; make plots
+# runs it too.
 MODEL_DOC := build/model-doc
 model-doc: netlists cosim layout
 	rm -rf $(MODEL_DOC) && mkdir -p $(MODEL_DOC)

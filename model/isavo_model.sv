@@ -404,9 +404,9 @@ module isavo_model (
       $display("isavo_model: %0.1f ns: output switch closed with the buffer %0s; VOUT follows the buffer as it wakes",
                $realtime, buf_en ? "not yet biased" : "not enabled");
     end
-    // at rest (joined, kicked, everything at the static target): nothing to integrate. Joined and
-    // kicked with no limit near (every difference far inside what would clamp): the ten linear
-    // sub-steps at once, as the matrix lin (the same arithmetic, one product)
+    // joined and kicked with no limit near (every difference far inside what would clamp): the ten
+    // linear sub-steps at once, as the matrix lin (the same arithmetic in one product; at rest the
+    // differences are 0 and stay so); otherwise the sub-steps one by one
     dmax = abs_r(vt - vo_final) + abs_r(u - vo_final) + abs_r(vo - vo_final);
     if (buf_on && joined && kicked && dmax < lin_safe) begin
       d0 = vt - vo_final; d1 = u - vo_final; d2 = vo - vo_final;
@@ -420,7 +420,8 @@ module isavo_model (
         vt = vt + a_lad * (vo_final - vt);
         if (!buf_on) begin u = 0.0; vo = 0.0; end   // held low by its power-down devices
         else u = u + clamp((vt - vo) / tau_d, -sr_int, sr_int) * dt;
-        // the switch: the ramp's level above the pin's start, the PMOS half's closing
+        // the switch: its ramp's level above the pin's start; joined once the ramp reaches vo, or
+        // at t_full (both halves on)
         lvl = sw_on ? sr_close * (($realtime - DT_NS + n * DT_NS / NSUB - t_out_on) * 1e-9 - t_close) : -1.0;
         if (sw_on && !joined && (lvl >= vo || $realtime - DT_NS + n * DT_NS / NSUB - t_out_on >= t_full * 1e9))
           joined = 1;
