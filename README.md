@@ -481,10 +481,13 @@ fully on at 1.012 us with a -1.49 mV kick; t_bias 0.145 us, tau_pd 28.9 ns. The 
 is 6.67 kHz (quant_err_khz, channel 11); with the model's INL the largest error is 5.63 kHz at tt
 (signoff sim fhss, tree of e7b15d2), and was 5.62-5.82 kHz at the five corners with the former
 model (CI run of 52f5c8c).
-`make model-doc` draws doc/model_inl.png from a fresh model run at tt; `make plots` runs it and
-draws the residual frequency error per channel, doc/isavo_fhss.png, from fresh fhss runs.
+`make model-doc` draws doc/model_inl.png and doc/model_dynamics.png from a fresh model run at tt
+(its wake block run and the model through the same sequence); `make plots` runs it and draws the
+residual frequency error per channel, doc/isavo_fhss.png, from fresh fhss runs.
 
 ![model and transistor INL at tt](doc/model_inl.png)
+
+![the model's wake-up and full-scale steps against the transistors' at tt](doc/model_dynamics.png)
 
 **Tests of the model benches.** tests/run-model (also run by `make test` and `make check`) feeds
 tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py, to each

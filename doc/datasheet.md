@@ -390,6 +390,12 @@ loss while awake and a late VDDA.
 Plot: make model-doc (run by make plots), from a fresh model run at tt: the model's INL and the
 transistors' (extracted ladder) over all codes, and their difference in LSB.
 
+![the model's wake-up and full-scale steps against the transistors' at tt](model_dynamics.png)
+
+Plot: make model-doc, from the same run: VOUT of the wake block run (ladder, bias, buffer and
+switch at the sequencer's counts, then the settle bench's full-scale steps) and of the model through
+the same sequence.
+
 ![FHSS residual frequency error against channel at each corner (model)](isavo_fhss.png)
 
 Plot: make plots, `signoff sim` fhss (build/plots/fhss), from the bench's per-channel table
