@@ -144,12 +144,12 @@ def buffer_rows(kcm=0.0, beta=0.5, vos=VOS, k=LG):
 
 
 # ---------------------------------------------------------------- waveforms
-def grid(t_end, dt, fine=()):
-    """Times 0..t_end by dt, with 0.5 ns steps inside the (start, stop) windows in fine."""
+def grid(t_end, dt, fine=(), dt_fine=2e-9):
+    """Times 0..t_end by dt, with dt_fine steps inside the (start, stop) windows in fine."""
     ts, t = [], 0.0
     while t < t_end - 1e-15:
         ts.append(t)
-        step = 0.5e-9 if any(a <= t < b for a, b in fine) else dt
+        step = dt_fine if any(a <= t < b for a, b in fine) else dt
         t = round((t + step) * 1e13) / 1e13
     ts.append(t_end)
     return ts
@@ -177,7 +177,7 @@ def step_rows(wn=40e6, zeta=1.2, tau=40e-9, dv=0.011, t_end=13e-6, t_step=8e-6):
     """buf_step rows: vlad steps dv/2 through the lag tau at t_step; VOUT is its second-order
     response, times two."""
     rows = []
-    for t in grid(t_end, 50e-9, fine=((t_step, t_step + 1.5e-6),)):
+    for t in grid(t_end, 50e-9, fine=((t_step, t_step + 1.5e-6),), dt_fine=1e-9):
         x = t - t_step
         vl = 0.45 + (dv / 2.0 * (1.0 - math.exp(-x / tau)) if x > 0.0 else 0.0)
         rows.append([t, 0.9 + dv * lag_second_order(x, wn, zeta, tau), vl])
