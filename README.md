@@ -11,15 +11,15 @@ transistor level (six xschem leaf cells wired by a hand-written SPICE level, con
 SystemVerilog through d_cosim on a Verilator build) meets every built row at the five corners; the
 ladder and its 44 switches and the buffer are drawn in Magic Tcl (common-centroid MSB units and
 input pair, interdigitated mirrors, dummies), DRC- and LVS-clean, and every bench simulates the
-extracted ladder and buffer with the other leaves as schematics. A
-real-number SystemVerilog model (model/isavo_model.sv) takes its parameters from block runs at each
-corner and agrees with the extracted transistors' INL; the sequencer has its self-checking bench
+extracted ladder and buffer with the other leaves as schematics. A real-number SystemVerilog model
+(model/isavo_model.sv) takes its physical parameters from block runs at each corner and agrees with
+the extracted transistors' INL, full-scale steps and wake-up; the sequencer has its self-checking bench
 around the model, an Icarus reset test and the stock OpenROAD flow; the datasheet is
 doc/datasheet.md. A supply monitor (isavo_mon) puts the macro in power-down when VDDL is lost while
 awake and holds the sequencer cleared until VDDA is in range and VDDL is back (design review MR9,
 MR13); the output switch's gates reach their rails before READY under mismatch (MR10); CI installs
 what it needs and prints its CPU time (MR7, MR8). Open for the next issue: the buffer rebuilt
-class-AB, its noise, the model's dynamics, the buffer drawn (signoff/pending). Later work is the
+class-AB, its noise, the buffer drawn (signoff/pending). Later work is the
 layout of the other blocks and the sequencer.
 
 ## Block diagram
@@ -52,7 +52,7 @@ layout of the other blocks and the sequencer.
 | signoff/isavo.toml, signoff/isavo_ladder.toml, signoff/isavo_buf.toml | the sign-off configurations (the macro, kind models; the drawn ladder and the drawn buffer, kind analog); signoff/isavo.limits.toml is the locked copy of the specification's limits |
 | signoff/crossings/ | the crossings configuration and its script (make crossings, outside CI) |
 | signoff/pending | every row not met and every part not built yet, each with its reason |
-| model/isavo_model.sv, benches/model/ | the real-number model with isavo_analog's ports; the model and fhss command benches (block decks, parameter extraction, the model over all codes, the tank model) |
+| model/isavo_model.sv, benches/model/ | the real-number model with isavo_analog's ports; the model and fhss command benches (block decks, parameter extraction, the model over all codes and through the wake block's sequence, the tank model) |
 | tb/, flow/ | the sequencer's self-checking bench around the model and its Icarus reset test; the stock OpenROAD flow script for isavo_ctrl with its configuration and SDC |
 | tests/run-meas, run-ctrl, run-model, tests/cases/, tests/faults/ | the tests of the figure scripts and their inputs; the planted faults as patches (powerdown_device, ladder_unit, msb_contact, miller_via, sequencer_order, monitor_gate) |
 | doc/design_review.rst, doc/design-notes.md, doc/crossings.md | the review record (every finding with its case, severity, fix and cover), the design failures met, the crossings table (generated) |
@@ -405,13 +405,17 @@ mode, as the benches do under signoff. The runner prints a line a case and ends 
 `meas: N passed, N failed`; a case listed in tests/misses with its reason prints as a listed miss
 and does not fail. `make check` runs the tests, then signoff, and fails if either fails.
 
-**model** (row model_inl; milestone three). A command bench (benches/model/model.py) with the
-real-number model model/isavo_model.sv. At the run's corner it simulates, through the corner's
-header and the cells (the ladder is its extraction), four block decks of benches/model, takes the
-model's parameters from them (benches/model/extract.py), writes them to isavo_params.txt in the
-run folder, runs the model over all 1024 codes in Icarus (benches/model/isavo_model_codes.sv, each
-code held 3 us, VOUT read at its end), and runs benches/inl.sp and its measurement unchanged at the
-same corner for the transistors' 1024 readings.
+**model** (rows model_inl, model_step_settle, model_step_overshoot, model_wake_settle,
+model_wake_overshoot; milestone three, design review MR12). A command bench (benches/model/model.py)
+with the real-number model model/isavo_model.sv. At the run's corner it simulates, through the
+corner's header and the cells (the ladder is its extraction), four block decks of benches/model,
+takes the model's parameters from them (benches/model/extract.py), writes them to isavo_params.txt
+in the run folder, runs the model over all 1024 codes in Icarus (benches/model/isavo_model_codes.sv,
+each code held 3 us, VOUT read at its end) and through the wake block's sequence
+(benches/model/isavo_model_wake.sv), and runs benches/inl.sp and its measurement unchanged at the
+same corner for the transistors' 1024 readings. The model's equations are in its header: the
+ladder solved as its network; the buffer's static transfer beta vo = vin - vos - E(vo); its
+dynamics the two-pole Miller loop with slew limits; the output switch's soft close.
 - ladder_dc: 44 operating points of the ladder, its switch gates at VDDA or 0 and ideal references:
   each leg alone on VREFH and alone on VREFL, each R-2R bit the same, everything on VREFH, everything
   on VREFL. The units' ratios are a least-squares fit of KCL at vlad and n0-n5 (nodes that meet
@@ -420,26 +424,66 @@ same corner for the transistors' 1024 readings.
   drop over its unit pair's current. r_leg_mean_kohm, r_leg_spread_ohm, r_pair_spread_ohm (every
   pair of units, series and output units doubled), ron_h_ohm, ron_l_ohm (the means the model uses),
   ron_h_spread_ohm, ron_l_spread_ohm, ron_term_ohm. The model adds the bench's 10 ohm at each reference.
-- buf_dc: bias, buffer and output switch at vin = 0.1 to 0.8 V; at each point the divider ratio
-  v(fb)/v(vo), and the loop gain T = -v(fb)/v(fbg) at 0.1 Hz with the buffer's own break source
-  Vstb injecting; the offset vos = vin - vo beta (1 + 1/T), averaged. loop_gain_db: the least T over
-  the eight points, loop_gain_max_db the largest; buf_gain = 1/beta; buf_vos_uv; buf_vos_spread_uv
-  (its spread over the points, the input pair's common-mode dependence, which the model leaves out).
+- buf_dc: bias, buffer and output switch at vin = 0.1 to 0.8 V (15 points, vo 0.2 to 1.6 V); at
+  each point the divider ratio beta = v(fb)/v(vo), the loop gain T = -v(fb)/v(fbg) at 0.1 Hz with
+  the bench's break source Vstb injecting, and the input difference vin - v(fb). The loop gain is
+  fitted as a function of the output, 1/T(vo) = lg_g0 + lg_g1 vo + lg_gk/(vo - lg_vk) (least squares
+  on the relative error, the knee lg_vk searched below the lowest vo: the driver nearing triode);
+  E(vo) = beta times the integral of 1/T from vo_ref (the middle point, vo 0.9 V) to vo is the input
+  error that the finite gain costs; the offset vos is the mean over the points of vin - v(fb) - E(vo),
+  a constant. Its common-mode dependence is fitted as its own term (vin - v(fb) - E(vo) = vos' +
+  k_cm (vin - 0.45 V)) and printed, not modelled: buf_cm_uv, its span over the 0.7 V input range;
+  buf_vos_resid_uv, the largest distance of a point from the constant offset (what the model
+  misses). loop_gain_db and loop_gain_max_db: the least and largest measured T; loop_gain_fit_pct:
+  the fit's largest error in T; buf_gain = 1/beta; beta_spread_ppm; buf_vos_uv; buf_gain_err_uv,
+  E over the range.
 - buf_step: ladder, bias, buffer, switch and the 20 pF load woken in the sequencer's order, code 512
-  to 520 at 8 us: tau_settle_us, the error's area over the step (tau for one pole).
+  to 520 at 8 us, v(VOUT) and v(vlad) written. tau_lad_ns: the area of vlad's normalised error (the
+  ladder's Elmore delay, the model's one-pole lag); fn_mhz (wn/2 pi) and zeta: the least-squares fit
+  over the first microsecond of the second-order response vo'' + 2 zeta wn vo' + wn^2 vo = wn^2
+  vlad/beta, driven by the measured vlad, to VOUT (both normalised by their steps; a simplex on log wn
+  and log zeta); step_fit_err_pct, the fit's largest error in percent of the step; tau_settle_us,
+  VOUT's error area over the step (ladder and loop together).
 - wake: the same blocks with the sequencer's counts (bias_en at 1 us, buf_en 1 us and out_en 2 us
-  later), code 1023 to 13 us, code 0 to 23 us, then out_en low. t_wake_us: from out_en's rise to
-  VOUT staying within 1 LSB (the run's (V(1023) - V(0))/1023) of V(1023), interpolated at the last
-  crossing; t_bias_us: bias_en to the bias current into the buffer staying within 5% of its value
-  before buf_en; tau_pd_ns: the pin's area after out_en falls over its value then. ibias_ua, wake_lsb_mv.
+  later), code 1023 to 13 us, 0 to 19 us, then the settle bench's full-scale steps with the buffer
+  awake (1023 at 19 us, 0 at 25 us), out_en low at 31 us; v(VOUT), the bias current, v(vo) and the
+  output switch's gates written. t_bias_us: bias_en to the bias current into the buffer staying
+  within 5% of its value before buf_en; sr_close_v_us: the pin's steepest rise after out_en (the
+  largest slope of a chord over a tenth of the rise, its start at 10-80%), while the switch's NMOS
+  half carries it up as a follower of its ramping gate; t_close_ns: where the line of that chord
+  leaves the pin's level at out_en; t_full_us: the last time either gate is more than 50 mV from
+  its value at 13 us (the PMOS half closed); dv_full_mv: the pin's largest excursion within 50 ns of
+  that time from its value 50 ns before (the PMOS gate's kick); sr_up_v_us and sr_dn_v_us: the
+  steepest rise and fall (the same chords) of the full-scale steps, the output stage's slew rates;
+  tau_pd_ns: the pin's area after out_en falls over its value then; ibias_ua. The transistors'
+  figures of the same waveform, as the settle and wakeup benches define theirs: tr_wake_settle_us
+  (out_en to VOUT within 1 LSB of V(1023)), tr_up_settle_us, tr_dn_settle_us (each code step to
+  VOUT within 1 LSB of its final; each interpolated at the last crossing, and each within its band
+  over its segment's last microsecond), tr_wake_overshoot_mv, tr_up_overshoot_mv,
+  tr_dn_overshoot_mv (the largest excursion past the final), tr_lsb_mv.
+- sr_int_v_us: the first stage's slew rate (the Miller integrator's limit, its tail current over
+  the Miller capacitor). While the output stage is at its limit the integrator runs on at sr_int
+  less that limit (it winds up), and the step overshoots. It is the value at which a copy of the
+  model's equations in extract.py (merged_step) gives the full-scale up and down overshoots nearest
+  the transistors' (least squares over the two; the highest such value where several reach them);
+  fit_overshoot_up_mv and fit_overshoot_dn_mv are that copy's.
 - inl_err_lsb: the largest |INL_model(k) - INL_tr(k)| over all codes in the transistors' endpoint
   LSB, each INL with its own endpoint fit; err_code: the first code where it is largest. inl_mv,
   inl_code, lsb_mv, dnl_max_lsb, dnl_min_lsb: the model's; inl_tr_mv, inl_tr_code, lsb_tr_mv: the
   transistors' (checked against the inl bench's own inl_mv in the same run). inl_codes.csv in the
   run folder: code, vout_model_v, vout_tr_v.
+- The model's wake-up and full-scale steps against the transistors': the model through the wake
+  block's sequence (model_wake.txt in the run folder, VOUT every 10 ns), its figures as the
+  transistors' (model_wake_settle_us, model_up_overshoot_mv, ...), and the largest differences:
+  step_dt_settle_us, the larger |model - transistors| of the up-step's and down-step's settling
+  time (row model_step_settle, at most 0.1 us, one 10 MHz clock); step_d_overshoot_mv, the same of
+  their overshoots (row model_step_overshoot, at most 5 mV: 17.5 kHz at 1.6 V, an eighth of the
+  150 kHz channel spacing); wake_dt_settle_us and wake_d_overshoot_mv, the wake-up's (rows
+  model_wake_settle and model_wake_overshoot, the same limits). The rows are at tt, as model_inl.
 - No figures: an ngspice run with a non-zero exit or an error line in its log, a data file missing,
   short or garbled, a configuration missing, an endpoint off (as in inl), a step, wake-up or
-  pull-down that does not settle in its run, the model refusing its parameter file.
+  pull-down that does not settle in its run, a gate of the output switch that never leaves its rail,
+  a loop-gain fit that is not positive, the model refusing its parameter file or printing a message.
 
 **fhss** (stretch row fhss_error). A command bench (benches/model/fhss.py): the same block runs and
 the model over 1024 codes at the run's corner, then the one table (benches/model/tank.py): the tank
@@ -453,38 +497,63 @@ frequency is the tank's at the aligned voltage of the table's code.
   fhss_channels.csv in the run folder: channel, f_target_mhz, code, f_reached_mhz, err_khz.
 - No figures: as for model, and a transfer that does not rise from code 0 to 1023.
 
-**Model figures at every corner** (signoff sim model and fhss at each corner, --samples 0, tree of
-commit 99b9c7d, scratch runs before the INL bench's 200 ns ramps; CI runs the model bench at tt
-only, its figures are in Results). The model agrees with the transistors within 0.0017 LSB at
-every code and corner; the rest is the buffer offset's curvature
-between its grid points at the lowest input (codes 0-64) and, at tt, the staircase's reading noise.
+**Model figures at every corner** (signoff sim model at each corner, --samples 0, tree of commit
+e7b15d2, scratch runs; CI runs the model bench at tt only, its figures are in Results; each pair is
+transistors / model, from the wake block run and the model through its sequence). The model's INL
+agrees with the transistors' within 0.0010 LSB at every code and corner but one: at fs_cold code 176
+reads 0.0023 LSB, where the transistors' staircase reading stands 3.3 uV off its neighbours (the
+next largest difference there is 0.00049 LSB). The settling times agree within 0.066 us everywhere
+but the wake-up at ss_cold (0.114 us; the PMOS half closes on the pin's overshoot there, and the
+transistors' larger overshoot sets their time); the model's down-steps settle 0.04-0.06 us early at
+every corner. The full-scale overshoots agree within 0.8 mV (the up-step's is what sr_int is fitted
+to); the wake-up's within 1.9 mV at tt, fs_cold and 3.3 mV at ss_cold, but the model's is 7.9 and
+8.8 mV larger at fs_hot and ff_hot, where the switch's ramp is fastest and the model's abrupt
+handover from ramp to joined pin leaves more current in the output stage (design notes, Issue: the
+buffer class-AB, noise, model, layout -- model). The dynamics rows are at tt.
 
-| corner | model.inl_err_lsb (code) | model.inl_mv | model.inl_tr_mv | fhss.freq_err_khz (channel) | fhss.model_inl_mv |
-|---|---|---|---|---|---|
-| tt | 0.00020 (32) | 0.17186 | 0.17184 | 5.625 (11) | 0.17186 |
-| ss_cold | 0.00112 (8) | 0.15282 | 0.15262 | 5.742 (11) | 0.15282 |
-| ff_hot | 0.00168 (28) | 0.18672 | 0.18673 | 5.721 (15) | 0.18672 |
-| fs_cold | 0.00031 (2) | 0.18166 | 0.18164 | 5.697 (15) | 0.18166 |
-| fs_hot | 0.00079 (40) | 0.17481 | 0.17453 | 5.815 (11) | 0.17481 |
+| corner | inl_err_lsb (code) | inl_mv model / transistors | buf_vos_uv | buf_cm_uv | buf_vos_resid_uv | fn_mhz, zeta | sr_up / sr_dn / sr_int V/us | up-step settle tr / model us | down-step settle tr / model us | up overshoot tr / model mV | wake tr / model us | wake overshoot tr / model mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.00028 (533) | 0.17167 / 0.17186 | 90.83 | 1.79 | 1.01 | 6.749, 1.214 | 5.23 / 9.29 / 6.53 | 0.561 / 0.518 | 0.489 / 0.436 | 111.0 / 110.2 | 1.001 / 1.021 | 20.8 / 22.7 |
+| ss_cold | 0.00020 (555) | 0.15268 / 0.15282 | 52.11 | 1.13 | 0.65 | 5.161, 1.292 | 2.84 / 3.96 / 3.23 | 0.851 / 0.793 | 0.761 / 0.715 | 54.7 / 54.3 | 1.146 / 1.032 | 25.0 / 21.7 |
+| ff_hot | 0.00094 (491) | 0.18609 / 0.18669 | 242.98 | 3.81 | 2.32 | 8.329, 1.106 | 10.23 / 19.58 / 15.64 | 0.358 / 0.322 | 0.337 / 0.293 | 150.2 / 150.2 | 0.570 / 0.533 | 19.5 / 28.3 |
+| fs_cold | 0.00231 (176) | 0.18152 / 0.18166 | 86.87 | 1.77 | 0.97 | 6.322, 1.159 | 3.88 / 6.34 / 4.82 | 0.682 / 0.632 | 0.535 / 0.487 | 137.6 / 137.3 | 1.245 / 1.253 | 20.4 / 21.8 |
+| fs_hot | 0.00101 (512) | 0.17549 / 0.17444 | 126.92 | 2.69 | 1.64 | 6.747, 1.174 | 7.01 / 12.05 / 9.49 | 0.481 / 0.432 | 0.451 / 0.406 | 110.9 / 110.5 | 0.784 / 0.718 | 16.6 / 24.5 |
 
 At tt the parameters are: unit pair 192.07 kOhm (all 28 equal within 1 micro-ohm), ron_h 70.66 ohm,
-ron_l 53.93 ohm, loop gain 102.4 dB least (vo 0.2 V) to 114.7 dB, offset 88.3-90.9 uV, tau_settle
-98.0 ns, t_wake 1.058 us from out_en, t_bias 0.145 us, tau_pd 28.8 ns. The table's own rounding
-is 6.67 kHz (quant_err_khz, channel 11); with each corner's INL the largest error is 5.62-5.82 kHz.
-`make model-doc` draws doc/model_inl.png from a fresh model run at tt; `make plots` runs it and
-draws the residual frequency error per channel, doc/isavo_fhss.png, from fresh fhss runs.
+ron_l 53.93 ohm; beta 0.5, offset 90.83 uV at vo 0.9 V, loop gain 102.4 dB (vo 0.2 V) to 114.7 dB,
+fitted within 0.55% by 1/T = 7.888e-7 + 5.162e-7 vo + 4.740e-7/(vo - 0.1290 V); the common-mode term
+1.79 uV over the input range (not modelled: the constant offset misses the points by 1.01 uV at
+most); tau_lad 39.4 ns; the loop 6.749 MHz, zeta 1.214; slew 5.23 V/us up and 9.29 V/us down at the
+output stage, 6.53 V/us at the first stage; the switch's ramp 3.03 V/us from 77.0 ns after out_en,
+fully on at 1.012 us with a -1.49 mV kick; t_bias 0.145 us, tau_pd 28.9 ns. The table's own rounding
+is 6.67 kHz (quant_err_khz, channel 11); with the model's INL the largest error is 5.63 kHz at tt
+(signoff sim fhss, tree of e7b15d2), and was 5.62-5.82 kHz at the five corners with the former
+model (CI run of 52f5c8c).
+`make model-doc` draws doc/model_inl.png and doc/model_dynamics.png from a fresh model run at tt
+(its wake block run and the model through the same sequence); `make plots` runs it and draws the
+residual frequency error per channel, doc/isavo_fhss.png, from fresh fhss runs.
 
 ![model and transistor INL at tt](doc/model_inl.png)
 
+![the model's wake-up and full-scale steps against the transistors' at tt](doc/model_dynamics.png)
+
 **Tests of the model benches.** tests/run-model (also run by `make test` and `make check`) feeds
-tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py (a nodal
-solution of a known ladder network, with and without switch leakage; synthetic buffer points,
-steps, wake-ups and transfers), to each extraction of benches/model/extract.py, to the table of
-benches/model/tank.py, and to the model in Icarus (an ideal parameter set, and the 10 ohm reference
-INL against an independent nodal solution); the worst-of figures in both orders (the least loop
-gain first, middle and last; the largest INL difference and frequency error first and last);
-garbled input refused (a short row, a missing configuration or file, a swapped current, a short or
-off-grid staircase, an unknown or garbled model parameter). It ends with `model: N passed, N failed`.
+tests/cases/model_*.txt, written with known answers by tests/cases/make_model_cases.py, to each
+extraction of benches/model/extract.py, to the table of benches/model/tank.py, and to the model in
+Icarus. Known answers: a nodal solution of a known ladder network, with and without switch leakage;
+a known buffer (offset, the loop gain's function, with and without a common-mode term); the closed
+form of a lag and a second-order loop, overdamped and ringing (wn, zeta, tau_lad); wake rows built
+from ramps, bumps and a kick (slew rates, the switch's ramp and start, the gates' rails, the kick
+read or hidden, the transistors' settling and overshoot figures); the equations' copy against the
+same closed form and its slew limits, and the first stage's slew found again from its own
+overshoots; the model's waveform against the transistors' in both orders of the worst step; the
+model with an ideal parameter set, the 10 ohm reference INL against an independent nodal solution,
+a known offset and loop gain, and its slew rates in the wake sequence against the equations' copy.
+The worst-of figures are tried in both orders (the largest INL difference, frequency error and
+overshoot difference first and last); garbled input is refused (a short row, a missing
+configuration, column or file, a swapped current, a negative loop gain, a step down, a run that
+does not settle or ends early, a gate that never moves, a short or off-grid staircase, an unknown,
+garbled or out-of-range model parameter). It ends with `model: N passed, N failed`.
 
 ## Commands
 
