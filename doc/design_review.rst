@@ -181,9 +181,15 @@ the README's results table, with the run that made them.
        at 0 V where the transistors overshoot; it switched off on VDDL loss where the circuit stayed
        on
      - medium
-     - VDDL loss: the circuit now powers down and the model follows it (its supply monitor, pok_l);
-       the buffer's physical parameters and dynamics are open for the next issue
-     - ctrl_bench (supply scenarios on the model); row model_inl; pending row MR12
+     - VDDL loss: the circuit powers down and the model follows it (its supply monitor, pok_l).
+       The buffer in model/isavo_model.sv as physical parameters from the block runs: a constant
+       offset and the loop gain as a fitted function of vo (buf_dc), a two-pole Miller loop with
+       slew limits fitted to the full-scale steps, the output switch's soft close and its PMOS
+       half's kick read from the wake block run; closing the switch on a disabled buffer follows
+       the buffer as it wakes (design notes, The model follows the circuit)
+     - row model_inl; project rows model_step_settle, model_step_overshoot, model_wake_settle and
+       model_wake_overshoot at tt, each seen to fail on a planted slip in a scratch copy (design
+       notes); tests tests/run-model; ctrl_bench (supply scenarios on the model)
    * - MR13
      - READY ignored VDDA: with VDDL up and EN high before VDDA, READY rose over a dead output and the
        wake-up order was skipped when VDDA came
