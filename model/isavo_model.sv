@@ -27,12 +27,19 @@
 // switch open vo carries no load: vo = u less the output stage's drop for the pin's current,
 // (i_pin / C_load) tau_2.
 //
-// Output switch (isavo_outsw), from out_en: its NMOS half's gate ramps, so from t_close the pin
-// follows it up at sr_close as from a source follower while it is below vo (the buffer carries
-// that current: vo = u - sr_close tau_2); once the ramp reaches vo the pin is joined to vo (the
-// switch's r_on times 20 pF, about 1.6 ns, is below the model's step); at t_full the PMOS half
-// closes and its gate kicks the pin by dv_full. With out_en or the bias off the switch opens and
-// the pull-down takes the pin to 0 V with tau_pd.
+// Output switch (isavo_outsw), from out_en: its NMOS half's gate ramps at sr_close from t_close,
+// so the half is a source follower that carries the pin up at the ramp's rate; its overdrive at
+// that current is vov_close (square law, I = (k/2) Vgt^2 = C sr_close at Vgt = vov_close, so
+// k/C = 2 sr_close / vov_close^2). With Vgt = lvl + vov_close - pin (lvl: the ramp's level, the
+// line the pin follows) and Vds = vo - pin, the pin's rate s = I / C is
+//   s = sr_close (Vgt / vov_close)^2                        saturation, Vds >= Vgt
+//   s = sr_close (2 Vgt - Vds) Vds / vov_close^2 = G Vds     triode, Vds < Vgt
+// so as the pin nears vo the half goes into triode and its current tapers (about vov_close /
+// sr_close, 0.15 us at tt), and the buffer carries s: vo = u - s tau_2. In triode G is taken at
+// the sub-step's start and Vds = u - s tau_2 - pin solved with it: s = G (u - pin) / (1 + G tau_2).
+// At t_full the PMOS half closes (the pin is joined to vo; the switch's r_on times 20 pF, about
+// 1.6 ns, is below the model's step) and its gate kicks the pin by dv_full. With out_en or the
+// bias off the switch opens and the pull-down takes the pin to 0 V with tau_pd.
 //
 // Supply monitor (isavo_mon): with VDDL under vddl_trip or VDDA under VDDL + vdda_margin every shifter is
 // reset (every leg on VREFL; bias, buffer and switch off; the pin held low); pok_l, the line into
@@ -88,6 +95,9 @@ module isavo_model (
   real sr_close;      // the pin's rise while the output switch closes (its NMOS half a
                       // follower of its ramping gate): its steepest tenth, V/s         [wake]
   real t_close;       // out_en to the start of that ramp (its line at the pin's start), s [wake]
+  real vov_close;     // the NMOS half's overdrive while it carries the ramp's current: the
+                      // value whose taper of the pin into vo (the switch equations above,
+                      // driven by the run's vo) comes nearest the run's pin, V         [wake]
   real t_full;        // out_en to the switch's gates at their rails (PMOS half on), s  [wake]
   real dv_full;       // the pin's kick from the PMOS half closing, V                  [wake]
   real t_bias;        // bias_en rising to the bias settled, s                          [wake]
@@ -126,6 +136,7 @@ module isavo_model (
     sr_int  = 6.5288e6;
     sr_close = 3.0297e6;
     t_close = 77.04e-9;
+    vov_close = 0.25;    // signoff sim model --corner tt on the tree of 4ac16c8 (class-AB buffer)
     t_full  = 1.0116e-6;
     dv_full = -1.4896e-3;
     t_bias  = 144.6e-9;
@@ -168,6 +179,7 @@ module isavo_model (
     else if (name == "sr_int")      sr_int = v;
     else if (name == "sr_close")    sr_close = v;
     else if (name == "t_close")     t_close = v;
+    else if (name == "vov_close")   vov_close = v;
     else if (name == "t_full")      t_full = v;
     else if (name == "dv_full")     dv_full = v;
     else if (name == "t_bias")      t_bias = v;
@@ -321,7 +333,7 @@ module isavo_model (
                                         // the buffer's output and the pin, V
   real t_bias_on, t_out_on;             // when bias_en and out_en rose, ns (-1: off)
   real t_sup_on;                        // since when both supplies are in range, ns (-1: not)
-  real tau_d, tau_2, a_lad, a_2, a_pd, dt, lvl, load;
+  real tau_d, tau_2, a_lad, a_2, a_pd, dt, lvl, load, vgt, vds, gsw;
   real lin [0:8];                       // the ten linear sub-steps as one 3 x 3 matrix
   real lin_safe, dmax, d0, d1, d2;
   bit  bias_ready, buf_on, sw_on, joined, kicked, warned, first;
@@ -331,7 +343,7 @@ module isavo_model (
     set_defaults();
     if ($value$plusargs("isavo_params=%s", file)) read_params(file);
     if (!(wn > 0.0 && zeta > 0.0 && tau_lad > 0.0 && tau_pd > 0.0 && sr_up > 0.0 && sr_dn > 0.0 &&
-          sr_int > 0.0 && sr_close > 0.0 && beta > 0.0 && lg_vk < lg_vlo && lg_vlo < lg_vhi))
+          sr_int > 0.0 && sr_close > 0.0 && vov_close > 0.0 && beta > 0.0 && lg_vk < lg_vlo && lg_vlo < lg_vhi))
       $fatal(1, "isavo_model: a dynamic or loop-gain parameter out of its range");
     dt    = DT_NS * 1e-9 / NSUB;
     tau_d = 2.0 * zeta / wn;               // the first stage's integrator (dominant) time constant
@@ -420,18 +432,31 @@ module isavo_model (
         vt = vt + a_lad * (vo_final - vt);
         if (!buf_on) begin u = 0.0; vo = 0.0; end   // held low by its power-down devices
         else u = u + clamp((vt - vo) / tau_d, -sr_int, sr_int) * dt;
-        // the switch: its ramp's level above the pin's start; joined once the ramp reaches vo, or
-        // at t_full (both halves on)
+        // the switch: its ramp's level above the pin's start; joined at t_full (both halves on),
+        // or at once onto a buffer that is off (vo held at 0 V: nothing for the half to carry)
         lvl = sw_on ? sr_close * (($realtime - DT_NS + n * DT_NS / NSUB - t_out_on) * 1e-9 - t_close) : -1.0;
-        if (sw_on && !joined && (lvl >= vo || $realtime - DT_NS + n * DT_NS / NSUB - t_out_on >= t_full * 1e9))
+        if (sw_on && !joined && ((!buf_on && lvl >= vo) ||
+                                 $realtime - DT_NS + n * DT_NS / NSUB - t_out_on >= t_full * 1e9))
           joined = 1;
         if (joined) begin
           if (buf_on) vo = vo + clamp((u - vo) * a_2, -sr_dn * dt, sr_up * dt);
           pin = vo;
         end else begin
-          // the pin follows the ramp while below it; the buffer carries that current
-          load = (sw_on && lvl > pin) ? (sr_close < sr_up ? sr_close : sr_up) : 0.0;
-          pin = load > 0.0 ? (pin + load * dt < lvl ? pin + load * dt : lvl) : pin;
+          // the NMOS half as a follower of its ramp (saturation), then in triode as the pin nears
+          // vo; the buffer carries its current, no more than the output stage's slew allows
+          load = 0.0;
+          if (sw_on) begin
+            vgt = lvl + vov_close - pin;
+            vds = vo - pin;
+            if (vgt <= 0.0) load = 0.0;
+            else if (vds >= vgt) load = sr_close * (vgt / vov_close) ** 2;
+            else begin
+              gsw = sr_close * (2.0 * vgt - vds) / (vov_close * vov_close);
+              load = gsw * ((buf_on ? u : vo) - pin) / (1.0 + (buf_on ? gsw * tau_2 : 0.0));
+            end
+            load = clamp(load, -sr_dn, sr_up);
+          end
+          pin = pin + load * dt;
           if (buf_on) vo = u - load * tau_2;
           if (!sw_on) pin = pin - a_pd * pin;  // the pull-down
         end

@@ -93,6 +93,9 @@ def block_params(rundir):
     params["sr_int"], f = extract.fit_sr_int(params, v0, v1023, figs["tr_up_overshoot_mv"] / 1e3,
                                              figs["tr_dn_overshoot_mv"] / 1e3)
     figs.update(f)
+    params["vov_close"], f = extract.fit_vov_close(wake_rows, params["sr_close"], params["t_close"],
+                                                   params["t_full"])
+    figs.update(f)
     params["r_ref_h"] = 10.0   # the bench's series resistors at the references
     params["r_ref_l"] = 10.0
     return params, figs

@@ -593,6 +593,67 @@ def wake_params(rows, w=WAKE):
     return p, fig
 
 
+# ---------------------------------------------------------------- the switch's taper into vo
+def switch_rate(sr_close, vov, lvl, pin, vo):
+    """The pin's rate through the output switch's NMOS half (model/isavo_model.sv, its header):
+    a square-law follower of its ramping gate, Vgt = lvl + vov - pin, Vds = vo - pin;
+    saturation (Vds >= Vgt): sr_close (Vgt/vov)^2; triode: sr_close (2 Vgt - Vds) Vds / vov^2."""
+    vgt, vds = lvl + vov - pin, vo - pin
+    if vgt <= 0.0:
+        return 0.0
+    if vds >= vgt:
+        return sr_close * (vgt / vov) ** 2
+    return sr_close * (2.0 * vgt - vds) * vds / (vov * vov)
+
+
+def taper(rows, sr_close, t_close, vov, t_a, t_b, w=WAKE, dt=DT_SUB):
+    """The pin from t_a (on its measured value) to t_b by switch_rate with the ramp's level
+    lvl = v(out_en) + sr_close (t - t_out_en - t_close) and the run's own vo (column 3): the
+    pin every dt, as (time, pin)."""
+    v_pre = value_at(rows, w["t_out_en"])
+    t, pin, out = t_a, value_at(rows, t_a), []
+    while t < t_b - 1e-15:
+        lvl = v_pre + sr_close * (t - w["t_out_en"] - t_close)
+        pin += switch_rate(sr_close, vov, lvl, pin, value_at(rows, t, 3)) * dt
+        t += dt
+        out.append((t, pin))
+    return out
+
+
+def fit_vov_close(rows, sr_close, t_close, t_full, w=WAKE):
+    """The switch's NMOS half's overdrive vov_close (at the ramp's current C sr_close): the value
+    whose taper of the pin into vo (taper, driven by the run's vo) comes nearest the run's pin in
+    least squares, from the pin at half its rise to 100 ns before the gates reach their rails
+    (t_full: the PMOS half closing). A log grid from 1 mV to 2 V, then golden section; refused
+    when the best is at the grid's end (no taper to read: the pin joins vo abruptly, or never)."""
+    e = 10e-9
+    v_pre, v_wake = value_at(rows, w["t_out_en"]), value_at(rows, w["t_code0"] - e)
+    t_a = first_crossing(rows, w["t_out_en"], w["t_code0"] - e, v_pre + 0.5 * (v_wake - v_pre), True)
+    t_b = w["t_out_en"] + t_full - 100e-9
+    if not t_b > t_a + 100e-9:
+        raise ModelError(f"wake: no window for the switch's taper ({t_a} to {t_b} s)")
+
+    def cost(vov):
+        return sum((pin - value_at(rows, t)) ** 2 for t, pin in taper(rows, sr_close, t_close, vov, t_a, t_b, w))
+    n = 40
+    grid = [1e-3 * 2000.0 ** (k / n) for k in range(n + 1)]
+    c = [cost(x) for x in grid]
+    k = c.index(min(c))
+    if k in (0, n):
+        raise ModelError(f"wake: the switch's taper fits best at the range's end (vov_close {grid[k]} V)")
+    a, b = math.log(grid[k - 1]), math.log(grid[k + 1])
+    r = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(25):
+        x1, x2 = b - r * (b - a), a + r * (b - a)
+        if cost(math.exp(x1)) < cost(math.exp(x2)):
+            b = x2
+        else:
+            a = x1
+    vov = math.exp((a + b) / 2.0)
+    npts = len(taper(rows, sr_close, t_close, vov, t_a, t_b, w))
+    return vov, {"vov_close_v": vov, "taper_fit_rms_mv": math.sqrt(cost(vov) / npts) * 1e3}
+
+
 # ---------------------------------------------------------------- the first stage's slew (windup)
 def merged_step(p, v_from, v_to, t_len=4e-6, dt=DT_SUB):
     """The model's buffer with the switch closed (model/isavo_model.sv, the same discrete
@@ -628,7 +689,10 @@ def fit_sr_int(p, v0, v1023, os_up, os_dn):
     value whose full-scale up and down overshoots (merged_step from V(0) to V(1023) and back) come
     nearest the transistors' os_up and os_dn (least squares over the two; a log grid from the lower
     slew rate to ten times the higher, then golden section). Where the transistors' overshoots are
-    within reach at more than one value, the highest (the least windup-bound first stage)."""
+    within reach at more than one value (they do not overshoot), the lowest: a first stage faster
+    than the output stage winds up and overshoots, so a buffer that does not overshoot slews at
+    its first stage's rate (class-AB: its output stage sources more than the first stage slews the
+    Miller capacitors), the slower measured slope."""
     lo, hi = min(p["sr_up"], p["sr_dn"]), 10.0 * max(p["sr_up"], p["sr_dn"])
 
     def cost(s):
@@ -638,7 +702,7 @@ def fit_sr_int(p, v0, v1023, os_up, os_dn):
     grid = [lo * (hi / lo) ** (k / n) for k in range(n + 1)]
     c = [cost(s) for s in grid]
     cmin = min(c)
-    k = max(i for i in range(n + 1) if c[i] <= cmin + 1e-12)
+    k = min(i for i in range(n + 1) if c[i] <= cmin + 1e-12)
     a, b = grid[max(k - 1, 0)], grid[min(k + 1, n)]
     r = (math.sqrt(5.0) - 1.0) / 2.0
     for _ in range(30):
