@@ -625,11 +625,17 @@ def fit_vov_close(rows, sr_close, t_close, t_full, w=WAKE):
     whose taper of the pin into vo (taper, driven by the run's vo) comes nearest the run's pin in
     least squares, from the pin at half its rise to 100 ns before the gates reach their rails
     (t_full: the PMOS half closing). A log grid from 1 mV to 2 V, then golden section; refused
+    when the drop across the switch (vo - pin) at half the rise is under a tenth of the rise, or
     when the best is at the grid's end (no taper to read: the pin joins vo abruptly, or never)."""
     e = 10e-9
     v_pre, v_wake = value_at(rows, w["t_out_en"]), value_at(rows, w["t_code0"] - e)
     t_a = first_crossing(rows, w["t_out_en"], w["t_code0"] - e, v_pre + 0.5 * (v_wake - v_pre), True)
     t_b = w["t_out_en"] + t_full - 100e-9
+    # the buffer's output is at its final while the switch carries the pin up: at half the rise
+    # the drop across the switch is about the other half; under a tenth there is no taper to read
+    drop = value_at(rows, t_a, 3) - value_at(rows, t_a)
+    if not drop > 0.1 * (v_wake - v_pre):
+        raise ModelError(f"wake: {drop * 1e3:.3f} mV across the switch at half the pin's rise: no taper to read")
     if not t_b > t_a + 100e-9:
         raise ModelError(f"wake: no window for the switch's taper ({t_a} to {t_b} s)")
 

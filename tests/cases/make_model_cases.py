@@ -235,6 +235,37 @@ def wake_rows(k=WK, ring=0.0, gate_moves=True, t_end=33e-6):
     return rows
 
 
+def follower_rate(vgt, vds, vov, rate):
+    """A square-law NMOS carrying C rate at overdrive vov, as dv/dt of its source into C: 0 below
+    threshold, rate (vgt/vov)^2 in saturation (vds >= vgt), rate ((vgt^2 - (vgt - vds)^2)/vov^2)
+    in triode."""
+    if vgt <= 0.0:
+        return 0.0
+    if vds >= vgt:
+        return rate * (vgt / vov) ** 2
+    return rate * (vgt * vgt - (vgt - vds) ** 2) / (vov * vov)
+
+
+def wake_taper_rows(vov=0.2, no_drop=False, k=WK):
+    """The known wake rows with the pin's rise after out_en replaced by a switch's NMOS half
+    tapering into vo: its gate a threshold plus vov above a line of k["sr_close"] from k["t_close"]
+    after out_en, vo at V1023 (column 3), the pin integrated in 0.05 ns steps; no bump. no_drop:
+    column 3 the pin itself (no drop across the switch to read)."""
+    rows = wake_rows(dict(k, bump_wake=0.0))
+    t_out, h = 2.8e-6, 0.05e-9
+    t, pin, out = t_out, 0.0, []
+    for r in rows:
+        if t_out <= r[0] < 13e-6:
+            while t < r[0] - 1e-15:
+                lvl = k["sr_close"] * (t - t_out - k["t_close"])
+                pin += follower_rate(lvl + vov - pin, V1023 - pin, vov, k["sr_close"]) * h
+                t += h
+            out.append([r[0], pin, r[2], pin if no_drop else V1023, r[4], r[5]])
+        else:
+            out.append(r)
+    return out
+
+
 # ---------------------------------------------------------------- transfers
 LSB = (1.5986 - 0.2) / 1023
 
@@ -305,6 +336,11 @@ def main():
     write("model_wake_gate_stuck.txt", "wake rows: the gates never leave their rails",
           wake_rows(gate_moves=False))
     write("model_wake_short.txt", "wake rows: the run ends at 30 us", wake_rows(t_end=30e-6))
+    write("model_wake_taper.txt", "wake rows: the pin's rise from a square-law follower of overdrive "
+          "0.2 V tapering into vo at V(1023) (its gate a line of 3 V/us from 80 ns after out_en)",
+          wake_taper_rows())
+    write("model_wake_taper_no_drop.txt", "wake rows: the same with vo (column 3) the pin itself: no "
+          "drop across the switch", wake_taper_rows(no_drop=True))
 
     ideal = transfer()
     write("model_codes_ideal.txt", "model codes: the ideal line 0.2 V + k LSB", code_rows(ideal))
