@@ -91,7 +91,9 @@ module isavo_model (
                       // full-scale up-step, V/s                                        [wake]
   real sr_dn;         // output stage's falling slew rate, the same on the down-step, V/s [wake]
   real sr_int;        // first stage's slew rate (Miller integrator's limit): the value whose
-                      // full-scale overshoots come nearest the transistors', V/s       [wake]
+                      // full-scale overshoots come nearest the transistors' (the lowest
+                      // where several do: a buffer that does not overshoot slews at its
+                      // first stage's rate), V/s                                        [wake]
   real sr_close;      // the pin's rise while the output switch closes (its NMOS half a
                       // follower of its ramping gate): its steepest tenth, V/s         [wake]
   real t_close;       // out_en to the start of that ramp (its line at the pin's start), s [wake]
@@ -136,7 +138,7 @@ module isavo_model (
     sr_int  = 6.5288e6;
     sr_close = 3.0297e6;
     t_close = 77.04e-9;
-    vov_close = 0.25;    // signoff sim model --corner tt on the tree of 4ac16c8 (class-AB buffer)
+    vov_close = 0.2446;  // the class-AB buffer: signoff sim model --corner tt, tree of 664f884
     t_full  = 1.0116e-6;
     dv_full = -1.4896e-3;
     t_bias  = 144.6e-9;

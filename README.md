@@ -444,7 +444,7 @@ dynamics the two-pole Miller loop with slew limits; the output switch's soft clo
   vlad/beta, driven by the measured vlad, to VOUT (both normalised by their steps; a simplex on log wn
   and log zeta); step_fit_err_pct, the fit's largest error in percent of the step; tau_settle_us,
   VOUT's error area over the step (ladder and loop together).
-- wake: the same blocks with the sequencer's counts (bias_en at 1 us, buf_en 1 us and out_en 2 us
+- wake: the same blocks with the sequencer's counts (bias_en at 1 us, buf_en 0.8 us and out_en 1.8 us
   later), code 1023 to 13 us, 0 to 19 us, then the settle bench's full-scale steps with the buffer
   awake (1023 at 19 us, 0 at 25 us), out_en low at 31 us; v(VOUT), the bias current, v(vo) and the
   output switch's gates written. t_bias_us: bias_en to the bias current into the buffer staying
@@ -465,8 +465,19 @@ dynamics the two-pole Miller loop with slew limits; the output switch's soft clo
   the Miller capacitor). While the output stage is at its limit the integrator runs on at sr_int
   less that limit (it winds up), and the step overshoots. It is the value at which a copy of the
   model's equations in extract.py (merged_step) gives the full-scale up and down overshoots nearest
-  the transistors' (least squares over the two; the highest such value where several reach them);
-  fit_overshoot_up_mv and fit_overshoot_dn_mv are that copy's.
+  the transistors' (least squares over the two; the lowest such value where several reach them: a
+  buffer that does not overshoot slews at its first stage's rate, as the class-AB buffer does, so
+  sr_int is then the slower measured slope); fit_overshoot_up_mv and fit_overshoot_dn_mv are that
+  copy's.
+- vov_close_v: the output switch's NMOS half's overdrive at the ramp's current (its saturation
+  voltage as a square-law follower, I = (k/2) Vgt^2 = C sr_close at Vgt = vov_close). As the pin
+  nears vo the half goes into triode and the pin's rate tapers, sr_close (2 Vgt - Vds) Vds /
+  vov_close^2 with Vgt = lvl + vov_close - pin, Vds = vo - pin (lvl: the ramp's line); the buffer
+  carries that current. It is the value at which these equations (extract.taper, driven by the
+  run's own vo and the ramp's line) give the pin nearest the run's (least squares, 1 ns steps,
+  from the pin at half its rise to 100 ns before t_full; a log grid from 1 mV to 2 V, then golden
+  section); taper_fit_rms_mv is that fit's rms difference. No figures when the drop vo - pin at
+  half the rise is under a tenth of the rise, or when the best value is at the grid's end.
 - inl_err_lsb: the largest |INL_model(k) - INL_tr(k)| over all codes in the transistors' endpoint
   LSB, each INL with its own endpoint fit; err_code: the first code where it is largest. inl_mv,
   inl_code, lsb_mv, dnl_max_lsb, dnl_min_lsb: the model's; inl_tr_mv, inl_tr_code, lsb_tr_mv: the
@@ -496,6 +507,15 @@ frequency is the tank's at the aligned voltage of the table's code.
   model_inl_code, model_dnl_max_lsb, model_dnl_min_lsb, model_lsb_mv: the model's own transfer.
   fhss_channels.csv in the run folder: channel, f_target_mhz, code, f_reached_mhz, err_khz.
 - No figures: as for model, and a transfer that does not rise from code 0 to 1023.
+
+**Model figures at tt on the class-AB buffer** (signoff sim model --corner tt --samples 0 on the
+tree of commit 664f884, 111 CPU-s): transistors / model, up-step settle 0.662 / 0.626 us, down-step
+0.668 / 0.626 us, overshoots 0 / 0; wake-up 1.255 / 1.302 us, its overshoot 6.12 / 4.01 mV;
+step_dt_settle_us 0.042, wake_dt_settle_us 0.047, wake_d_overshoot_mv 2.11, inl_err_lsb 0.000125
+(code 533). Parameters that differ from the class-A table below: fn 4.923 MHz, zeta 1.320; sr_up
+4.92, sr_dn 5.11, sr_int 4.92 V/us; sr_close 1.715 V/us from 72.9 ns after out_en, vov_close 0.245 V
+(fit within 3.0 mV rms), t_full 1.731 us, dv_full -1.23 mV; vos 45.9 uV. fhss on the same tree:
+freq_err_khz 5.63 at tt, 5.74 at ss_cold (model_inl_mv 0.172 and 0.153). The corner table below is the class-A buffer's.
 
 **Model figures at every corner** (signoff sim model at each corner, --samples 0, tree of commit
 e7b15d2, scratch runs; CI runs the model bench at tt only, its figures are in Results; each pair is

@@ -1076,6 +1076,35 @@ limited by the switch's conductance read at 95% of the rise, Python run of the e
 corner's wake run, scratch) brought the hot corners to 5.6 and 4.1 mV but took ss_cold from 3.3 to
 6.6 mV and fs_cold from 1.4 to 2.2 mV, so it was not taken; the rows stay at tt, where it holds.
 
+**Design failure: the model on the class-AB buffer (design review MR12).** Re-fitted unchanged to
+the class-AB buffer (the slower soft ramp, MLP L 14 and MLN L 7; the counts 8, 18, 44), the model
+bench at tt missed two rows (signoff sim model --corner tt --samples 0, tree of 4ac16c8; 121.6
+CPU-s): model_step_settle 0.112 us (transistors' up/down settle 0.662/0.668 us, model 0.550/0.587
+us) and model_wake_overshoot 10.57 mV (transistors 6.1 mV, model 16.7 mV); model_inl (0.000125
+LSB), model_step_overshoot (0) and model_wake_settle (0.0285 us) were met. Causes, from the wake
+run: (1) the transistors' full-scale steps slew at 4.9-5.1 V/us and leave the slew about 0.4 V
+from the final, about sr times the loop's dominant time constant (tau_d 85 ns), and their tail's
+time constant (about 73 ns) is the model's (70 ns). With no overshoot to fit, fit_sr_int took the
+highest first-stage slew that gave none (5.53 V/us, above the output stage's 4.92): the model's
+first stage wound up, so the model slewed on to about 0.1 V from the final and settled early. A
+buffer that does not overshoot slews at its first stage's rate (the class-AB output stage sources
+more than the first stage slews the Miller capacitors), so sr_int now takes the lowest value that
+meets the overshoots: the slower measured slope, 4.92 V/us. (2) The model joined the pin to vo
+abruptly when the ramp reached vo, so the buffer, which carried vo = u - sr_close tau_2 while
+loaded, released the whole load step at once. In the wake run the NMOS half's current starts to
+fall with about 0.35 V across the switch and tapers over about 0.2 us (its drop 420 mV at 0.76 us
+after out_en, 7 mV at 1.08 us). The switch is now a square-law follower of its ramp, its overdrive
+at the ramp's current vov_close fitted on the run's pin (0.245 V, within 3.0 mV rms), into triode
+as the pin nears vo (the model's header has the equations); it is joined to vo at t_full. After
+(signoff sim model --corner tt --samples 0, tree of 664f884; 111.3 CPU-s): model_step_settle 0.042
+us (model 0.626/0.626 us), model_wake_overshoot 2.11 mV (model 4.01 mV), model_wake_settle 0.047
+us (transistors 1.255, model 1.302 us), model_step_overshoot 0, model_inl 0.000125 LSB, all met;
+fhss (same tree) freq_err_khz 5.63 at tt (39.8 CPU-s) and 5.74 at ss_cold (41.1 CPU-s), inl_model
+0.172 and 0.153 mV, both rows met. The rows' limits are unchanged. The model's down-step now slews
+at 4.92 V/us where the transistors' steepest is 5.11 (the model's first stage has one slew rate),
+inside the row. The model's built-in defaults other than vov_close are still the class-A buffer's
+(commit 4038fc3); ctrl_bench runs on them.
+
 **The misuse case follows the circuit.** A switch closed onto a buffer not enabled or not yet
 biased no longer latches the pin at 0 V: vo is held at 0 V by the buffer's power-down devices and
 the pin goes with it, and the buffer then wakes into the load with its slew and windup, as the
