@@ -1103,7 +1103,7 @@ fhss (same tree) freq_err_khz 5.63 at tt (39.8 CPU-s) and 5.74 at ss_cold (41.1 
 0.172 and 0.153 mV, both rows met. The rows' limits are unchanged. The model's down-step now slews
 at 4.92 V/us where the transistors' steepest is 5.11 (the model's first stage has one slew rate),
 inside the row. The model's built-in defaults other than vov_close are still the class-A buffer's
-(commit 4038fc3); ctrl_bench runs on them.
+(commit 4038fc3); ctrl_bench runs on them (failures 0, ready_rises 7; tests/run-ctrl 18 passed, on 99b8a65).
 
 **The misuse case follows the circuit.** A switch closed onto a buffer not enabled or not yet
 biased no longer latches the pin at 0 V: vo is held at 0 V by the buffer's power-down devices and
