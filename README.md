@@ -6,21 +6,23 @@ within 1.5 mV untrimmed (endpoint fit), power-down with the pin held low, and a 
 sequence with a READY flag. The analog supply is 3.0-3.6 V on g5v0d10v5 devices, the logic runs
 at 1.62-1.98 V from a 10 MHz clock, and the two ladder references are 0.8 V and 0.1 V.
 
-Milestone three, then the issue on CI and supply safety (this state): the whole macro at
+This state (the issue on the buffer rebuilt class-AB, its noise, the model's dynamics and the
+buffer drawn, after milestone three and the issue on CI and supply safety): the whole macro at
 transistor level (six xschem leaf cells wired by a hand-written SPICE level, control logic in
-SystemVerilog through d_cosim on a Verilator build) meets every built row at the five corners; the
-ladder and its 44 switches and the buffer are drawn in Magic Tcl (common-centroid MSB units and
-input pair, interdigitated mirrors, dummies), DRC- and LVS-clean, and every bench simulates the
-extracted ladder and buffer with the other leaves as schematics. A real-number SystemVerilog model
-(model/isavo_model.sv) takes its physical parameters from block runs at each corner and agrees with
-the extracted transistors' INL, full-scale steps and wake-up; the sequencer has its self-checking bench
-around the model, an Icarus reset test and the stock OpenROAD flow; the datasheet is
-doc/datasheet.md. A supply monitor (isavo_mon) puts the macro in power-down when VDDL is lost while
-awake and holds the sequencer cleared until VDDA is in range and VDDL is back (design review MR9,
-MR13); the output switch's gates reach their rails before READY under mismatch (MR10); CI installs
-what it needs and prints its CPU time (MR7, MR8). Open for the next issue: the buffer rebuilt
-class-AB, its noise, the buffer drawn (signoff/pending). Later work is the
-layout of the other blocks and the sequencer.
+SystemVerilog through d_cosim on a Verilator build) meets every built row at the five corners. The
+buffer has a class-AB output stage, so neither a full-scale step nor the wake-up overshoots by more
+than 10 mV (design review MR11), and its output noise is simulated against the oscillator (the
+DAC's phase-noise contribution at 450 kHz under -110 dBc/Hz). The ladder with its 44 switches and
+the buffer are drawn in Magic Tcl (common-centroid MSB units and input pair, interdigitated mirrors,
+dummies), DRC- and LVS-clean, and every bench simulates the extracted ladder and buffer with the
+other leaves as schematics. A real-number SystemVerilog model (model/isavo_model.sv) takes its
+physical parameters from block runs at each corner and agrees with the extracted transistors' INL,
+full-scale steps and wake-up (MR12); the sequencer has its self-checking bench around the model, an
+Icarus reset test and the stock OpenROAD flow; the datasheet is doc/datasheet.md. A supply monitor
+(isavo_mon) puts the macro in power-down when VDDL is lost while awake and holds the sequencer
+cleared until VDDA is in range and VDDL is back (MR9, MR13); CI installs what it needs and prints
+its CPU time (MR7, MR8). Open (signoff/pending): the supply monitor's thresholds against the
+shifters and the buffer, the layout of the other leaves and the macro's assembly.
 
 ## Block diagram
 
