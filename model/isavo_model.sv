@@ -110,7 +110,7 @@ module isavo_model (
 
   task automatic set_defaults;
     // The design's tt figures: signoff sim signoff/isavo.toml model --corner tt on the tree of
-    // commit 4038fc3 (isavo_params.txt in its run folder, rounded).
+    // commit 664f884, the class-AB buffer (isavo_params.txt in its run folder, rounded).
     // every unit pair (res_high_po W 1.41 L 415 as two extracted 207.5 um segments) is equal
     for (int k = 0; k < 15; k++) r_leg[k] = 192072.6;
     for (int j = 0; j < 6; j++)  r_bit[j] = 192072.6;
@@ -121,28 +121,28 @@ module isavo_model (
     ron_l   = 53.926;
     r_ref_h = 10.0;      // the bench's series resistors, not extracted
     r_ref_l = 10.0;
-    tau_lad = 39.36e-9;
+    tau_lad = 39.49e-9;
     beta    = 0.5;       // 0.50000000000006: Rf = Rg
-    vos     = 90.834e-6;
-    lg_g0   = 7.8884e-7;
-    lg_g1   = 5.1624e-7;
-    lg_gk   = 4.7397e-7;
-    lg_vk   = 0.12896;
-    lg_vlo  = 0.19982;
-    lg_vhi  = 1.59981;
-    vo_ref  = 0.89982;
-    wn      = 42.407e6;  // 6.749 MHz
-    zeta    = 1.2139;
-    sr_up   = 5.2308e6;
-    sr_dn   = 9.2868e6;
-    sr_int  = 6.5288e6;
-    sr_close = 3.0297e6;
-    t_close = 77.04e-9;
-    vov_close = 0.2446;  // the class-AB buffer: signoff sim model --corner tt, tree of 664f884
-    t_full  = 1.0116e-6;
-    dv_full = -1.4896e-3;
+    vos     = 45.939e-6;
+    lg_g0   = 1.49136e-6;
+    lg_g1   = 4.2545e-7;
+    lg_gk   = 4.1285e-7;
+    lg_vk   = 0.12202;
+    lg_vlo  = 0.19991;
+    lg_vhi  = 1.59991;
+    vo_ref  = 0.89991;
+    wn      = 30.934e6;  // 4.923 MHz
+    zeta    = 1.3196;
+    sr_up   = 4.9165e6;
+    sr_dn   = 5.1094e6;
+    sr_int  = 4.9165e6;
+    sr_close = 1.7152e6;
+    t_close = 72.90e-9;
+    vov_close = 0.2446;
+    t_full  = 1.7315e-6;
+    dv_full = -1.2254e-3;
     t_bias  = 144.6e-9;
-    tau_pd  = 28.86e-9;
+    tau_pd  = 28.87e-9;
     // the supply monitor at tt: lok falls at VDDL 0.85 V (it rises again at 0.96 V; the model
     // keeps one threshold), VDDA good trips at 2.29 V with VDDL at 1.8 V (a scratch deck of
     // isavo_mon alone, commit eac22d7), pok_l held 1.71 us after VDDL is back at 1.6 V (supply_order
