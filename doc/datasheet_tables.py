@@ -24,7 +24,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from results_table import ROOT, load_rows, limit_text, holds, netlist_text  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "fs_hot"]
-CONFIGS = ["signoff/isavo.toml", "signoff/isavo_ladder.toml"]
+CONFIGS = ["signoff/isavo.toml", "signoff/isavo_ladder.toml", "signoff/isavo_buf.toml"]
 DATASHEET = os.path.join(ROOT, "doc", "datasheet.md")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUM + r")\s*$")
@@ -37,6 +37,7 @@ STATIC = [
     ("DNL, least", "inl", "", "dnl_min_lsb", "LSB", ["dnl_min"]),
     ("endpoint LSB", "inl", "", "lsb_mv", "mV", []),
     ("INL at vlad, ladder alone", "ladder", "", "inl_mv", "mV", ["ladder_inl"]),
+    ("buffer alone, vo against its endpoint line, vin 0.1-0.8 V", "buf", "", "inl_mv", "mV", ["buf_inl"]),
     ("mid-scale shift, VDDA 3.0 to 3.6 V", "supply", "", "midscale_shift_mv", "mV", ["midscale_shift"]),
 ]
 DYNAMIC = [
@@ -66,6 +67,9 @@ LOOP = [
     ("gain margin, 50 pF (least)", "stability", "cload=50p", "gm_db", "dB", []),
     ("loop gain at 0.1 Hz, 20 pF (least of the three codes)", "stability", "cload=20p",
      (["t0_db_c0", "t0_db_c512", "t0_db_c1023"], min), "dB", []),
+    ("output noise at 450 kHz, code 0", "noise", "", "vn450k_nv_c0", "nV/rtHz", []),
+    ("output noise, 1 kHz-1 MHz, code 0", "noise", "", "vn_int_uv_c0", "uV rms", []),
+    ("DAC phase noise at 450 kHz (L_dac, worst of codes 0, 512, 1023)", "noise", "", "ldac_dbc", "dBc/Hz", ["noise_ldac"]),
 ]
 SUPPLY = [
     ("VDDA current, enabled, code 512", "supply", "", "iactive_ua", "uA", ["i_active", "i_active_corners"]),
@@ -189,11 +193,12 @@ def state_text(rows, names, values_of):
 
 
 def short_netlist(runs, bench):
-    """'extracted ladder' (the other leaves schematic) or 'schematics', from the run's cells file."""
+    """'extracted ladder', 'extracted ladder and buffer' (the other leaves schematic) or
+    'schematics', from the run's cells file."""
     if bench not in runs.spec_dir:
         return "-"
     text = netlist_text("", bench, set(), runs.spec_dir[bench])
-    return "extracted ladder" if text.startswith("extracted") else text
+    return text.split(",")[0] if text.startswith("extracted") else text
 
 
 def corner_table(runs, rows, lines):
@@ -251,8 +256,11 @@ def bench_figures(runs, benches, what):
 
 
 def layout_block(runs):
-    for rep in runs.reports:
-        if rep.get("name") != "isavo_ladder":
+    out = []
+    for cell, what in (("isavo_ladder", "ladder"), ("isavo_buf", "buffer")):
+        rep = next((r for r in runs.reports if r.get("name") == cell), None)
+        if rep is None:
+            out += [f"- the {what}'s configuration ({cell} report.json): not run.", ""]
             continue
         figs = rep.get("figures", {})
         checks = rep.get("checks", {})
@@ -262,12 +270,12 @@ def layout_block(runs):
             if not c:
                 return "not run"
             return c["status"] + ": " + "; ".join(i["text"] for i in c.get("items", []))
-        return ["| figure | value |", "|---|---|",
-                f"| isavo_ladder.area_um2 | {format(figs['isavo_ladder.area_um2'], ',.0f') if 'isavo_ladder.area_um2' in figs else 'not run'} um2 |",
-                f"| isavo_ladder.wiring_fF (capacitance extracted) | {number(figs['isavo_ladder.wiring_fF']) if 'isavo_ladder.wiring_fF' in figs else 'not run'} fF |",
+        out += ["| figure | value |", "|---|---|",
+                f"| {cell}.area_um2 | {format(figs[cell + '.area_um2'], ',.0f') if cell + '.area_um2' in figs else 'not run'} um2 |",
+                f"| {cell}.wiring_fF (capacitance extracted) | {number(figs[cell + '.wiring_fF']) if cell + '.wiring_fF' in figs else 'not run'} fF |",
                 f"| DRC | {item('drc')} |", f"| LVS | {item('lvs')} |",
-                f"| verdict of the ladder's configuration | {rep.get('verdict', 'not run')} |"]
-    return ["- the ladder's configuration (isavo_ladder report.json): not run."]
+                f"| verdict of the {what}'s configuration | {rep.get('verdict', 'not run')} |", ""]
+    return out[:-1]
 
 
 def replace_block(text, name, lines, label):
@@ -289,7 +297,7 @@ def main():
     if not args:
         sys.exit("usage: datasheet_tables.py [--datasheet FILE] RUN_LABEL [FOLDER ...]")
     label = args[0]
-    folders = args[1:] or [os.path.join(ROOT, "build", "signoff", n) for n in ("isavo", "isavo_ladder")]
+    folders = args[1:] or [os.path.join(ROOT, "build", "signoff", n) for n in ("isavo", "isavo_ladder", "isavo_buf")]
     rows = {}
     for config in CONFIGS:
         for row in load_rows(config)[1]:

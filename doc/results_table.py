@@ -71,10 +71,13 @@ def netlist_text(name, bench, labels, spec_dir=None):
         text = f.read()
     if ".subckt" not in text:
         return "no SPICE cells (logic)"
-    if "layout" in labels:
-        return "extracted ladder, other leaves schematic"
-    if ".subckt isavo_ladder " in text and "Cw" in text.split(".subckt isavo_ladder ", 1)[1].split(".ends", 1)[0]:
-        return "extracted ladder, other leaves schematic"
+    drawn = [b for b, cell in (("ladder", "isavo_ladder"), ("buffer", "isavo_buf"))
+             if f".subckt {cell} " in text
+             and "Cw" in text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]]
+    if "layout" in labels and not drawn:
+        drawn = ["buffer" if name == "isavo_buf" else "ladder"]
+    if drawn:
+        return "extracted " + " and ".join(drawn) + ", other leaves schematic"
     return "schematics"
 
 
@@ -86,7 +89,7 @@ def main():
     if len(sys.argv) < 2:
         sys.exit("usage: results_table.py RUN_LABEL [CONFIG ...]")
     label = sys.argv[1]
-    configs = sys.argv[2:] or ["signoff/isavo.toml", "signoff/isavo_ladder.toml"]
+    configs = sys.argv[2:] or ["signoff/isavo.toml", "signoff/isavo_ladder.toml", "signoff/isavo_buf.toml"]
     print(f"| row | figure | limit | at tt | worst (where) | netlist | state |")
     print("|---|---|---|---|---|---|---|")
     for config in configs:
