@@ -334,10 +334,21 @@ layout): one row of 52 unit slots, the 15 MSB legs in common centroid in the mid
 beside them, a dummy unit tied to VSS at each end, the switches in one row above, VREFH and VREFL
 on metal4 buses (ladder placement map: isavo_ladder placement). The drawn cell's bounding box is
 201.24 x 280.61 um (the GDS of make layout, read with KLayout), the area that the ladder's sign-off
-records in the table below. The bias, the shifters, the buffer, the output switch and the logic are
-not drawn yet (later work in the specification); their figures here come from schematics.
+records in the table below. Each reference bus has a pin at both ends, fed together by the level
+above; with the buses' and tracks' resistance measured on the GDS and added to the extraction the
+INL at tt is 0.1795 mV against 0.1719 mV capacitance-only (make ladder-wires on 4c51d9b, outside CI;
+fed from one end it was 0.1971 mV).
+
+The buffer is drawn the same way (layout/isavo_buf.tcl): six rows of devices, each in its own guard
+ring, the divider's four units in one array A B B A with dummies, the input pair in common
+centroid, the mirror and cascode pairs interdigitated, the sinks mirrored about their row's centre,
+the two Miller capacitors side by side; its area is in the table below. The bias, the shifters, the
+output switch, the supply monitor and the logic are not drawn yet; their figures here come from
+schematics.
 
 ![isavo_ladder layout](isavo_ladder_layout.png)
+
+![isavo_buf layout](isavo_buf_layout.png)
 
 Plot: make layout-doc (also run by make plots), from a fresh drawing by make layout.
 
@@ -499,21 +510,19 @@ with an empty HOME, SIGNOFF PASS for both configurations, isavo and isavo_ladder
 benches' figures are those of 52f5c8c (the later commits changed the stability bench's Newton
 start, with the same loop data bit for bit, and documents).
 
-- On the extracted ladder with the other leaves as schematics: INL, DNL, the mismatch run, settling,
+- On the extracted ladder and buffer with the other leaves as schematics: the output noise and the
+  DAC's phase-noise contribution, INL, DNL, the mismatch run, settling,
   wake-up, READY's margin, loop stability, currents, the mid-scale shift, the whole-macro system
   checks, the VDDL-off checks, the VDDL-loss and supply-order checks; the ladder's own INL at vlad; the model's parameters (its block
   runs take the extracted ladder) and the transistors' INL that the model is compared with.
-- On schematics alone: the bias start-up (the startup bench has no ladder). The buffer, bias,
-  shifters, output switch and logic are not drawn, so no figure includes their wiring.
+- On schematics alone: the bias start-up (the startup bench has no ladder). The bias, shifters,
+  output switch, supply monitor and logic are not drawn, so no figure includes their wiring.
 - On the model: the FHSS residual error and the model's own INL at each corner (fhss bench), and
   its agreement with the transistors at tt (row model_inl).
 - The logic: the self-checking bench around the model (Verilator), the reset test (Icarus) and the
   routed sequencer (the stock OpenROAD flow), each run once.
-- Open items: none of the specification's rows. The active current over the 300 uA goal at ff_hot
-  (383.9 uA) is a stretch row, reported only: the specification judges it at tt. Open for the next
-  issue: the full-scale up-step overshoot (review MR11), the
-  wire resistance of the ladder's buses (MR14) and the buffer's noise. The buffer and the sequencer
-  are not drawn yet (later work in the specification). The list is signoff/pending.
+- Open items: none of the specification's rows; the list is signoff/pending. The sequencer is not
+  drawn into the macro yet (later work in the specification).
 - Design findings and their state are in the review record (ISAVO design review record); design
   failures with their causes and fixes in the design notes (ISAVO design notes).
 
