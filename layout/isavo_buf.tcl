@@ -30,10 +30,10 @@ set row0 [list \
   {resarr RZ 21.625 2 {{Rz1 nz1 nn} {Rz2 nz2 np}}} $rgap \
   {mos Mdn n 50 1 10 vo nn VSS VSS}]
 # Row 1: the first stage's sinks and the bias sinks on vbn, W 3 L 4 units: Ms1 (A) and Ms2
-# (B), 11 units each, mirrored about the row's centre, where Mnb and Mnb2 sit (a ratio of 1
+# (B), 11 units each, mirrored about the row's centre, where Mnb (two units) and Mnb2 sit (a ratio of 1
 # to the sinks' units, their gradient error cancels about the centre).
 set row1 [list [nd 3 4]]
-foreach u {A B A B A B A B A B A n m B A B A B A B A B A B} {
+foreach u {A B A B A B A B A B A n m n B A B A B A B A B A B} {
   lappend row1 [dict get [list A [nmos Ms1 3 4 f1 vbn VSS] B [nmos Ms2 3 4 f2 vbn VSS] \
     n [nmos Mnb 3 4 vbn vbn VSS] m [nmos Mnb2 3 4 vabp vbn VSS]] $u]
 }
@@ -49,10 +49,10 @@ lappend row2 [nd 10 2] [nmos Mabn 11 2 np vabn nn] [nmos Mbn1 4 2 vabn vabn xn] 
   [nmos Mo2 2 0.5 vo enb VSS] [nmos Mo3 1 0.5 vbn enb VSS] [nmos Mo4 1 0.5 vcn enb VSS] \
   [nmos Mo5 1 0.5 vabn enb VSS]
 # Row 3: the bias mirror on ib, W 2 L 1 units: reference Mpd (P, 4), tail (T, 11), the
-# three bias outputs (1, 2, 3) spread through the tail; then Mbp2, the power-down switches,
+# three bias outputs (1: two units, 2, 3) spread through the tail; then Mbp2, the power-down switches,
 # and in wells of their own Mbp1 (body xp) and Mabp (body np).
 set row3 [list [pd 2 1]]
-foreach u {T P T T 1 T P T T 2 T P T 3 T T P T} {
+foreach u {1 T P T T 1 T P T T 2 T P T 3 T T P T} {
   lappend row3 [dict get [list T [pmos Mtail 2 1 ns ib VDDA] P [pmos Mpd 2 1 ib ib VDDA] \
     1 [pmos Mpb1 2 1 vbn ib VDDA] 2 [pmos Mpb2 2 1 vcn ib VDDA] \
     3 [pmos Mpb3 2 1 vabn ib VDDA]] $u]

@@ -69,7 +69,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -530 -700 0 0 {name=Mpb1
 W=2
 L=1
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -81,7 +81,8 @@ N -550 -700 -570 -700 {lab=ib}
 C {lab_pin.sym} -570 -700 0 0 {name=l15 sig_type=std_logic lab=ib}
 N -510 -700 -490 -700 {lab=VDDA}
 C {lab_pin.sym} -490 -700 2 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {1 unit to vbn} -620 -645 0 0 0.2 0.2 {}
+T {2 units to vbn: charges the sinks'} -620 -645 0 0 0.2 0.2 {}
+T {gates in time at wake-up} -620 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -340 -700 0 0 {name=Mpb2
 W=2
 L=1
@@ -283,7 +284,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -530 -180 0 0 {name=Mnb
 W=3
 L=4
 nf=1
-mult=1
+mult=2
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -295,7 +296,8 @@ N -550 -180 -570 -180 {lab=vbn}
 C {lab_pin.sym} -570 -180 0 0 {name=l66 sig_type=std_logic lab=vbn}
 N -510 -180 -490 -180 {lab=VSS}
 C {lab_pin.sym} -490 -180 2 0 {name=l67 sig_type=std_logic lab=VSS}
-T {sink diode} -620 -125 0 0 0.2 0.2 {}
+T {sink diode, 2 units as Mpb1:} -620 -125 0 0 0.2 0.2 {}
+T {each sink unit 1 : 1} -620 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 -180 0 0 {name=Mcb
 W=0.7
 L=4
