@@ -1119,3 +1119,18 @@ sub-steps (4038fc3: model 85.9, fhss 36.5 CPU-s), and to 10.5 s with the ten lin
 as one matrix where no limit is near (the same 1024 values to the last digit). CI runs model once
 (tt) and fhss ten times (five corners, and the ladder_unit fault at five): about 1.1 + 10 x 1.6 =
 17 CPU-s more, a third of a CPU-minute.
+
+### The buffer's start-up after the resize
+
+**Design failure: the buffer not awake when the switch closes, at ss_cold.** With the sinks at
+L 4 their gates (22 units of W 3 L 4, with Mnb and Mnb2) carry twice the charge, and one 1.25 uA
+unit of Mpb1 (0.75 uA at ss_cold) charged vbn from 0 to 1 V over about 0.8 us after buf_en; the
+folded cascode did not work until then, both output devices conducted with vo near 0.03 V, and
+when the switch closed 1.0 us after buf_en vo and the pin rose together: the wake-up overshot by
+23.4 mV at ss_cold (row wakeup_overshoot, limit 10 mV; CI dry run on a clean clone of 4ac16c8, and
+make plots' wakeup run; a rerun of its deck with the buffer's nodes saved showed vbn 0.2 V at
+0.15 us after buf_en and 0.97 V at 0.75 us). The same run's mismatch sample 2 at ss_cold read
+ready_margin_us 0.0916 (row ready_margin_mismatch, limit 0.1 us). Fix: the mirror's reference
+two units (Mpb1 and Mnb mult 2, each sink unit still 1 : 1 with a reference unit), doubling the
+current that charges vbn at 1.25 uA more at tt. After: wakeup overshoot_mv 5.57 at ss_cold and
+6.27 at tt, ready_margin_us 1.032 and 1.347 (signoff sim wakeup after the change).
