@@ -64,107 +64,96 @@ shifters and the buffer, the layout of the other leaves and the macro's assembly
 
 ## Results
 
-Figures from `signoff run` in CI: `bash .ci/run` on a clean clone of commit 52f5c8c, with an empty
-HOME and matplotlib uninstalled first (.ci/run installed it): SIGNOFF PASS for isavo and for
-isavo_ladder, every planted fault caught (powerdown_device, ladder_unit, sequencer_order and
-monitor_gate in isavo; msb_contact in isavo_ladder), the tests of the figure scripts passed (meas
-58, ctrl 18, model 41, doc 13), 970 s of wall time on 8 cores and 117.1 CPU-minutes (user + system
-of .ci/run and all its children, as .ci/run prints it). The table is printed by
-`python3 doc/results_table.py "CI run of 52f5c8c"` from that run's values; the netlist column says
-what each bench simulated: the drawn ladder extracted (capacitance only) with the other leaves as
-schematics, schematics alone (the startup bench has no ladder), or no SPICE cells (the logic's
-benches and flow).
+Figures from `signoff run` in CI: `bash .ci/run` on a clean clone of commit d06334f, with an empty
+HOME and matplotlib uninstalled first (.ci/run installed it): SIGNOFF PASS for isavo, isavo_ladder
+and isavo_buf, every planted fault caught (powerdown_device, ladder_unit, sequencer_order and
+monitor_gate in isavo; msb_contact in isavo_ladder; miller_via in isavo_buf), the tests of the
+figure scripts passed (meas 74, ctrl 18, model 60, doc 13), 1171 s of wall time on 8 cores and
+141.3 CPU-minutes (user + system of .ci/run and all its children, as .ci/run prints it). The table
+is printed by `python3 doc/results_table.py "CI run of d06334f"` from that run's values; the
+netlist column says what each bench simulated (the drawn ladder and buffer extracted, capacitance
+only, the other leaves as schematics; or no SPICE cells for the logic's benches and flow).
 
 | row | figure | limit | at tt | worst (where) | netlist | state |
 |---|---|---|---|---|---|---|
-| inl | inl.inl_mv | <= 1.5 mV | 0.1719 mV | 0.1867 mV (ff_hot) | extracted ladder, other leaves schematic | met |
-| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.2509, sigma 0.0532 over 30 samples mV | 0.375 mV (tt sample 19) | extracted ladder, other leaves schematic | met |
-| wakeup | wakeup.t_wake_us | <= 5 us | 3.309 us | 3.541 us (fs_cold) | extracted ladder, other leaves schematic | met |
-| settling | settle.t_settle_us | <= 2 us | 0.5708 us | 0.8697 us (ss_cold) | extracted ladder, other leaves schematic | met |
-| phase_margin | stability.pm_deg | >= 55 deg (cload 5p, 20p, 50p) | 85.41, 77.26, 63.96 deg | 62.16 deg (ff_hot cload=50p) | extracted ladder, other leaves schematic | met |
-| i_active | supply.iactive_ua | <= 300 uA at tt | 203.3 uA | 203.3 uA (tt) | extracted ladder, other leaves schematic | met |
-| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.1164 uA (ff_hot) | extracted ladder, other leaves schematic | met |
-| system | system.misses | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
-| bias_startup | startup.t_start_us | <= 2 us | 0.1383 us | 0.2617 us (ff_hot) | schematics | met |
-| model_inl | model.inl_err_lsb | <= 0.3 LSB at tt | 0.0001245 LSB | 0.0001245 LSB (tt) | extracted ladder, other leaves schematic | met |
-| fhss_error | fhss.freq_err_khz | <= 25 kHz (stretch) | 5.625 kHz | 5.815 kHz (fs_hot) | extracted ladder, other leaves schematic | met, printed only |
+| inl | inl.inl_mv | <= 1.5 mV | 0.1718 mV | 0.1838 mV (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| inl_mismatch | inl.inl_mv | <= 1.5 mV, each of 30 samples at tt | mean 0.2499, sigma 0.0548 over 30 samples mV | 0.3759 mV (tt sample 19) | extracted ladder and buffer, other leaves schematic | met |
+| wakeup | wakeup.t_wake_us | <= 5 us | 3.354 us | 3.669 us (ss_cold) | extracted ladder and buffer, other leaves schematic | met |
+| settling | settle.t_settle_us | <= 2 us | 0.6708 us | 1.095 us (ss_cold) | extracted ladder and buffer, other leaves schematic | met |
+| phase_margin | stability.pm_deg | >= 55 deg (cload 5p, 20p, 50p) | 85.22, 80.73, 71.99 deg | 70.85 deg (ff_hot cload=50p) | extracted ladder and buffer, other leaves schematic | met |
+| i_active | supply.iactive_ua | <= 300 uA at tt | 170.4 uA | 170.4 uA (tt) | extracted ladder and buffer, other leaves schematic | met |
+| i_powerdown | supply.ipd_ua | <= 1 uA at ff_hot | - uA | 0.1165 uA (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| system | system.misses | <= 0 | 0 | 0 (tt) | extracted ladder and buffer, other leaves schematic | met |
+| bias_startup | startup.t_start_us | <= 2 us | 0.1378 us | 0.2677 us (ff_hot) | extracted buffer, other leaves schematic | met |
+| model_inl | model.inl_err_lsb | <= 0.3 LSB at tt | 0.0001249 LSB | 0.0001249 LSB (tt) | extracted ladder and buffer, other leaves schematic | met |
+| fhss_error | fhss.freq_err_khz | <= 25 kHz (stretch) | 5.625 kHz | 5.821 kHz (fs_hot) | extracted ladder and buffer, other leaves schematic | met, printed only |
 | ctrl_bench | ctrl_bench.failures | <= 0 at tt | 0 | 0 (tt) | no SPICE cells (logic) | met |
 | ctrl_reset | ctrl_reset.unknown_outputs | <= 0 at tt | 0 | 0 (tt) | no SPICE cells (logic) | met |
 | ctrl_route | ctrl_flow.route_violations | <= 0 at tt | 0 | 0 (tt) | no SPICE cells (logic) | met |
-| ctrl_setup_slow | ctrl_flow.setup_slack_slow_ns | >= 0 ns at tt | 76.36 ns | 76.36 ns (tt) | no SPICE cells (logic) | met |
-| ctrl_hold_slow | ctrl_flow.hold_slack_slow_ns | >= 0 ns at tt | 0.6488 ns | 0.6488 ns (tt) | no SPICE cells (logic) | met |
-| ctrl_setup_fast | ctrl_flow.setup_slack_fast_ns | >= 0 ns at tt | 78.64 ns | 78.64 ns (tt) | no SPICE cells (logic) | met |
-| ctrl_hold_fast | ctrl_flow.hold_slack_fast_ns | >= 0 ns at tt | 0.107 ns | 0.107 ns (tt) | no SPICE cells (logic) | met |
-| system_tt | system.misses | <= 0 at tt | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
-| ready_margin | wakeup.ready_margin_us | >= 0.1 us | 0.9917 us | 0.7596 us (fs_cold) | extracted ladder, other leaves schematic | met |
-| ready_margin_mismatch | wakeup.ready_margin_us | >= 0.1 us, each of 10 samples at ss_cold | mean 0.8553, sigma 0.067 over 10 samples us | 0.7416 us (ss_cold sample 5) | extracted ladder, other leaves schematic | met |
-| gates_before_ready | wakeup.gate_margin_us | >= 0.2 us | 0.9917 us | 0.7596 us (fs_cold) | extracted ladder, other leaves schematic | met |
-| gates_before_ready_mismatch | wakeup.gate_margin_us | >= 0.2 us, each of 10 samples at ss_cold | mean 1.008, sigma 0.0619 over 10 samples us | 0.9131 us (ss_cold sample 5) | extracted ladder, other leaves schematic | met |
-| step_at_ready | wakeup.t_step_ready_us | <= 2 us | 0.6685 us | 0.9684 us (ss_cold) | extracted ladder, other leaves schematic | met |
-| pm_open | stability.pm_open_deg | >= 55 deg | 88.75 deg | 87.49 deg (ff_hot) | extracted ladder, other leaves schematic | met |
-| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA | 8.131e-05 uA | 0.01573 uA (ff_hot) | extracted ladder, other leaves schematic | met |
-| vddl_loss_vout | vddl_loss.vout_mv | <= 10 mV | 3.802e-06 mV | 2.171e-05 mV (fs_hot) | extracted ladder, other leaves schematic | met |
-| vddl_loss_ivdda | vddl_loss.ivdda_ua | <= 1 uA | 0.01087 uA | 0.07412 uA (ff_hot) | extracted ladder, other leaves schematic | met |
-| vddl_loss_ipeak | vddl_loss.ipeak_ua | <= 1000 uA (stretch) | 740.4 uA | 941.2 uA (fs_cold) | extracted ladder, other leaves schematic | met, printed only |
-| order_ready_early | supply_order.ready_early | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
-| order_misses | supply_order.order_misses | <= 0 | 0 | 0 (tt) | extracted ladder, other leaves schematic | met |
-| order_ready_lsb | supply_order.ready_lsb | <= 1 LSB | 0 LSB | 0 LSB (tt) | extracted ladder, other leaves schematic | met |
-| pok_hold | supply_order.pok_hold_us | >= 0.2 us | 1.71 us | 1.526 us (ff_hot) | extracted ladder, other leaves schematic | met |
-| dnl_max | inl.dnl_max_lsb | <= 0.5 LSB (stretch) | 0.03605 LSB | 0.03959 LSB (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
-| dnl_min | inl.dnl_min_lsb | >= -0.5 LSB (stretch) | -0.04456 LSB | -0.05197 LSB (fs_hot) | extracted ladder, other leaves schematic | met, printed only |
-| midscale_shift | supply.midscale_shift_mv | >= -1.367 mV, <= 1.367 mV (stretch) | -0.05 mV | -0.1188 mV (ff_hot) | extracted ladder, other leaves schematic | met, printed only |
-| i_active_corners | supply.iactive_ua | <= 300 uA (stretch) | 203.3 uA | 383.9 uA (ff_hot) | extracted ladder, other leaves schematic | missed, printed only |
-| startup_ss_3v6 | startup.t_start_us | <= 2 us at ss_cold (vdd 3.6) | - us | 0.05023 us (ss_cold vdd=3.6) | schematics | met |
-| vout_pd | supply.vout_pd_mv | <= 10 mV | 1.223e-05 mV | 2.559e-05 mV (fs_hot) | extracted ladder, other leaves schematic | met |
-| vddl_off_mismatch | vddl_off.iref_ua | <= 1 uA, each of 30 samples at fs_cold, ss_cold | mean 6.722e-05, sigma 1.3e-09 over 60 samples uA | 6.722e-05 uA (ss_cold sample 25) | extracted ladder, other leaves schematic | met |
-| inl_model | fhss.model_inl_mv | <= 1.5 mV | 0.1719 mV | 0.1867 mV (ff_hot) | extracted ladder, other leaves schematic | met |
+| ctrl_setup_slow | ctrl_flow.setup_slack_slow_ns | >= 0 ns at tt | 75.25 ns | 75.25 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_hold_slow | ctrl_flow.hold_slack_slow_ns | >= 0 ns at tt | 0.7956 ns | 0.7956 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_setup_fast | ctrl_flow.setup_slack_fast_ns | >= 0 ns at tt | 78.31 ns | 78.31 ns (tt) | no SPICE cells (logic) | met |
+| ctrl_hold_fast | ctrl_flow.hold_slack_fast_ns | >= 0 ns at tt | 0.1073 ns | 0.1073 ns (tt) | no SPICE cells (logic) | met |
+| system_tt | system.misses | <= 0 at tt | 0 | 0 (tt) | extracted ladder and buffer, other leaves schematic | met |
+| ready_margin | wakeup.ready_margin_us | >= 0.1 us | 1.347 us | 1.032 us (ss_cold) | extracted ladder and buffer, other leaves schematic | met |
+| ready_margin_mismatch | wakeup.ready_margin_us | >= 0.1 us, each of 10 samples at ss_cold | mean 1.036, sigma 0.0641 over 10 samples us | 0.9116 us (ss_cold sample 8) | extracted ladder and buffer, other leaves schematic | met |
+| gates_before_ready | wakeup.gate_margin_us | >= 0.2 us | 0.8675 us | 0.4628 us (fs_cold) | extracted ladder and buffer, other leaves schematic | met |
+| gates_before_ready_mismatch | wakeup.gate_margin_us | >= 0.2 us, each of 10 samples at ss_cold | mean 1.056, sigma 0.0888 over 10 samples us | 0.9012 us (ss_cold sample 5) | extracted ladder and buffer, other leaves schematic | met |
+| step_at_ready | wakeup.t_step_ready_us | <= 2 us | 0.7685 us | 1.198 us (ss_cold) | extracted ladder and buffer, other leaves schematic | met |
+| pm_open | stability.pm_open_deg | >= 55 deg | 87.4 deg | 86.53 deg (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| overshoot_up | settle.overshoot_up_mv | <= 10 mV | 0.0003907 mV | 0.0003907 mV (tt) | extracted ladder and buffer, other leaves schematic | met |
+| overshoot_dn | settle.overshoot_dn_mv | <= 10 mV | -1.588e-05 mV | 3.859e-05 mV (fs_hot) | extracted ladder and buffer, other leaves schematic | met |
+| wakeup_overshoot | wakeup.overshoot_mv | <= 10 mV | 6.271 mV | 6.425 mV (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| pm_wide | stability.pm_deg | >= 55 deg (cload 1p, 100p) (stretch) | 86.36, 61.21 deg | 60.56 deg (ff_hot cload=100p) | extracted ladder and buffer, other leaves schematic | met, printed only |
+| noise_ldac | noise.ldac_dbc | <= -110 dBc/Hz | -113.6 dBc/Hz | -112.4 dBc/Hz (fs_hot) | extracted ladder and buffer, other leaves schematic | met |
+| vddl_off_iref | system.iref_vddl_off_ua | <= 1 uA | 8.131e-05 uA | 0.01573 uA (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| vddl_loss_vout | vddl_loss.vout_mv | <= 10 mV | 3.802e-06 mV | 2.169e-05 mV (fs_hot) | extracted ladder and buffer, other leaves schematic | met |
+| vddl_loss_ivdda | vddl_loss.ivdda_ua | <= 1 uA | 0.01089 uA | 0.07447 uA (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| vddl_loss_ipeak | vddl_loss.ipeak_ua | <= 1000 uA (stretch) | 883.9 uA | 1114 uA (fs_cold) | extracted ladder and buffer, other leaves schematic | missed, printed only |
+| order_ready_early | supply_order.ready_early | <= 0 | 0 | 0 (tt) | extracted ladder and buffer, other leaves schematic | met |
+| order_misses | supply_order.order_misses | <= 0 | 0 | 0 (tt) | extracted ladder and buffer, other leaves schematic | met |
+| order_ready_lsb | supply_order.ready_lsb | <= 1 LSB | 0 LSB | 0.07022 LSB (fs_cold) | extracted ladder and buffer, other leaves schematic | met |
+| pok_hold | supply_order.pok_hold_us | >= 0.2 us | 1.71 us | 1.526 us (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
+| dnl_max | inl.dnl_max_lsb | <= 0.5 LSB (stretch) | 0.03605 LSB | 0.03956 LSB (ff_hot) | extracted ladder and buffer, other leaves schematic | met, printed only |
+| dnl_min | inl.dnl_min_lsb | >= -0.5 LSB (stretch) | -0.04454 LSB | -0.05197 LSB (fs_hot) | extracted ladder and buffer, other leaves schematic | met, printed only |
+| midscale_shift | supply.midscale_shift_mv | >= -1.367 mV, <= 1.367 mV (stretch) | -0.0238 mV | -0.0238 mV (tt) | extracted ladder and buffer, other leaves schematic | met, printed only |
+| i_active_corners | supply.iactive_ua | <= 300 uA (stretch) | 170.4 uA | 344.3 uA (ff_hot) | extracted ladder and buffer, other leaves schematic | missed, printed only |
+| startup_ss_3v6 | startup.t_start_us | <= 2 us at ss_cold (vdd 3.6) | - us | 0.06812 us (ss_cold vdd=3.6) | extracted buffer, other leaves schematic | met |
+| vout_pd | supply.vout_pd_mv | <= 10 mV | 4.272e-06 mV | 2.44e-05 mV (fs_hot) | extracted ladder and buffer, other leaves schematic | met |
+| vddl_off_mismatch | vddl_off.iref_ua | <= 1 uA, each of 30 samples at fs_cold, ss_cold | mean 6.722e-05, sigma 1.41e-09 over 60 samples uA | 6.722e-05 uA (ss_cold sample 22) | extracted ladder and buffer, other leaves schematic | met |
+| model_step_settle | model.step_dt_settle_us | <= 0.1 us at tt | 0.03661 us | 0.03661 us (tt) | extracted ladder and buffer, other leaves schematic | met |
+| model_step_overshoot | model.step_d_overshoot_mv | <= 5 mV at tt | 8.044e-09 mV | 8.044e-09 mV (tt) | extracted ladder and buffer, other leaves schematic | met |
+| model_wake_settle | model.wake_dt_settle_us | <= 0.1 us at tt | 0.04711 us | 0.04711 us (tt) | extracted ladder and buffer, other leaves schematic | met |
+| model_wake_overshoot | model.wake_d_overshoot_mv | <= 5 mV at tt | 2.082 mV | 2.082 mV (tt) | extracted ladder and buffer, other leaves schematic | met |
+| inl_model | fhss.model_inl_mv | <= 1.5 mV | 0.1717 mV | 0.1847 mV (ff_hot) | extracted ladder and buffer, other leaves schematic | met |
 | ladder_inl | ladder.inl_mv | <= 0.75 mV | 0.08603 mV | 0.09516 mV (ff_hot) | extracted ladder, other leaves schematic | met |
+| buf_inl | buf.inl_mv | <= 0.12 mV | 0.0002068 mV | 0.001041 mV (ff_hot) | extracted buffer, other leaves schematic | met |
 
-The mismatch samples are new dies: the kit draws mismatch in netlist order, and this issue added
-devices (the supply monitor, the shifters' footers, the output switch's drive), so every sample of
-inl_mismatch is another draw than in the CI run of 030c3fc (then mean 0.2696, sigma 0.0634, largest
-0.4132 mV). The INL bench itself was changed before any circuit change and read the same figures on
-the old circuits: every corner's and every sample's inl_mv within 0.22 uV of the old bench (design
-notes, Issue: CI on any machine).
+The datasheet (doc/datasheet.md) has each figure at each corner from the same run. In short, at
+tt, ss_cold, ff_hot, fs_cold and fs_hot: the full-scale step settles to 1 LSB in 0.671, 1.095,
+0.443, 0.758 and 0.601 us with no overshoot over 0.001 mV either way, and the wake-up overshoots
+by 6.27, 5.57, 6.43, 5.12 and 4.65 mV (design review MR11; the class-A buffer overshot a step by
+54.8-153.4 mV in the CI run of 52f5c8c). The phase margin is 84.6-86.7 deg with 1 pF, 70.9-73.3
+deg with 50 pF and 60.6-62.7 deg with 100 pF. The active current is 170.4, 96.2, 344.3, 131.9
+and 244.8 uA (over the project's 300 uA goal at ff_hot only). The output noise at code 0 is 96.6,
+90.6, 105.5, 85.2 and 110.7 nV/rtHz at 450 kHz, and the DAC's phase-noise contribution at 450 kHz
+-113.6, -114.1, -112.8, -114.7 and -112.4 dBc/Hz at its worst code (code 0); at tt code 0 the
+density is 414, 173, 108 and 97 nV/rtHz at 1 kHz, 10 kHz, 100 kHz and 450 kHz, 100.6 uV rms over
+1 kHz-1 MHz. The model at tt: settling differs from the transistors' by 0.037 us on the full-scale
+steps and 0.047 us on the wake-up, overshoot by 0.00000001 and 2.08 mV. The mismatch samples are
+new dies (this issue added and resized devices, and the kit draws mismatch in netlist order).
+The design notes (Issue: the buffer class-AB, noise, model, layout) have the design history.
 
-Printed by the same run, no row: the wake-up overshoot (wakeup.overshoot_mv, review MR3) is 20.6,
-24.8, 19.0, 20.2 and 15.0 mV at tt, ss_cold, ff_hot, fs_cold and fs_hot (25.9, 29.6, 28.2, 19.1 and
-22.9 mV before this issue's output switch drive), and 15.6-31.8 mV over the 10 mismatch samples at
-ss_cold; a full-scale up-step still overshoots by 112.9, 54.8, 153.4, 140.9 and 111.5 mV
-(settle.overshoot_up_mv, review MR11, open for the next issue). The active current is over the
-300 uA goal at ff_hot (383.9 uA, stretch row i_active_corners); the specification judges it at tt
-only (203.3 uA). The crossings (doc/crossings.md, make crossings on 9b7d52e, before this issue's
-circuits) missed no row; they have not been run again, and the new benches vddl_loss and
-supply_order are not in their list.
-
-Wake-up under mismatch (review MR10, same run): the 10 samples at ss_cold read ready_margin 0.742 us
-least (sample 5), mean 0.855 us, sigma 0.067 us (row ready_margin_mismatch), and the output switch's
-gates reach their rails 0.913 us before READY at least (row gates_before_ready_mismatch); at the
-five corners the gates lead READY by 0.760-1.332 us, and a code step taken at READY's rise settles
-within 0.469-0.968 us (row step_at_ready).
-
-Supply loss and order (review MR9, MR13, same run): 10 us after VDDL falls through 0.8 V (worse of
-the 1 us and 100 us falls at code 1023) VOUT is at most 2.2e-5 mV and the VDDA current at most
-0.074 uA (ff_hot) at the five corners; the peak VDDA current during the fall, about 1 ns wide as
-every shifter resets at once, is 561-941 uA (stretch row vddl_loss_ipeak). With VDDL up and EN high,
-READY comes 6.3-11.0 us after VDDA reaches 95% of its final value, and 5.9-6.9 us after VDDL is back
-at 1.6 V, in order after the bias, the buffer and the switch, with VOUT on its final value; pok_l
-stays low 1.53-2.43 us after VDDL is back (row pok_hold). Power-down current at ff_hot is 0.116 uA
-(0.065 before the monitor, whose load draws a few tens of nA).
-
-The model (same run): at tt its INL differs from the extracted transistors' by 0.00012 LSB at most
-(code 32; model 0.17186 mV, transistors 0.17186 mV); the FHSS residual error is 5.62 to 5.81 kHz at
-the five corners against the table's own rounding of 6.67 kHz. The routed sequencer (same run,
-ctrl_flow): 1989.4 um2 of standard cells, 164 cells (logic, clock tree and buffers, no fill or
-tap cells), no route or antenna violation, setup slack 76.36 ns slow and 78.64 ns fast, hold slack
-0.6488 ns slow and 0.107 ns fast, 5% derate. The datasheet (doc/datasheet.md) has each figure at
-each corner from the same run.
-
-The drawn ladder (doc/ladder-placement.md has the placement map): 201 x 281 um, 56,469 um2
-(isavo_ladder.area_um2, same run); 15 MSB legs in common centroid in the middle of one row of 52
-unit slots, the R-2R units beside them, a dummy unit at each end, the 44 switches in one row above.
+The drawn ladder (doc/ladder-placement.md has the placement map): 201 x 281 um; 15 MSB legs in
+common centroid in the middle of one row of 52 unit slots, the R-2R units beside them, a dummy
+unit at each end, the 44 switches in one row above, each reference bus fed at both ends. The drawn
+buffer: 34,529 um2 (isavo_buf.area_um2, same run): six rows of devices in guard rings, the
+divider's units in one array with dummies, the input pair in common centroid, the mirror and
+cascode pairs interdigitated.
 
 ![isavo_ladder layout](doc/isavo_ladder_layout.png)
+
+![isavo_buf layout](doc/isavo_buf_layout.png)
 
 ## Measurements
 
@@ -541,16 +530,16 @@ buffer class-AB, noise, model, layout -- model). The dynamics rows are at tt.
 | fs_cold | 0.00231 (176) | 0.18152 / 0.18166 | 86.87 | 1.77 | 0.97 | 6.322, 1.159 | 3.88 / 6.34 / 4.82 | 0.682 / 0.632 | 0.535 / 0.487 | 137.6 / 137.3 | 1.245 / 1.253 | 20.4 / 21.8 |
 | fs_hot | 0.00101 (512) | 0.17549 / 0.17444 | 126.92 | 2.69 | 1.64 | 6.747, 1.174 | 7.01 / 12.05 / 9.49 | 0.481 / 0.432 | 0.451 / 0.406 | 110.9 / 110.5 | 0.784 / 0.718 | 16.6 / 24.5 |
 
-At tt the parameters are: unit pair 192.07 kOhm (all 28 equal within 1 micro-ohm), ron_h 70.66 ohm,
-ron_l 53.93 ohm; beta 0.5, offset 90.83 uV at vo 0.9 V, loop gain 102.4 dB (vo 0.2 V) to 114.7 dB,
-fitted within 0.55% by 1/T = 7.888e-7 + 5.162e-7 vo + 4.740e-7/(vo - 0.1290 V); the common-mode term
-1.79 uV over the input range (not modelled: the constant offset misses the points by 1.01 uV at
-most); tau_lad 39.4 ns; the loop 6.749 MHz, zeta 1.214; slew 5.23 V/us up and 9.29 V/us down at the
-output stage, 6.53 V/us at the first stage; the switch's ramp 3.03 V/us from 77.0 ns after out_en,
-fully on at 1.012 us with a -1.49 mV kick; t_bias 0.145 us, tau_pd 28.9 ns. The table's own rounding
-is 6.67 kHz (quant_err_khz, channel 11); with the model's INL the largest error is 5.63 kHz at tt
-(signoff sim fhss, tree of e7b15d2), and was 5.62-5.82 kHz at the five corners with the former
-model (CI run of 52f5c8c).
+At tt, on the class-AB buffer (the model bench in the CI run of d06334f), the parameters are: unit
+pair 192.07 kOhm (all 28 equal within 1 micro-ohm), ron_h 70.66 ohm, ron_l 53.93 ohm; beta 0.5,
+offset 45.94 uV, loop gain 103.3 dB (vo 0.2 V) to 112.5 dB, fitted as 1/T = 1.491e-6 +
+4.254e-7 vo + 4.128e-7/(vo - 0.1220 V); the common-mode term 0.23 uV over the input range (not
+modelled); tau_lad 39.5 ns; the loop 4.907 MHz, zeta 1.315; slew 4.88 V/us up and 5.10 V/us down,
+4.88 V/us at the first stage; the switch's ramp 1.715 V/us from 79.3 ns after out_en with the
+follower's overdrive vov_close 0.245 V, fully on at 1.736 us with a -1.22 mV kick; t_bias 0.145
+us, tau_pd 28.8 ns. The model's built-in defaults are the tt figures of the same circuit (model bench
+on 664f884). The table's own rounding is 6.67 kHz (quant_err_khz, channel 11); with the model's
+INL the largest error is 5.63-5.82 kHz at the five corners (fhss, CI run of d06334f).
 `make model-doc` draws doc/model_inl.png and doc/model_dynamics.png from a fresh model run at tt
 (its wake block run and the model through the same sequence); `make plots` runs it and draws the
 residual frequency error per channel, doc/isavo_fhss.png, from fresh fhss runs.

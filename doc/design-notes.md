@@ -1134,3 +1134,20 @@ ready_margin_us 0.0916 (row ready_margin_mismatch, limit 0.1 us). Fix: the mirro
 two units (Mpb1 and Mnb mult 2, each sink unit still 1 : 1 with a reference unit), doubling the
 current that charges vbn at 1.25 uA more at tt. After: wakeup overshoot_mv 5.57 at ss_cold and
 6.27 at tt, ready_margin_us 1.032 and 1.347 (signoff sim wakeup after the change).
+
+### What CI costs after this issue
+
+A first CI run on a clean clone of 4ac16c8, with make plots, a helper's model runs and scratch
+decks running beside it on the same 8 cores, printed 178.5 CPU-minutes and SIGNOFF FAIL (the
+wake-up start-up above, and the model's two dynamics rows before its re-fit). Its run folders' time
+spans put the INL bench first (35 runs, about 36 % of the summed run times), then wakeup, system,
+vddl_off and stability. The INL bench at tt alone took 70.0 CPU-s on d06334f's circuits against
+35 CPU-s on the class-A schematic buffer (the previous issue's notes): the extracted buffer and its
+extra devices double it. The CI run of d06334f on a clean clone with nothing else running and
+matplotlib uninstalled first: SIGNOFF PASS for isavo, isavo_ladder and isavo_buf, 1171 s wall,
+141.3 CPU-minutes (.ci/run's own figure), 8.7 under the 150 of the issue. What this issue added:
+the noise bench (five runs, about 33 CPU-s each alone), the stability bench's 1 pF and 100 pF rows
+(ten runs, about 26 s each), the buffer's configuration (66 CPU-s), the model's dynamics (about
+17 CPU-s), and the extracted buffer in every bench. What comes first if the next issue needs room:
+the INL bench's steps per code (five 10 us steps today), the system bench's 10 ns step limit and
+vddl_off's 1 us step limit (the previous issue's list).
