@@ -1140,7 +1140,7 @@ current that charges vbn at 1.25 uA more at tt. After: wakeup overshoot_mv 5.57 
 A first CI run on a clean clone of 4ac16c8, with make plots, a helper's model runs and scratch
 decks running beside it on the same 8 cores, printed 178.5 CPU-minutes and SIGNOFF FAIL (the
 wake-up start-up above, and the model's two dynamics rows before its re-fit). Its run folders' time
-spans put the INL bench first (35 runs, about 36 % of the summed run times), then wakeup, system,
+spans put the INL bench first (35 runs, about 40 % of the summed run times), then wakeup, system,
 vddl_off and stability. The INL bench at tt alone took 70.0 CPU-s on d06334f's circuits against
 35 CPU-s on the class-A schematic buffer (the previous issue's notes): the extracted buffer and its
 extra devices double it. The CI run of d06334f on a clean clone with nothing else running and
