@@ -74,22 +74,7 @@ set y_top 174.0          ;# gate ports
 set x_edge 100.5
 
 proc f {v} {format %.3f $v}
-proc rect {layer x1 y1 x2 y2} {
-  box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-  paint $layer
-}
-# a via with its metal pads, centred at x y
-proc via_at {n x y} {
-  set h [dict get {1 0.13 2 0.14 3 0.16} $n]
-  set p [dict get {1 0.16 2 0.185 3 0.2} $n]
-  set lo [dict get {1 m1 2 m2 3 m3} $n]
-  set hi [dict get {1 m2 2 m3 3 m4} $n]
-  rect $lo [- $x $p] [- $y $p] [+ $x $p] [+ $y $p]
-  rect $hi [- $x $p] [- $y $p] [+ $x $p] [+ $y $p]
-  rect via$n [- $x $h] [- $y $h] [+ $x $h] [+ $y $h]
-}
-proc + {a b} {expr {$a + $b}}
-proc - {a b} {expr {$a - $b}}
+source [file join [file dirname [file normalize [info script]]] magic_draw.tcl]
 proc seg_x {k} {expr {($k - $::nseg / 2.0 + 0.5) * $::pitch}}
 proc sw_x {k} {expr {($k - [llength $::switches] / 2.0 + 0.5) * $::sw_pitch}}
 proc track_y {net} {
