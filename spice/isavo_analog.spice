@@ -19,6 +19,43 @@ xopen VDDA VDDL VSS VREFH VREFL VOUT
 + therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
 + bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l pok_l fb fbg
 
+* ---- the front: the supply monitor and the 24 level shifters (isavo_front, below)
+xfront VDDA VDDL VSS
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
++ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0
++ bias_en bias_enb buf_en buf_enb out_en out_enb lok lokb pok_l isavo_front
+
+* ---- bias: ib1 feeds the buffer; ib2 feeds the output switch's soft-closing gate drive
+xbias VDDA VSS bias_en bias_enb ib1 ib2 isavo_bias
+
+* ---- ladder
+xlad VREFH VREFL VSS
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vlad isavo_ladder
+
+* ---- buffer (x2) and output switch; the loop closes at vo, before the switch
+xbuf VDDA VSS vlad vo ib1 buf_en buf_enb fb fbg isavo_buf
+xosw VDDA VSS vo VOUT out_en out_enb ib2 isavo_outsw
+.ends isavo_analog_open
+
+* isavo_front -- the supply monitor and the 24 level shifters: the 1.8 V lines in, their VDDA-level
+* pairs out (t/tb to the ladder's thermometer switches, b/bb to its binary switches, the enables and
+* their complements to the bias, the buffer and the switch), and the monitor's lok, lokb and pok_l.
+* The monitor bench drives it without the ladder.
+.subckt isavo_front VDDA VDDL VSS
++ therm_l14 therm_l13 therm_l12 therm_l11 therm_l10 therm_l9 therm_l8 therm_l7
++ therm_l6 therm_l5 therm_l4 therm_l3 therm_l2 therm_l1 therm_l0
++ bin_l5 bin_l4 bin_l3 bin_l2 bin_l1 bin_l0 bias_en_l buf_en_l out_en_l
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0
++ bias_en bias_enb buf_en buf_enb out_en out_enb lok lokb pok_l
+
 * ---- supply monitor: lok (VDDL present) gates every shifter's input footer; lokb resets the
 * enable shifters, and through bias_enb the code shifters (design review MR9, P4)
 xmon VDDA VDDL VSS lok lokb pok_l isavo_mon
@@ -52,17 +89,4 @@ xls_b0  VDDA VDDL VSS bin_l0 b0 bb0 bias_enb lok isavo_ls
 xls_bias VDDA VDDL VSS bias_en_l bias_en bias_enb lokb lok isavo_ls
 xls_buf  VDDA VDDL VSS buf_en_l  buf_en  buf_enb lokb lok isavo_ls
 xls_out  VDDA VDDL VSS out_en_l  out_en  out_enb lokb lok isavo_ls
-
-* ---- bias: ib1 feeds the buffer; ib2 feeds the output switch's soft-closing gate drive
-xbias VDDA VSS bias_en bias_enb ib1 ib2 isavo_bias
-
-* ---- ladder
-xlad VREFH VREFL VSS
-+ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
-+ b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vlad isavo_ladder
-
-* ---- buffer (x2) and output switch; the loop closes at vo, before the switch
-xbuf VDDA VSS vlad vo ib1 buf_en buf_enb fb fbg isavo_buf
-xosw VDDA VSS vo VOUT out_en out_enb ib2 isavo_outsw
-.ends isavo_analog_open
+.ends isavo_front

@@ -8,7 +8,7 @@
 //   lines     therm/bin equal CODE's decode one edge after an edge where the synchronised EN
 //             was high, else 0 (a reference synchroniser of the pins), and 0 whenever bias_en is 0;
 //   counts    buf_en, out_en and ready rise C_BUF, C_OUT, C_READY edges after bias_en; bias_en
-//             rises on the third edge after EN (EN 2 ns after an edge); READY within 5 us of EN;
+//             rises on the third edge after EN (EN 2 ns after an edge); READY within 5 us of EN and at least C_READY edges after pok rose;
 //   pin low   |VOUT| < 10 mV once out_en has been low for 1 us;
 //   READY     at each READY rise, VOUT within 1 LSB of its final value (VOUT 5 us later, code,
 //             EN and READY unchanged) and that final within 2 LSB of the ideal transfer
@@ -83,6 +83,7 @@ module isavo_ctrl_tb;
   // ---- mid-cycle monitor
   logic p_bias = 0, p_buf = 0, p_out = 0, p_ready = 0;
   int   e_bias = -1000, e_en = -1000;   // edge of the last bias_en rise; edge after which EN rose
+  int   e_pok_rise = -1000;             // edge before which pok last rose (review of the plan, Q3)
   real  t_en = -1.0, t_out_low = 0.0;   // EN's last rise; since when out_en is low (ns)
   bit   woke_ok = 0;                    // bias_en rose in this wake-up with the right counts so far
   always @(negedge clk) begin
@@ -104,6 +105,7 @@ module isavo_ctrl_tb;
       check(ne - e_bias == C_OUT, $sformatf("out_en rose %0d edges after bias_en, expected %0d", ne - e_bias, C_OUT));
     if (ready && !p_ready) begin
       check(ne - e_bias == C_READY, $sformatf("ready rose %0d edges after bias_en, expected %0d", ne - e_bias, C_READY));
+      check(ne - e_pok_rise >= C_READY, $sformatf("ready rose %0d edges after pok rose, expected %0d or more", ne - e_pok_rise, C_READY));
       if (t_en >= 0.0)
         check($realtime - t_en <= 5000.0, $sformatf("READY %0.0f ns after EN, over 5 us", $realtime - t_en));
     end
@@ -123,6 +125,7 @@ module isavo_ctrl_tb;
   always @(negedge clk) if (!pok) all_low("pok low");
   always @(negedge clk) check(!ready || vdda >= 3.0, $sformatf("READY high with VDDA at %0.2f V", vdda));
   always @(posedge clk) if (vddl_back && !pok) pok_edges_low++;
+  always @(posedge pok) e_pok_rise = ne;
   always @(posedge pok) if (vddl_back) begin
     check(pok_edges_low >= 2, $sformatf("pok rose %0d rising edges after VDDL came back, expected 2 or more",
                                         pok_edges_low));
