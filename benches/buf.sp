@@ -1,5 +1,5 @@
 ISAVO buf -- the buffer's own nonlinearity: vo against vin over 0.1-0.8 V, endpoint line, the buffer alone
-* figures: inl_mv, gain, offset_mv (README, Measurements)
+* figures: inl_mv, gain, offset_mv (ISAVO measurements, section buf)
 
 * ---- Include
 * the buffer comes from signoff (extracted layout or schematic)

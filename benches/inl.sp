@@ -2,7 +2,7 @@ ISAVO inl -- INL and DNL over all 1024 codes at VOUT, endpoint fit
 * Code staircase in a pseudo-transient: code n held from (n-1) tc + dl, read at n tc (design notes:
 * .dc sweep; CI on any machine). Bit lines: sources at VDDL, ramps on the code steps, through the
 * kit's buf_1. References through 10 ohm each.
-* Figures: README, section Measurements (inl).
+* Figures: ISAVO measurements, section inl.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

@@ -1,5 +1,5 @@
 ISAVO ladder -- INL at vlad over all 1024 codes, endpoint fit, the ladder alone
-* figures: inl_mv, dnl_max_lsb, dnl_min_lsb, lsb_mv, inl_code (README, Measurements)
+* figures: inl_mv, dnl_max_lsb, dnl_min_lsb, lsb_mv, inl_code (ISAVO measurements, section ladder)
 
 * ---- Include
 * the ladder comes from signoff (extracted layout or schematic); the shifters from their schematic

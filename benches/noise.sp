@@ -15,7 +15,7 @@ ISAVO noise -- output noise at VOUT and the DAC's phase-noise contribution, code
 * judged figures come from the corrected runs, and a negative or nan term from any device refuses
 * them (meas/noise_code.meas).
 * L_dac = 10 log10((Kv vn / 450 kHz)^2 / 2): vn at 450 kHz, Kv the bench tank's df/dV at VOUT
-* (benches/model/tank.py). Figures: README, section Measurements (noise).
+* (benches/model/tank.py). Figures: ISAVO measurements, section noise.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

@@ -1,7 +1,7 @@
 ISAVO settle -- full-scale code step up and down into 20 pF, to within 1 LSB
 * Code 0 to 10 us, 1023 to 20 us, 0 to 30 us; the 21 code lines switch 1 ns after each CLK edge.
 * References through 10 ohm each; VOUT carries the varactor load.
-* Figures: README, section Measurements (settle).
+* Figures: ISAVO measurements, section settle.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

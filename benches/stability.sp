@@ -2,7 +2,7 @@ ISAVO stability -- buffer loop gain by double injection at the divider tap, code
 * Break: the analog level with the buffer's divider tap (fb) and inverting gate (fbg) as pins
 * (isavo_analog_open); Vstb from fb to fbg and Istb from VSS into fbg, on the high-impedance side.
 * Passes: switch closed, then open; codes 0, 512, 1023 by alterparam; cload from the row.
-* Figures: README, section Measurements (stability).
+* Figures: ISAVO measurements, section stability.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

@@ -3,7 +3,7 @@ ISAVO startup -- beta-multiplier start-up from enable and after supply ramps, in
 *   b: VDDA ramps 0 -> vdd in 1 us with en high
 *   c: VDDA ramps 0 -> vdd in 1 ms with en high
 * en and enb come from an enable shifter on the same VDDA, so in b and c en follows VDDA.
-* Figures: README, section Measurements (startup).
+* Figures: ISAVO measurements, section startup.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

@@ -2,7 +2,7 @@ ISAVO supply -- active and power-down VDDA current, mid-scale shift across VDDA
 *   0-20 us   enabled at code 512, VDDA = vdd
 *   20-40 us  EN low as the sequencer drops it: out_en and code lines, then buf_en and bias_en 100 ns later
 *   40-80 us  enabled at code 512, VDDA 3.0 V, stepped to 3.6 V at 60 us
-* Figures: README, section Measurements (supply).
+* Figures: ISAVO measurements, section supply.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

@@ -5,7 +5,7 @@ ISAVO supply_order -- the whole macro through supply order and VDDL loss, EN hig
 *      11-12 us   VDDA arrives, 10 us after VDDL: READY only after VDDA is in range, the wake-up in order
 *   R  24-25 us   VDDL falls to 0 with the macro awake, EN high; 27-28 us VDDL returns: pok_l holds
 *                 the sequencer cleared, then the full wake-up runs in order
-* Figures: README, section Measurements (supply_order).
+* Figures: ISAVO measurements, section supply_order.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

@@ -8,7 +8,7 @@ ISAVO system -- the whole macro (sequencer through d_cosim, analog on transistor
 *   F  118.052 us  wake-up at code 300, EN dropped 1.5 us later (before out_en)
 *   G  124.052 us  wake-up at code 700; code 300 at 125.052 us, 600 at 126.552 us
 *   H  134.052 us  EN low; 140.052 us wake-up at code 900; RST_N low 142-144 us with EN high
-* Figures and the checks of each phase: README, section Measurements (system).
+* Figures and the checks of each phase: ISAVO measurements, section system.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

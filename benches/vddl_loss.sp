@@ -4,7 +4,7 @@ ISAVO vddl_loss -- VDDL lost while awake at code 1023, VDDA up: the macro reache
 *   10 us      VDDL falls to 0 in tfall: 1 us, then (same die) 100 us
 * The lines leave the logic through the kit's buf_1 on VDDL: during the fall they follow VDDL, as the
 * registers' outputs would. No logic: the sequencer's part is the enables' schedule above.
-* Figures: README, section Measurements (vddl_loss).
+* Figures: ISAVO measurements, section vddl_loss.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

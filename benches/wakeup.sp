@@ -3,7 +3,7 @@ ISAVO wakeup -- EN to VOUT within 1 LSB, through the sequencer (d_cosim) and the
 * 2.05 us (the longest synchroniser wait) with code 1023, held 10 us; then code 0 for 10 us.
 * Second wake-up (design review MR10): EN low 22.152-23.052 us at code 0; CODE to 1023 2 ns after the
 * edge at 27.75 us, on which READY rises again, and back to 0 at 31.252 us.
-* Figures: README, section Measurements (wakeup).
+* Figures: ISAVO measurements, section wakeup.
 
 * ---- Include
 .include ../spice/isavo_analog.spice

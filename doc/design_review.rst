@@ -79,7 +79,7 @@ the README's results table, with the run that made them.
      - LSB, final value, EN phase and inl_mv not defined
      - medium
      - each bench converts codes 0 and 1023; final = end of a 10 us segment; EN 2 ns after an edge
-     - README, Measurements; tests meas_inl_*, meas_settle_*, meas_wakeup_*
+     - ISAVO measurements, section Measurements; tests meas_inl_*, meas_settle_*, meas_wakeup_*
    * - second review, case 1
      - with VDDL off the code shifters put legs on VREFH (reference current, wrong power-up state)
      - high
@@ -119,7 +119,7 @@ the README's results table, with the run that made them.
    * - MR5
      - file openings summarised steps, ports and timing
      - low
-     - title line and short labels; figure definitions in the README's section Measurements
+     - title line and short labels; figure definitions in ISAVO measurements, section Measurements
      - reading of the benches, benches/meas, rtl and benches/lib (not a test)
    * - MR6
      - the benches' measurements had no tests

@@ -1,8 +1,8 @@
 // isavo_model -- real-number model of isavo_analog (spice/isavo_analog.spice), the same ports
 //
-// Each parameter below names the block run of benches/model that gives it (README, Measurements,
-// model); every one is taken from that corner's run by benches/model/extract.py, none is fitted to
-// the residual of this model's own equations.
+// Each parameter below names the block run of benches/model that gives it (ISAVO measurements,
+// section model); every one is taken from that corner's run by benches/model/extract.py, none is
+// fitted to the residual of this model's own equations.
 //
 // Ladder: solved as its network for each code (nodal analysis of nine nodes: the two reference pins
 // behind their 10 ohm, vlad and the six R-2R nodes n0..n5); every leg is its two units plus the

@@ -2,7 +2,7 @@
 
 Each function takes what a block deck of benches/model wrote (wrdata rows) and returns figures;
 any missing, short or garbled input raises ModelError, and the caller prints no figure then.
-Python standard library only. Definitions: README, section Measurements (model, fhss).
+Python standard library only. Definitions: ISAVO measurements, sections model and fhss.
 """
 import math
 
@@ -270,8 +270,8 @@ def buffer_params(op_rows, ac_rows):
     the measured input difference vin - v(fb) less the loop gain's share E(vo) (gain_error).
     The common-mode dependence is fitted as its own term, vin - v(fb) - E(vo) = vos' + k_cm (vin -
     vin_ref), and printed (buf_cm_uv, its span over the input range; buf_vos_resid_uv, the largest
-    distance of the points from the constant offset); the model leaves it out (README,
-    Measurements, model)."""
+    distance of the points from the constant offset); the model leaves it out (ISAVO
+    measurements, section model)."""
     if len(op_rows) != NLG or len(ac_rows) != NLG:
         raise ModelError(f"buffer: {len(op_rows)} and {len(ac_rows)} points, not {NLG}")
     pts = []

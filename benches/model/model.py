@@ -13,8 +13,8 @@
    with its own endpoint fit) in the transistors' endpoint LSB, and err_code, where; the model's
    and the transistors' INL; step_dt_settle_us, step_d_overshoot_mv, wake_dt_settle_us and
    wake_d_overshoot_mv, the largest differences between the model's wake-up and full-scale steps
-   and the transistors' in the wake block run; the extracted parameters. Definitions: README,
-   Measurements (model).
+   and the transistors' in the wake block run; the extracted parameters. Definitions: ISAVO
+   measurements, section model.
 Exit status 1, and no figure, when any simulation or reading fails.
 """
 import os

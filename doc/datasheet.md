@@ -126,7 +126,7 @@ Conditions: the operating conditions above; no mismatch except in the table Mism
 schematics; "schematics" is the schematics alone. The limit and state columns give each row that
 judges the figure, with its corners: the specification's rows, the project's own rows, and, marked
 "stretch", goals for figures that are characterised and reported only. A line without a row is
-printed by the same bench for the record. The definitions of each figure are in the README's
+printed by the same bench for the record. The definitions of each figure are in ISAVO measurements,
 section Measurements.
 
 ### Static characteristics
@@ -395,7 +395,7 @@ table maps the 64 channels (910.20 + 0.15 k MHz) to codes through the typical va
 two-point endpoint alignment, gives the frequency reached; the row is the largest error over the
 channels (limit 25 kHz).
 
-How its parameters are taken (model bench, README section Measurements): the ladder's 28 unit
+How its parameters are taken (model bench, ISAVO measurements, section model): the ladder's 28 unit
 pairs and the two switch on-resistances from 44 DC configurations of the extracted ladder, the
 units' ratios by least squares on KCL at the nodes that meet only resistors (so that the off
 switches' leakage at ff_hot is not read as resistance); the buffer's divider, input offset and loop

@@ -554,9 +554,9 @@ d_clk to the logic directly, inside isavo_ctrl_x, would let the limit go, but an
 pin there now); the stability bench (20 runs, about 11% of the CPU: each of its six passes solves
 the operating point three times from cold, once by op and once inside each ac); the INL bench at
 ff_hot (263 s of its 1500 s); settle, wakeup and startup keep their step limits, which their
-measurements' definitions name (README, Measurements); supply's 20 ns limit bounds vout_pd_mv, the
-largest |VOUT| over a window. How many jobs signoff runs at once was not measured here and is left
-at its default (the cores).
+measurements' definitions name (ISAVO measurements, section Measurements); supply's 20 ns limit
+bounds vout_pd_mv, the largest |VOUT| over a window. How many jobs signoff runs at once was not
+measured here and is left at its default (the cores).
 
 **Second round (design review MR8): stability without the failing direct Newton runs.** Each of the
 bench's 18 operating points a run (three a pass: the `op`, then one inside each `ac`) first ran the
@@ -959,10 +959,10 @@ buffer's offset at 15 points as vin - vo beta (1 + 1/T), the residual of the mod
 row model_inl tested the ladder solve and the interpolation, not the buffer; the dynamics were one
 pole (tau_settle), the wake-up a dead time chosen to land on t_wake, and a switch closed onto a
 disabled buffer latched the pin at 0 V. Now every buffer parameter is a physical one taken from the
-block runs (model/isavo_model.sv's header has the equations; README, Measurements, model, how each
-is read), and nothing in the extraction is a figure of today's circuit: it reads the buffer's pins
-(vo, fb, fbg), vlad, the pin and the output switch's gates, so it re-fits unchanged to a rebuilt
-buffer.
+block runs (model/isavo_model.sv's header has the equations; ISAVO measurements, section model,
+how each is read), and nothing in the extraction is a figure of today's circuit: it reads the
+buffer's pins (vo, fb, fbg), vlad, the pin and the output switch's gates, so it re-fits unchanged to
+a rebuilt buffer.
 
 **The parameters at tt** (signoff sim signoff/isavo.toml model --corner tt --samples 0, tree of
 commit e7b15d2; 80.8 CPU-s):
@@ -984,8 +984,8 @@ commit e7b15d2; 80.8 CPU-s):
 
 **Whether the common-mode dependence matters.** It is fitted as its own term and printed at each
 corner (buf_cm_uv): 1.79 uV over the input range at tt, 1.13 at ss_cold, 3.81 at ff_hot, 1.77 at
-fs_cold, 2.69 at fs_hot (model runs of e7b15d2 at each corner, table in README, Measurements, model),
-a CMRR of about 112 dB at tt. A term linear
+fs_cold, 2.69 at fs_hot (model runs of e7b15d2 at each corner, table in ISAVO measurements,
+section Model figures at every corner), a CMRR of about 112 dB at tt. A term linear
 in vin is a gain error of a few ppm, which the endpoint fit of the INL removes whole; what is left is
 its curvature, buf_vos_resid_uv (1.01 uV at tt, 0.65-2.32 uV at the corners, input-referred; the input LSB is 683
 uV). So it does not matter at 0.3 LSB and the model keeps a constant offset; the figure stays printed
@@ -1039,11 +1039,12 @@ stage's collapse (design review MR11) is what winds up; a class-AB stage that sl
 first stage leaves sr_int at the onset, where the model does not wind up.
 
 **The down-step settles about 50 ns early in the model.** At every corner run the model's full-scale
-down-step reaches 1 LSB 0.04-0.06 us before the transistors' (README table). The small-step loop at
-three output levels (scratch deck of buf_step with steps at codes 8, 512 and 1008, tt) gave tau_d
-64, 57 and 58 ns and tau_2 9.5, 9.5 and 10.6 ns, so the loop's level dependence is not the cause;
-the transistors fall faster than the loop at first (9.3 V/us) and slower near the end, a recovery
-that two poles and two clamps do not have. Left as the form's limit, inside the 0.1 us row.
+down-step reaches 1 LSB 0.04-0.06 us before the transistors' (ISAVO measurements, section Model
+figures at every corner). The small-step loop at three output levels (scratch deck of buf_step with
+steps at codes 8, 512 and 1008, tt) gave tau_d 64, 57 and 58 ns and tau_2 9.5, 9.5 and 10.6 ns, so
+the loop's level dependence is not the cause; the transistors fall faster than the loop at first
+(9.3 V/us) and slower near the end, a recovery that two poles and two clamps do not have. Left as
+the form's limit, inside the 0.1 us row.
 
 **The coordinate search stopped in the (wn, zeta) valley.** The first fit of buf_step stepped wn and
 zeta one at a time and stopped at 7.49 MHz, zeta 1.34, 2.9% from the pin at worst (tt); the valley
@@ -1062,7 +1063,8 @@ t_full falls, so the step's VOUT shows what the run shows: 1.021 us. At ss_cold 
 on the peak of the pin's 25 mV overshoot, where a kick cannot be told from the pin's own settling (a
 first reading took -15.0 mV of that settling as a kick); it is now read only where the pin has
 settled within 1 LSB over the 50 ns before its window, and taken as none elsewhere (kick_read 0).
-The model's wake-up at ss_cold then differs by 0.114 us, over the tt row's 0.1 us (README table):
+The model's wake-up at ss_cold then differs by 0.114 us, over the tt row's 0.1 us (ISAVO measurements,
+section Model figures at every corner):
 the transistors' own decay from a larger overshoot (25.0 against the model's 21.7 mV) sets their
 time there. At fs_hot, too, the kick is hidden (0.066 us).
 
