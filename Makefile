@@ -43,10 +43,11 @@ $(COSIM_SO): $(COSIM_SRC)
 	mv "$$so" $(CURDIR)/$@
 	@echo "built $@"
 
-# The ladder and the buffer drawn in Magic from layout/isavo_ladder.tcl and layout/isavo_buf.tcl
-# with the kit's device generators: the .mag (with its device cells), the GDS, the ladder's
-# placement map and the buffer's terminal list in build/layout. Always redrawn (about 2 s), so
-# that a patched script is never judged by an older drawing.
+# The ladder, the buffer and the level shifter drawn in Magic from layout/isavo_ladder.tcl,
+# layout/isavo_buf.tcl and layout/isavo_ls.tcl with the kit's device generators: the .mag (with its
+# device cells), the GDS, the ladder's placement map and the buffer's terminal list in
+# build/layout. Always redrawn (about 2 s), so that a patched script is never judged by an older
+# drawing.
 PYTHON_EXE ?= python3
 comma := ,
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -60,13 +61,19 @@ layout:
 	  < /dev/null > magic_buf.log 2>&1; \
 	if grep -q '^Error' magic_buf.log || [ ! -s isavo_buf.mag ] || [ ! -s isavo_buf.gds ]; then \
 	  cat magic_buf.log; echo "make layout: Magic drew no buffer"; exit 1; fi
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/isavo_ls.tcl \
+	  < /dev/null > magic_ls.log 2>&1; \
+	if grep -q '^Error' magic_ls.log || [ ! -s isavo_ls.mag ] || [ ! -s isavo_ls.gds ]; then \
+	  cat magic_ls.log; echo "make layout: Magic drew no level shifter"; exit 1; fi
 	@grep '^isavo_buf:' build/layout/magic_buf.log
-	@echo "built build/layout/isavo_ladder.mag, isavo_buf.mag and their .gds"
+	@grep '^isavo_ls:' build/layout/magic_ls.log
+	@echo "built build/layout/isavo_ladder.mag, isavo_buf.mag, isavo_ls.mag and their .gds"
 
 # The layout plot and the placement map in doc/, from a fresh drawing.
 layout-doc: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_ladder.gds doc/isavo_ladder_layout.png
 	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_buf.gds doc/isavo_buf_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/isavo_ls.gds doc/isavo_ls_layout.png 300 900
 	cp build/layout/ladder-placement.md doc/ladder-placement.md
 
 # The model's plot in doc/ from a fresh run: the model bench at tt (about 3 minutes), then

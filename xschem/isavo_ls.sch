@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {isavo_ls: 1.8 V (VDDL) to 3.3 V (VDDA) level shifter, cross-coupled latch over NMOS pull-downs.} -400 -480 0 0 0.35 0.35 {}
-T {No static current in either state (leakage only: 3.9 nA at ff_hot, scratch run of this cell).} -400 -445 0 0 0.25 0.25 {}
-T {Power-down dominant (design review DR6; second review case 1): the latch is skewed, a weak pull-up and strong} -400 -420 0 0 0.25 0.25 {}
-T {pull-down on out, a strong pull-up and weak pull-down on outb, so with VDDL at 0 (in and inb both 0) VDDA's rise} -400 -395 0 0 0.25 0.25 {}
-T {resolves it to out low, outb high: every ladder leg sits on VREFL (no reference current), every enable is off.} -400 -370 0 0 0.25 0.25 {}
-T {The skew alone fails on a 1 ms VDDA ramp with the references up (code shifters, vddl_off bench): rst (VDDA level) forces out low.} -400 -345 0 0 0.25 0.25 {}
-T {The code shifters take rst from the bias enable's outb, high in power-down and with VDDL at 0; the enable shifters take the supply monitor's lokb (VDDL lost).} -400 -320 0 0 0.25 0.25 {}
-T {ok (VDDA level, the monitor's lok: VDDL present) gates MF, the footer of MN1 and MN2: with VDDL lost or falling, the inputs are cut, so rst meets no fight (design review P4).} -400 -295 0 0 0.25 0.25 {}
+T {isavo_ls: 1.8 V (VDDL) to 3.3 V (VDDA) level shifter, cross-coupled latch over NMOS pull-downs.} -400 -505 0 0 0.35 0.35 {}
+T {No static current in either state (leakage only: 3.9 nA at ff_hot, scratch run of this cell).} -400 -470 0 0 0.25 0.25 {}
+T {Power-down dominant (design review DR6; second review case 1): the latch is skewed, a weak pull-up and strong} -400 -445 0 0 0.25 0.25 {}
+T {pull-down on out, a strong pull-up and weak pull-down on outb, so with VDDL at 0 (in and inb both 0) VDDA's rise} -400 -420 0 0 0.25 0.25 {}
+T {resolves it to out low, outb high: every ladder leg sits on VREFL (no reference current), every enable is off.} -400 -395 0 0 0.25 0.25 {}
+T {The skew alone fails on a 1 ms VDDA ramp with the references up (code shifters, vddl_off bench): rst (VDDA level) forces out low.} -400 -370 0 0 0.25 0.25 {}
+T {The code shifters take rst from the bias enable's outb, high in power-down and with VDDL at 0; the enable shifters take the supply monitor's lokb (VDDL lost).} -400 -345 0 0 0.25 0.25 {}
+T {ok (VDDA level, the monitor's lok: VDDL present) gates MF, the footer of MN1 and MN2: with VDDL lost or falling, the inputs are cut, so rst meets no fight (design review P4).} -400 -320 0 0 0.25 0.25 {}
+T {Drawn (layout/isavo_ls.tcl): its wire loads come from the extraction; the estimated CW1 and CW2 (10 fF on out and outb) are gone.} -400 -295 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VDDL}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSS}
@@ -76,14 +77,6 @@ C {lab_pin.sym} 880 100 0 0 {name=l36 lab=in}
 C {lab_pin.sym} 920 130 0 1 {name=l37 lab=ft}
 C {lab_pin.sym} 920 100 0 1 {name=l38 lab=VSS}
 T {MN2 W 6 / L 0.5: W/L 12 at 1.62 V gate against MP2's 0.42 at 3.6 V, fast P, -40 C} 960 80 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -100 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 -130 0 1 {name=l39 lab=out}
-C {lab_pin.sym} 1500 -70 0 1 {name=l40 lab=VSS}
-T {CW1 10f: estimated wire load (route to the ladder or enable gates)} 1560 -120 0 0 0.2 0.2 {}
-C {capa.sym} 1500 100 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 70 0 1 {name=l41 lab=outb}
-C {lab_pin.sym} 1500 130 0 1 {name=l42 lab=VSS}
-T {CW2 10f: estimated wire load} 1560 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=MR L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 470 0 1 {name=l43 lab=out}
