@@ -2,13 +2,13 @@
 """datasheet_tables -- the datasheet's generated tables from signoff runs' values.
 
 Usage: python3 doc/datasheet_tables.py [--datasheet FILE] RUN_LABEL [FOLDER ...]
-FOLDER: a signoff run folder holding spec/values.csv: build/signoff/isavo and
-build/signoff/isavo_ladder after signoff run (the default), or a folder made by signoff sim --out.
+FOLDER: a signoff run folder holding spec/values.csv: build/signoff/isavo, isavo_ladder, isavo_buf
+and isavo_ls after signoff run (the default), or a folder made by signoff sim --out.
 Each row's value comes from values.csv; the figures that no row judges (overshoots, the worst code,
 READY's time, UGF, gain margin, the model's and the flow's figures) from the same runs' logs,
 spec/BENCH/WHERE/run.log (a command bench's command.log), as printed ("name = number"); limits
-from signoff/isavo.toml, signoff/isavo_ladder.toml and what they include; the netlist from each
-run's cells file; area, DRC and LVS from the ladder's report.json. Rewrites each block of doc/datasheet.md between its marker
+from signoff/isavo.toml, the drawn leaves' configurations and what they include; the netlist from each
+run's cells file; area, DRC and LVS from the drawn leaves' report.json. Rewrites each block of doc/datasheet.md between its marker
 comments and names RUN_LABEL in it. A row value that its log contradicts, a block's marker missing,
 or a bench run twice at one corner stops it with status 1; a figure absent from every folder is
 written as "not run".
@@ -24,7 +24,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from results_table import ROOT, load_rows, limit_text, holds, netlist_text  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "fs_hot"]
-CONFIGS = ["signoff/isavo.toml", "signoff/isavo_ladder.toml", "signoff/isavo_buf.toml"]
+CONFIGS = ["signoff/isavo.toml", "signoff/isavo_ladder.toml", "signoff/isavo_buf.toml", "signoff/isavo_ls.toml"]
 DATASHEET = os.path.join(ROOT, "doc", "datasheet.md")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUM + r")\s*$")
@@ -53,6 +53,12 @@ DYNAMIC = [
     ("code step at READY's rise to 1 LSB, worse direction", "wakeup", "", "t_step_ready_us", "us",
      ["step_at_ready"]),
     ("bias start-up (worst of en step, 1 us and 1 ms ramps)", "startup", "", "t_start_us", "us", ["bias_startup"]),
+    ("level shifter alone, in to out rising, VDDA 3.0 V, VDDL 1.62 V", "ls", "vdd=3.0 vdd_lv=1.62", "tpd_rise_ns",
+     "ns", ["ls_delay_rise"]),
+    ("level shifter alone, in to out rising, VDDA 3.6 V, VDDL 1.62 V", "ls", "vdd=3.6 vdd_lv=1.62", "tpd_rise_ns",
+     "ns", ["ls_delay_rise"]),
+    ("level shifter alone, in to out falling, VDDA 3.6 V, VDDL 1.62 V", "ls", "vdd=3.6 vdd_lv=1.62", "tpd_fall_ns",
+     "ns", []),
 ]
 LOOP = [
     ("phase margin, 5 pF (least of codes 0, 512, 1023)", "stability", "cload=5p", "pm_deg", "deg", ["phase_margin"]),
@@ -193,8 +199,8 @@ def state_text(rows, names, values_of):
 
 
 def short_netlist(runs, bench):
-    """'extracted ladder', 'extracted ladder and buffer' (the other leaves schematic) or
-    'schematics', from the run's cells file."""
+    """'extracted ladder', 'extracted ladder, buffer and level shifter' (the other leaves schematic)
+    or 'schematics', from the run's cells file."""
     if bench not in runs.spec_dir:
         return "-"
     text = netlist_text("", bench, set(), runs.spec_dir[bench])
@@ -257,7 +263,7 @@ def bench_figures(runs, benches, what):
 
 def layout_block(runs):
     out = []
-    for cell, what in (("isavo_ladder", "ladder"), ("isavo_buf", "buffer")):
+    for cell, what in (("isavo_ladder", "ladder"), ("isavo_buf", "buffer"), ("isavo_ls", "level shifter")):
         rep = next((r for r in runs.reports if r.get("name") == cell), None)
         if rep is None:
             out += [f"- the {what}'s configuration ({cell} report.json): not run.", ""]
@@ -297,7 +303,8 @@ def main():
     if not args:
         sys.exit("usage: datasheet_tables.py [--datasheet FILE] RUN_LABEL [FOLDER ...]")
     label = args[0]
-    folders = args[1:] or [os.path.join(ROOT, "build", "signoff", n) for n in ("isavo", "isavo_ladder", "isavo_buf")]
+    folders = args[1:] or [os.path.join(ROOT, "build", "signoff", n)
+                           for n in ("isavo", "isavo_ladder", "isavo_buf", "isavo_ls")]
     rows = {}
     for config in CONFIGS:
         for row in load_rows(config)[1]:

@@ -2,10 +2,10 @@
 """results_table -- the README's results table from a signoff run's values.
 
 Usage: python3 doc/results_table.py RUN_LABEL [CONFIG ...]
-Reads build/signoff/NAME/spec/values.csv of each configuration (default: signoff/isavo.toml and
-signoff/isavo_ladder.toml) and the rows' limits from the configurations and what they include;
-prints a markdown table: each row's limit, its figure at tt, its worst figure with where, the
-netlists that made it (the extracted ladder, read from the run's cells file, or schematics) and met
+Reads build/signoff/NAME/spec/values.csv of each configuration (default: signoff/isavo.toml,
+isavo_ladder.toml, isavo_buf.toml and isavo_ls.toml) and the rows' limits from the configurations and
+what they include; prints a markdown table: each row's limit, its figure at tt, its worst figure with
+where, the netlists that made it (the extracted leaves, read from the run's cells file, or schematics) and met
 or missed. A row with no value in the run
 is printed as "not run". Nothing is cached; the run's own files are the only input.
 """
@@ -16,6 +16,8 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the drawn leaves, as the netlist column names them, and their cells
+DRAWN = (("ladder", "isavo_ladder"), ("buffer", "isavo_buf"), ("level shifter", "isavo_ls"))
 
 
 def load_rows(config):
@@ -71,13 +73,14 @@ def netlist_text(name, bench, labels, spec_dir=None):
         text = f.read()
     if ".subckt" not in text:
         return "no SPICE cells (logic)"
-    drawn = [b for b, cell in (("ladder", "isavo_ladder"), ("buffer", "isavo_buf"))
+    drawn = [b for b, cell in DRAWN
              if f".subckt {cell} " in text
              and "Cw" in text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]]
     if "layout" in labels and not drawn:
-        drawn = ["buffer" if name == "isavo_buf" else "ladder"]
+        drawn = [dict((c, b) for b, c in DRAWN).get(name, "ladder")]
     if drawn:
-        return "extracted " + " and ".join(drawn) + ", other leaves schematic"
+        what = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+        return "extracted " + what + ", other leaves schematic"
     return "schematics"
 
 
@@ -89,7 +92,8 @@ def main():
     if len(sys.argv) < 2:
         sys.exit("usage: results_table.py RUN_LABEL [CONFIG ...]")
     label = sys.argv[1]
-    configs = sys.argv[2:] or ["signoff/isavo.toml", "signoff/isavo_ladder.toml", "signoff/isavo_buf.toml"]
+    configs = sys.argv[2:] or ["signoff/isavo.toml", "signoff/isavo_ladder.toml", "signoff/isavo_buf.toml",
+                               "signoff/isavo_ls.toml"]
     print(f"| row | figure | limit | at tt | worst (where) | netlist | state |")
     print("|---|---|---|---|---|---|---|")
     for config in configs:

@@ -47,7 +47,7 @@ shifters and the buffer, the layout of the other leaves and the macro's assembly
 |---|---|
 | xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch, isavo_mon.sch | the six leaf cells, edited as schematics; isavo_mon is the supply monitor (VDDL present, VDDA good, pok_l to the sequencer) |
 | spice/isavo_analog.spice | the analog level: supply monitor, 24 shifters, bias, ladder, buffer, output switch |
-| layout/isavo_ladder.tcl, layout/isavo_buf.tcl, layout/magic_draw.tcl | the ladder and its switches, and the buffer, in Magic Tcl with the kit's device generators (make layout); the drawing procedures both share |
+| layout/isavo_ladder.tcl, layout/isavo_buf.tcl, layout/isavo_ls.tcl, layout/magic_draw.tcl | the ladder and its switches, the buffer and the level shifter (a tile for the row of 24; signoff/isavo_ls.toml judges it alone), in Magic Tcl with the kit's device generators (make layout); the drawing procedures they share |
 | layout/ladder_wires.py | the ladder's wire resistance (buses, tracks, risers) measured on its GDS with the kit's sheet and cut resistances, added to a copy of the extracted netlist (make ladder-wires, outside CI) |
 | rtl/isavo_ctrl.sv | EN and reset synchronisers, code register and thermometer decoder, wake-up sequencer |
 | benches/*.sp, benches/meas/, benches/lib/ | plain ngspice decks, one per row group; their measurement text, shared with the tests; the varactor load, the register outputs (the kit's buf_1) and the d_cosim subcircuit of isavo_ctrl |

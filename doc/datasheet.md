@@ -348,13 +348,23 @@ fed from one end it was 0.1971 mV).
 The buffer is drawn the same way (layout/isavo_buf.tcl): six rows of devices, each in its own guard
 ring, the divider's four units in one array A B B A with dummies, the input pair in common
 centroid, the mirror and cascode pairs interdigitated, the sinks mirrored about their row's centre,
-the two Miller capacitors side by side; its area is in the table below. The bias, the shifters, the
-output switch, the supply monitor and the logic are not drawn yet; their figures here come from
-schematics.
+the two Miller capacitors side by side; its area is in the table below. The bias, the output
+switch, the supply monitor and the logic are not drawn yet; their figures here come from schematics.
+
+The level shifter is now drawn too (layout/isavo_ls.tcl; the tables and figures here still come
+from the CI run of d06334f, when every bench simulated its schematic): a tile for a row of 24,
+8.215 x 26.25 um, 215.64 um2 (isavo_ls.area_um2, signoff run signoff/isavo_ls.toml: SIGNOFF
+PASS, DRC and LVS clean), so the row of 24 is 197.2 um wide, under the ladder's 201.24 um. VDDL,
+VSS and VDDA on metal1 rails and rst and ok on metal3 tracks cross the whole width, and both wells
+span it, so copies placed side by side join them; in enters at the bottom edge, out and outb leave
+at the top edge. The latch's PMOS pair and NMOS pair and the input pair stand mirrored about the
+cell's axis, the footer between the input pair's halves, the 1.8 V inverter in its own well.
 
 ![isavo_ladder layout](isavo_ladder_layout.png)
 
 ![isavo_buf layout](isavo_buf_layout.png)
+
+![isavo_ls layout](isavo_ls_layout.png)
 
 Plot: make layout-doc (also run by make plots), from a fresh drawing by make layout.
 

@@ -1151,3 +1151,105 @@ the noise bench (five runs, about 33 CPU-s each alone), the stability bench's 1 
 17 CPU-s), and the extracted buffer in every bench. What comes first if the next issue needs room:
 the INL bench's steps per code (five 10 us steps today), the system bench's 10 ns step limit and
 vddl_off's 1 us step limit (the previous issue's list).
+
+## Issue: the supply monitor's thresholds and the shifter drawn
+
+### The shifter drawn
+
+**Placement.** layout/isavo_ls.tcl draws isavo_ls with the kit's generators as a tile for the
+macro's row of 24: 8.215 x 26.25 um, 215.64 um2 (isavo_ls.area_um2, signoff run
+signoff/isavo_ls.toml on dc05dce), so 24 side by side are 197.2 um wide, under the ladder's
+201.24 um. Bottom to top: the VDDL rail with MPI in a VDDL well across the width, MNI, the VSS rail
+with the ok track (metal3) over it; MN1 | MF | MF | MN2 as one four-finger device (W 6 each, strips
+out ft VSS ft outb, gates inb ok ok in), so the input pair is mirrored about the cell's axis with
+the footer's two halves between them; the latch's NMOS (MR, MKO | MKB) standing on the pair's
+ring, MKO and MKB mirrored about the axis (their centres at -1.195 and +1.195 um, the rst track
+through MR's gate); the latch's PMOS (MP1 | MP2, at -1.075 and +1.075 um) in a VDDA well across the
+width; the VDDA rail. The latch devices are turned 90 degrees, so the out half stands left of the
+axis and the outb half right of it, each pair's gates facing the axis, where one metal1 line a
+side joins them and one metal2 wire crosses over to the other half's bus; out and outb run up to
+the top edge in metal2, in comes up from the bottom edge. The rails and the rst and ok tracks cross
+the whole width and both wells span it; every other shape keeps its HVI 0.35 um from the sides
+(HVI spacing 0.7). Three copies side by side at the cell's pitch: no violation in the kit's KLayout
+deck nor in Magic's full rules (scratch check of an array GDS, not part of the sign-off). For the
+assembly: the 21 code shifters share rst (bias_enb) and can share one run of the track; the three
+enable shifters take lokb, so their group's rst track is a separate run; ok (lok) is common.
+
+**DRC, LVS and extraction.** `signoff run signoff/isavo_ls.toml`: SIGNOFF PASS on dc05dce, DRC
+clean (KLayout and Magic), LVS matched uniquely (MF's two halves merged), row ls_delay_rise met at
+the five corners, fault ls_cross_wire caught; 27.7 s user + 2.1 s system (10.8 s wall). The
+extraction has 35 wiring capacitors, 31.98 fF in all (isavo_ls.wiring_fF); summed over every
+capacitor that touches the net, out 7.1 fF and outb 7.0 fF (build/extracted/isavo_ls.spice of
+dc05dce), against the 10 fF that CW1 and CW2 estimated for the cell's wiring and the route to the
+ladder together.
+The route from the shifter row to the ladder's gate pins is not drawn until the macro is assembled:
+the ls bench adds 10 fF a line for it, the macro's benches nothing.
+
+**Row ls_delay_rise.** The bench (benches/ls.sp) drives in through the kit's buf_1 on VDDL, high
+for one 10 MHz clock period, footer on, rst low, with the heaviest line's load: b0 drives two
+ladder switch gates (MBH0, MXA; W 40 L 0.5 each) and bb0 two more, plus 10 fF of route. out rising,
+in at VDDL/2 to out at VDDA/2, at VDDL 1.62 V (signoff run of dc05dce):
+
+| VDDA | tt | ss_cold | ff_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|
+| 3.0 V | 32.11 | 29.67 | 35.70 | 24.57 | 36.50 ns |
+| 3.6 V | 25.85 | 23.28 | 29.56 | 19.80 | 30.59 ns |
+
+The fight is short: outb falls through VDDA/2 0.88, 1.00 and 1.13 ns after in at tt, fs_cold and
+fs_hot (3.6 V; MN2 against MP2), and out's rise is MP1 (W 0.42 L 4, the skew's weak pull-up)
+charging the two switch gates (scratch copies of the row's decks with outb timed). With one
+switch's gate a line the rise is 14.7, 11.4 and 17.5 ns at tt, fs_cold and fs_hot (3.6 V, same
+scratch decks). Hence both supply ends in the row: 3.6 V where the latch is hardest to flip, 3.0 V
+where MP1 charges slowest, the worst of all (36.5 ns at fs_hot). The limit is 50 ns: half the
+sequencer's 10 MHz period, so a line that changes on consecutive clock edges still holds each code
+on the ladder for half a period, and under the 100 ns within which the supply monitor's bench asks
+a shifter to flip. The plan's budget for the shifter (ISAVO architecture, isavo_ls: delay under
+20 ns) is not met on the heaviest line at any corner but fs_cold at 3.6 V; it was set with the
+estimated 10 fF (3.2-6.6 ns over the corners in the scratch run that the schematic's note on MF
+cites). The sizes stay, as the
+monitor is being redesigned to track them. The row's failing case: MP1 at L 8 in a scratch copy of
+the fs_hot 3.0 V run reads 77.4 ns and fails the row.
+
+**Planted fault ls_cross_wire.** The metal2 wire that carries out to the gates of MP2 and MKB ends
+on the outb bus instead: those gates sit on their own drains and the latch is no longer
+cross-coupled. LVS fails ("port out lacks 1 nfet_g5v0d10v5 gate, 1 pfet_g5v0d10v5 gate"), caught
+(signoff run, dc05dce).
+
+**The generated p-well marker over the VDDL well.** Placed by the p-tap's spacing to the well
+(0.13 um), MNI's generated cell carried its p-well marker (1.105 um about its centre) 0.05 um into
+MPI's n-well: "Can't overlap those layers" in Magic's rules. Fix: MNI placed by its marker, from the
+well's edge (its p-tap then 0.18 um from the well).
+
+**A via off the grid.** The in jog's height, the mean of two edges, fell between 5 nm grid points,
+and its via1 was painted as 0.26 x 0.005 um (via.1a). Fix: the height snapped to the grid.
+
+**An edge that never comes gave no figure.** The first ls.meas timed out's crossings with
+ngspice's `meas`, which prints an error when it finds none, and an ngspice error voids a signoff
+run: a shifter that never flipped would have given no figure rather than a failing one. Cases
+meas_ls_never and meas_ls_stuck_high failed on it. Fix: the crossings found by vector arithmetic on
+the steps that cross, an edge that never comes reading its whole window. The first version of that
+added 1e9 to the steps outside the window and kept the wild interpolations of flat steps (a
+1e18 ns figure in meas_ls_stuck_high); fix: the mask multiplies.
+
+**A run too short for its window.** With in high for 50 ns and the run ending 49.8 ns after in
+fell, the bench refused ("no figures"): the measurement asks as long a window after the fall as
+before it. Fix: in high for 100 ns (one clock period, so that a flip that never comes reads 100 ns,
+over the limit), the run 215 ns.
+
+**The macro's benches on the extracted shifter** (signoff sim at tt, --samples 0, this branch
+against ee92a4f's schematic shifter with CW1 and CW2, run side by side): system misses 0 and 0,
+every code's reading equal to the printed seven digits, READY at 4.701 us in both, VDDA current
+with VDDL off 3.19 nA against 5.81 nA; vddl_loss vout 3.8 uV and ivdda 0.0110 uA in both, ipeak
+801.9 against 883.9 uA (the shifters' crowbar with less load; at fs_cold and ff_hot 1126.2 and
+1051.0 uA on the extraction, against 1114 and 1072 uA in the CI run of d06334f: the stretch row
+stays missed). inl at tt: inl_mv 0.1718 in both.
+
+**What the extraction costs.** The same runs' CPU: system 273.4 against 248.8 s, vddl_loss 22.3
+against 21.8 s, inl (signoff sim) 78.5 against 68.4 s. Four paired runs of the inl deck alone
+(ngspice on two pinned cores, the machine shared) gave 49.8-63.8 s on the extraction against
+45.1-60.1 s on the schematic shifter, about 10 % more at the least of each; MF's two halves (two
+devices where the schematic has one) and the 35 wiring capacitors a cell (840 in the 24 shifters
+against the schematic's 48) share the increase about equally, within the spread of the machine.
+If every bench that holds the 24 shifters grows alike, CI grows by something like 8-12 of its 141.3
+CPU-minutes (d06334f). The isavo_ls configuration itself adds 29.8 CPU-s, make layout about
+0.5 CPU-s more (Magic on isavo_ls.tcl, 0.47-0.72 s in three runs).
