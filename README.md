@@ -36,7 +36,7 @@ The datasheet is doc/datasheet.md; how each bench measures, and why, is in
 
     signoff run signoff/isavo.toml   # the macro's sign-off (also isavo_ladder.toml, isavo_buf.toml); minutes: run it in the background
     make bench-NAME   # one bench at tt while designing (signoff sim signoff/isavo.toml NAME --corner tt)
-    make layout       # the ladder's and the buffer's .mag and GDS under build/layout (Magic)
+    make layout       # the ladder's, the buffer's and the shifter's .mag and GDS under build/layout (Magic)
     make plots        # the datasheet's plots from fresh runs in build/plots, and make model-doc
     make datasheet-tables RUN="CI run of <commit>"   # the datasheet's tables from build/signoff/isavo and isavo_ladder
     make crossings    # outside CI: each block's shortest bench at the crossings (doc/crossings.md)
@@ -139,7 +139,7 @@ target and what .ci/run installs.
 |---|---|
 | xschem/isavo_ls.sch, isavo_bias.sch, isavo_ladder.sch, isavo_buf.sch, isavo_outsw.sch, isavo_mon.sch | the six leaf cells, edited as schematics; isavo_mon is the supply monitor (VDDL present, VDDA good, pok_l to the sequencer) |
 | spice/isavo_analog.spice | the analog level: supply monitor, 24 shifters, bias, ladder, buffer, output switch |
-| layout/isavo_ladder.tcl, layout/isavo_buf.tcl, layout/magic_draw.tcl | the ladder and its switches, and the buffer, in Magic Tcl with the kit's device generators (make layout); the drawing procedures both share |
+| layout/isavo_ladder.tcl, layout/isavo_buf.tcl, layout/isavo_ls.tcl, layout/magic_draw.tcl | the ladder and its switches, the buffer and the level shifter (a tile for the row of 24; signoff/isavo_ls.toml judges it alone), in Magic Tcl with the kit's device generators (make layout); the drawing procedures they share |
 | layout/ladder_wires.py | the ladder's wire resistance (buses, tracks, risers) measured on its GDS with the kit's sheet and cut resistances, added to a copy of the extracted netlist (make ladder-wires, outside CI) |
 | rtl/isavo_ctrl.sv | EN and reset synchronisers, code register and thermometer decoder, wake-up sequencer |
 | benches/*.sp, benches/meas/, benches/lib/ | plain ngspice decks, one per row group; their measurement text, shared with the tests; the varactor load, the register outputs (the kit's buf_1) and the d_cosim subcircuit of isavo_ctrl |
