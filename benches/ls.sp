@@ -1,5 +1,5 @@
 ISAVO ls -- the level shifter alone: delay of in (VDDL) to out (VDDA), out rising (MN2 against MP2) and falling
-* figures: tpd_rise_ns, tpd_fall_ns (README, Measurements)
+* figures: tpd_rise_ns, tpd_fall_ns (ISAVO measurements, section ls)
 
 * ---- Include
 * the shifter comes from signoff (extracted layout or schematic); in is driven through the kit's

@@ -91,7 +91,9 @@ xload VOUT 0 varactor_load
 .save v(VOUT) v(ready) i(vdda) i(vrefh)
 .control
 set num_threads=1
-tran 2n 154.1u 0 10n uic
+* steps of at most 20 ns: at tt every figure equals the 10 ns run's to its printed digits but a_vout,
+* a_ia, a_ih, b_ia, f_ia (under 0.3 %) and c_tready (0.1 ns), at 89 % of its CPU (design notes, CI cost)
+tran 2n 154.1u 0 20n uic
 .endc
 .include meas/system.meas
 .end

@@ -49,7 +49,9 @@ set tramp_s = 1e-6
 .include meas/vddl_off_ramp.meas
 alterparam tramp=1m
 reset
-tran 50n 1.01m 0 1u uic
+* slow ramp in steps of at most 5 us: the ten fs_cold mismatch samples read 67.21 pA against 67.22
+* pA with 1 us steps, at 66 % of the CPU (design notes, CI cost)
+tran 50n 1.01m 0 5u uic
 set ramp = slow
 set tramp_s = 1e-3
 .include meas/vddl_off_ramp.meas

@@ -41,7 +41,8 @@
 // 1.6 ns, is below the model's step) and its gate kicks the pin by dv_full. With out_en or the
 // bias off the switch opens and the pull-down takes the pin to 0 V with tau_pd.
 //
-// Supply monitor (isavo_mon): with VDDL under vddl_trip or VDDA under VDDL + vdda_margin every shifter is
+// Supply monitor (isavo_mon): VDDL present falls below vddl_trip and rises above vddl_rise, VDDA good
+// falls below vdda_trip and rises above vdda_rise (VDDA alone); while either is out every shifter is
 // reset (every leg on VREFL; bias, buffer and switch off; the pin held low); pok_l, the line into
 // the sequencer, rises t_pok after both supplies are back, so that the sequencer starts again from
 // its reset and wakes in its order.
@@ -104,8 +105,10 @@ module isavo_model (
   real dv_full;       // the pin's kick from the PMOS half closing, V                  [wake]
   real t_bias;        // bias_en rising to the bias settled, s                          [wake]
   real tau_pd;        // pull-down time constant of the pin, s                          [wake]
-  real vdda_margin;   // the monitor's VDDA-good compare: VDDA above VDDL + vdda_margin (|Vtp|), V
-  real vddl_trip;     // the monitor's VDDL threshold, V
+  real vdda_trip;     // the monitor's VDDA good: falls below it, V
+  real vdda_rise;     // and rises above it, V
+  real vddl_trip;     // the monitor's VDDL present: falls below it, V
+  real vddl_rise;     // and rises above it, V
   real t_pok;         // both supplies back to pok_l rising, s
 
   task automatic set_defaults;
@@ -143,13 +146,15 @@ module isavo_model (
     dv_full = -1.2254e-3;
     t_bias  = 144.6e-9;
     tau_pd  = 28.87e-9;
-    // the supply monitor at tt: lok falls at VDDL 0.85 V (it rises again at 0.96 V; the model
-    // keeps one threshold), VDDA good trips at 2.29 V with VDDL at 1.8 V (a scratch deck of
-    // isavo_mon alone, commit eac22d7), pok_l held 1.71 us after VDDL is back at 1.6 V (supply_order
-    // bench, pok_hold_us at tt, signoff sim on eac22d7)
-    vdda_margin = 0.49;
-    vddl_trip   = 0.85;
-    t_pok       = 1.71e-6;
+    // the supply monitor at tt (monitor bench, signoff sim at tt, commit COMMITX): lok falls at VDDL 1.14 V
+    // and rises at 1.28 V (between the readings at VDDA 3.0 and 3.6 V), VDDA good falls at 2.40 V and
+    // rises at 2.52 V (the same at VDDL 1.62 and 1.98 V); pok_l held after both are back: t_pok, the
+    // mean of the bench's two cases
+    vdda_trip   = 2.40;
+    vdda_rise   = 2.52;
+    vddl_trip   = 1.14;
+    vddl_rise   = 1.28;
+    t_pok       = 1.84e-6;
   endtask
 
   // ---- parameter file: "name value" lines
@@ -186,8 +191,10 @@ module isavo_model (
     else if (name == "dv_full")     dv_full = v;
     else if (name == "t_bias")      t_bias = v;
     else if (name == "tau_pd")      tau_pd = v;
-    else if (name == "vdda_margin") vdda_margin = v;
+    else if (name == "vdda_trip")   vdda_trip = v;
+    else if (name == "vdda_rise")   vdda_rise = v;
     else if (name == "vddl_trip")   vddl_trip = v;
+    else if (name == "vddl_rise")   vddl_rise = v;
     else if (name == "t_pok")       t_pok = v;
     else begin
       // indexed names: r_leg_K, r_bit_J, r_ser_J (one or two decimal digits)
@@ -389,8 +396,8 @@ module isavo_model (
 
   always #(DT_NS) begin
     // the supply monitor resets every shifter while a supply is out; an unknown line counts as off
-    vdda_ok = (VDDA - VDDL) > vdda_margin;
-    vddl_ok = (VDDL - VSS) > vddl_trip;
+    vdda_ok = (VDDA - VSS) > (vdda_ok === 1'b1 ? vdda_trip : vdda_rise);
+    vddl_ok = (VDDL - VSS) > (vddl_ok === 1'b1 ? vddl_trip : vddl_rise);
     if (!(vdda_ok && vddl_ok)) t_sup_on = -1.0; else if (t_sup_on < 0.0) t_sup_on = $realtime;
     pok_l = t_sup_on >= 0.0 && $realtime - t_sup_on >= t_pok * 1e9;
     bias_en = vdda_ok && vddl_ok && (bias_en_l === 1'b1);

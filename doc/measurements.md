@@ -219,6 +219,64 @@ cell's current is its ib1, the current the buffer receives; its final is the mea
 - t_start_us: the largest of the three; ibias_ua: case a's final current.
 - No figures: a case's current missing, or a run shorter than 1.01 ms.
 
+### ls
+
+The row ls_delay_rise of signoff/isavo_ls.toml: the drawn level shifter alone (extracted,
+capacitance only), its input driven through the kit's buf_1 on VDDL, footer on, reset off, out
+loaded as the heaviest line's (two ladder switch gates and 10 fF of route). tpd_rise_ns: in at
+VDDL/2 to out at VDDA/2, out rising (MN2 against MP2, the hard edge), the first crossing after the
+edge of in; tpd_fall_ns the same for out falling. An edge that never comes reads its whole 100 ns
+window.
+- No figures: a missing or short vector, supplies not steady, in not rising then falling, or a run
+  shorter than the window.
+
+### monitor
+
+Rows mon_vddl_off, mon_vddl_on, mon_vddl_hyst, mon_vdda_off, mon_vdda_on, mon_vdda_hyst and their
+mismatch rows; design review MR15-MR17, review of the plan Q1, Q2. The monitor with its real loads
+and no logic: isavo_front (the monitor and the 24 shifters; the lines at code 1023 with the enables
+high through the kit's buf_1 on VDDL, so that they follow VDDL), and the analog path from the
+ladder's output on (bias, buffer, switch, varactor load) on its own copy of VDDA, the ladder's
+output a source at its code-1023 value (0.799316 V), since the ladder is passive between its
+references. The bench's shifter, one more isavo_ls, twice (xt30, xt36) on rails of its own.
+- flip_30, flip_36: the least VDDL at which the shifter's out rises within 100 ns of its input stepping from
+  0 to VDDL, footer on, at VDDA 3.0 and 3.6 V (bisection over 0.6-1.4 V, 6.3 mV).
+- One pseudo-transient along a schedule of the rails at 1 mV/us in steps of 20 us (20 mV), each
+  step in effect a DC solve started from the last (the INL bench's method), so that each latch
+  takes the branch a slow ramp gives it: head_v, the lowest VDDA, from the corner's VDDA down, above
+  which VOUT stays within 1 LSB (1.367 mV) of its value at the corner's VDDA; lok_off_30, lok_on_30,
+  lok_off_36, lok_on_36, the VDDL at which lok crosses half of VDDA falling and rising (VDDL 1.7 ->
+  0.8 -> 1.7 V at VDDA 3.0 and 3.6 V); ag_off_162 ... ag_on_198, the VDDA at which the monitor's
+  node ag (VDDA good) crosses half of VDDA (VDDA 3.6 -> 1.6 -> 3.6 V at VDDL 1.62 and 1.98 V).
+- vddl_off_margin_v: lok's fall less flip at the same VDDA, the worse end; vddl_on_v: the higher
+  rise; vddl_hyst_v: the smaller rise less fall; vdda_off_margin_v: the lower fall of VDDA good
+  less head_v; vdda_on_v: the higher rise; vdda_hyst_v: the smaller rise less fall.
+- No figures: a reading missing, a reading at the edge of its sweep (a threshold not crossed), or
+  the bisection at its top (no flip found).
+
+### monitor_tran
+
+Rows mon_pok_hold, mon_pok_hold_max, mon_joint, mon_noise, mon_dip_runts, mon_trip_delay; design
+review MR18, review of the plan Q1, Q2, Q4. The monitor bench's circuit and its first part (flip,
+head_v, the thresholds, for the floors), then, with the analog path's VDDA at 0 V, transients with
+truncation-error control:
+- pok_hold_min_us, pok_hold_max_us: pok_l's rise (over half of VDDL, VDDL over 0.6 V) after the
+  later of lok's and VDDA good's rises, VDDL returning in 1 us with VDDA up and VDDA arriving in
+  1 us with VDDL up; the shorter and the longer.
+- joint_margin_v: both rails over 1 ms, together and each leading by 0.25 ms; at pok_l's rise, the
+  least of VDDL less (the greater flip + 0.05 V) and VDDA less (head_v + 0.1 V).
+- noise_extra_edges: one ramp of VDDL (VDDA up) and one of VDDA (VDDL up) over 1 ms, each with
+  seeded noise (rndseed 1, uniform, 40 mV peak to peak, a point each 5 us): lok's edges less one
+  plus VDDA good's edges (VDDA over 1.5 V) less one; noise_pp_mv the noise drawn.
+- Dips of VDDL, 10 ns edges, 50 ns to 10 us, 20 us apart, VDDA up, the lines as when awake: to 0 V,
+  and to the greater flip less 0.05 V (sag_v). dip_runts counts each dip that moves lok (under half
+  of VDDA) without exactly one rise of pok_l in its window at least 0.2 us after lok's rise, and
+  each dip that leaves lok high but pok_l low after VDDL is back; the run log has a line for each
+  dip. trip_delay_us: lok's fall after VDDL crosses lok's falling threshold at the corner's VDDA
+  (between its readings at 3.0 and 3.6 V), the longest over the sags of 2 us and more.
+  dip_clear_ns: the shortest dip to 0 V that moved lok and gave a clean release.
+- No figures: a reading missing, or no dip to 0 V that cleared.
+
 ### vddl_loss
 
 Rows vddl_loss_vout, vddl_loss_ivdda and the stretch row vddl_loss_ipeak; design
