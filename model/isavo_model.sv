@@ -146,7 +146,7 @@ module isavo_model (
     dv_full = -1.2254e-3;
     t_bias  = 144.6e-9;
     tau_pd  = 28.87e-9;
-    // the supply monitor at tt (monitor bench, signoff sim at tt, commit COMMITX): lok falls at VDDL 1.14 V
+    // the supply monitor at tt (monitor bench, signoff sim at tt, commit 3b5c4e5): lok falls at VDDL 1.14 V
     // and rises at 1.28 V (between the readings at VDDA 3.0 and 3.6 V), VDDA good falls at 2.40 V and
     // rises at 2.52 V (the same at VDDL 1.62 and 1.98 V); pok_l held after both are back: t_pok, the
     // mean of the bench's two cases
