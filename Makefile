@@ -128,18 +128,21 @@ test:
 	python3 tests/run-model
 	python3 tests/run-doc
 
-# The tests and signoff both run; either failing fails the check. isavo.toml runs in front; the
-# other configurations (the drawn ladder's, a few minutes) run beside it from the start, each into
-# build/check/NAME.log, printed after it: the check then does not wait for them after isavo's run.
+# The tests and signoff both run; either failing fails the check. isavo.toml runs in front on
+# SIGNOFF_JOBS cores (2, the machine kinds' size: on this project's 8-core host eight runs at once
+# took 1.5-2 times the CPU of each run alone, design notes, What CI costs after this issue); the
+# other configurations (the drawn cells', a few minutes in all) run beside it one after another on
+# one core, each into build/check/NAME.log, printed after it.
 MAIN_RUN  := signoff/isavo.toml
 SIDE_RUNS := $(filter-out $(MAIN_RUN),$(RUNS))
+SIGNOFF_JOBS ?= 2
 check: netlists cosim layout
 	@status=0; python3 tests/run-meas || status=1; python3 tests/run-ctrl || status=1; \
 	python3 tests/run-model || status=1; python3 tests/run-doc || status=1; \
 	rm -rf build/check && mkdir -p build/check; \
-	for c in $(SIDE_RUNS); do n=$$(basename $$c .toml); \
-	  { signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc; } & done; \
-	signoff run $(MAIN_RUN) || status=1; wait; \
+	{ for c in $(SIDE_RUNS); do n=$$(basename $$c .toml); \
+	  signoff run -j 1 $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc; done; } & \
+	signoff run -j $(SIGNOFF_JOBS) $(MAIN_RUN) || status=1; wait; \
 	for c in $(SIDE_RUNS); do n=$$(basename $$c .toml); cat build/check/$$n.log; \
 	  [ "$$(cat build/check/$$n.rc 2>/dev/null)" = 0 ] || { echo "check: signoff run $$c failed"; status=1; }; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status

@@ -4,7 +4,9 @@ ISAVO design review record
 The project's one record of the review findings: the design review of the plan (DR1-DR11, "ISAVO
 design review of the plan"), the second review of the plan (cases 1 and 2), the review of
 milestone one (MR1-MR6, "Review of milestone one"), the review of milestone three (MR7-MR14,
-"Review of milestone three"), the review of the plan for the next two issues (P1-P5), and the
+"Review of milestone three"), the review of the plan for the next two issues (P1-P5), the review of
+the issue on CI and supply safety (MR15-MR19), the review of the plan for the issue on the
+monitor's thresholds (Q1-Q5), and the
 findings of this project's own corner work (X1-X3) and of milestone three's model and sequencer
 (M1-M4). Each names its failing case, its severity (high: a binding row or the pin's
 safety could fail unseen; medium: a figure or a margin is wrong or unguarded; low: form), the fix or
@@ -246,6 +248,91 @@ the README's results table, with the run that made them.
      - pok_l held low at least two CLK edges after VDDL returns, clearing the sequencer as RST_N
        does; the bench drives EN, RST_N and CLK as a host would
      - project rows pok_hold and order_misses (supply_order, case R); ctrl_bench
+   * - MR15
+     - the monitor released VDDL present below the VDDL at which a shifter flips: fs_cold, VDDL
+       rising at 1.6 mV/us, READY at VDDL 1.14 V with VOUT at 0 V, a shifter needing 1.16 V; the
+       old monitor on the monitor bench: lok falls 0.106 V under the bench shifter's least VDDL at
+       fs_cold
+     - high
+     - VDDL present from a replica of one shifter's fight (MN2 on VDDL against MP2 on VDDA) scaled
+       down 200 times and handicapped, with hysteresis (MRH joined while lok is high) and a Schmitt
+       inverter on its output, so that it tracks the shifters over process, heat and VDDA (design
+       notes, The supply monitor redesigned)
+     - project rows mon_vddl_off (also under mismatch, ten samples at fs_cold and ss_cold),
+       mon_vddl_on and mon_vddl_hyst at every corner (monitor bench); mon_joint (monitor_tran);
+       planted fault monitor_hysteresis, caught by mon_vddl_hyst
+   * - MR16
+     - VDDA good at 2.13-2.66 V with no hysteresis and moving with VDDL; order_ready_early ran only a
+       1 us VDDA ramp and could not fail; the old monitor on the monitor bench: VDDA good's
+       hysteresis 0.004 V at fs_cold
+     - high
+     - VDDA good from a PMOS and an NMOS diode in series on VDDA alone, their current mirrored
+       against a long pull-up, with hysteresis (MAS, MDS) and its nodes held up at VDDA's ramp
+       (MCU); order_ready_early's text says what covers it
+     - project rows mon_vdda_off (also under mismatch), mon_vdda_on, mon_vdda_hyst (monitor bench),
+       mon_joint (monitor_tran); ctrl_bench's check that READY comes at least C_READY clocks after
+       pok rises (it failed on a scratch copy of the sequencer whose READY compared with C_OUT)
+   * - MR17
+     - the notes, the datasheet and the model gave thresholds that were not the circuit's (lok's
+       release at 1.16-1.39 V in the notes against 0.85-1.13 V on a ramp)
+     - medium
+     - every threshold and hysteresis stated from named runs: the schematic's notes, the datasheet's
+       monitor paragraph and the model's vddl_trip, vddl_rise, vdda_trip and vdda_rise (monitor
+       bench at tt)
+     - the monitor bench prints each threshold at both ends of the other supply at every corner
+       (ISAVO measurements, section monitor); the README's results table
+   * - MR18
+     - short full dips of VDDL were not seen, the hot corners not shown; a lok that dips part-way
+       can reset the enable shifters without restarting the sequencer
+     - medium
+     - lok through a Schmitt inverter, so that it swings fully once x has crossed; a dip either
+       leaves pok_l high or restarts its whole hold; the shortest dip that clears the sequencer is
+       printed at each corner, and the datasheet asks the host to assert RST_N after a shorter one
+     - project rows mon_dip_runts and mon_trip_delay at every corner (monitor_tran, dips of 50 ns to
+       10 us to 0 V and to the shifters' least VDDL less 0.05 V); a plain inverter on x gave a runt
+       on a 1 us sag at tt (design notes)
+   * - MR19
+     - vddl_loss_ipeak 941 uA at fs_cold (the 24 shifters crowbar at once); a README of 468 lines
+     - low
+     - the README is a screen and a half above its results table (the IP, the block diagram, the
+       commands, the table) and the measurement narrative is in ISAVO measurements; the shifters'
+       crowbar is not changed in this issue
+     - stretch row vddl_loss_ipeak (pending, with its attempts)
+   * - Q1
+     - each threshold taken only with the other supply at the corner's own value; both rails
+       ramping together never tried
+     - high
+     - each threshold at both ends of the other supply, the worse printed; a joint-ramp row,
+       together and each rail leading; the monitor benches in make crossings
+     - project rows mon_vddl_* (VDDA 3.0 and 3.6 V), mon_vdda_* (VDDL 1.62 and 1.98 V), mon_joint;
+       doc/crossings.md
+   * - Q2
+     - rows read on pok_l, whose hold adds to the thresholds; the VDDA margin on the rising edge
+     - medium
+     - thresholds read on lok and on the VDDA-good node ag, both edges; the VDDA margin on the
+       falling edge; pok_l's hold bounded above (5 us); a noisy slow ramp giving exactly one edge
+     - project rows mon_vdda_off, mon_pok_hold, mon_pok_hold_max, mon_noise
+   * - Q3
+     - order_ready_early's wording (5 % of the final VDDA) could not be kept
+     - medium
+     - the row's text now: no READY while VDDA is below the headroom plus 0.1 V, covered by
+       mon_vdda_off, mon_joint and ctrl_bench's C_READY check; its own figure stays as printed
+     - project row order_ready_early; ctrl_bench
+   * - Q4
+     - the dip requirement was unsound (a full dip to 0 V is the benign case; a lone flop shows
+       nothing about the counter)
+     - medium
+     - dips to 0 V and sags to the shifters' least VDDL less 0.05 V, 50 ns to 10 us; every dip that
+       moves lok restarts pok_l's whole hold; lok's trip delay bounded; the shortest cleared dip
+       printed and the host's RST_N in the datasheet
+     - project rows mon_dip_runts, mon_trip_delay (monitor_tran)
+   * - Q5
+     - four leaves drawn beside the redesign would not fit one issue or the CPU budget
+     - medium
+     - the shifter drawn in this issue (signoff/isavo_ls.toml, fault ls_cross_wire); the bias, the
+       output switch and the monitor in the next; each new bench's CPU measured, the cuts written
+       down (design notes, What CI costs after this issue)
+     - DRC, LVS and row ls_delay_rise of isavo_ls.toml; the CPU-minutes that .ci/run prints
    * - X1
      - startup bench read 247 us at ss, -40 C, 3.6 V (trapezoidal integration offset)
      - medium

@@ -25,10 +25,12 @@ TIMEOUT_S = 3600          # a run still going after an hour is stopped and marke
 #   enable shifters, sequence     wakeup    (the sequencer through d_cosim)
 #   power-down, output switch     supply    (active, then power-down after activity)
 #   shifters with VDDL ramping    system    (VDDL off, then up; only on the VDDL grid)
+#   supply monitor                monitor, monitor_tran (thresholds against the shifters and the
+#                                 headroom; hold, joint ramps, noise, dips)
 # Longest first, so the three job slots finish together.
-BENCHES = ["inl", "stability", "wakeup", "settle", "supply", "startup"]
+BENCHES = ["inl", "stability", "monitor_tran", "wakeup", "settle", "monitor", "supply", "startup"]
 VDDL_GRID = ["fs_cold", "x_fs_cold_3v0", "x_fs_cold_l198", "x_fs_cold_3v0_l198"]
-ORDER = ["inl", "system", "stability", "wakeup", "settle", "supply", "startup"]
+ORDER = ["inl", "system", "stability", "monitor", "monitor_tran", "wakeup", "settle", "supply", "startup"]
 
 # Rows that the configuration limits to some corners (`corners`) are printed at a crossing for the
 # record, unless the crossing meets the condition that the row's reason states.

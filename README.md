@@ -34,7 +34,7 @@ The datasheet is doc/datasheet.md; how each bench measures, and why, is in
     make check    # CI's check: build, the tests, signoff run on every configuration in signoff/, print signoff/pending
     bash .ci/run  # CI: installs what make check needs, runs it on a clean build, prints wall and CPU time
 
-    signoff run signoff/isavo.toml   # the macro's sign-off (also isavo_ladder.toml, isavo_buf.toml); minutes: run it in the background
+    signoff run signoff/isavo.toml   # the macro's sign-off (also isavo_ladder, isavo_buf, isavo_ls.toml); minutes: run it in the background
     make bench-NAME   # one bench at tt while designing (signoff sim signoff/isavo.toml NAME --corner tt)
     make layout       # the ladder's, the buffer's and the shifter's .mag and GDS under build/layout (Magic)
     make plots        # the datasheet's plots from fresh runs in build/plots, and make model-doc

@@ -1255,3 +1255,85 @@ against the schematic's 48) share the increase about equally, within the spread 
 If every bench that holds the 24 shifters grows alike, CI grows by something like 8-12 of its 141.3
 CPU-minutes (d06334f). The isavo_ls configuration itself adds 29.8 CPU-s, make layout about
 0.5 CPU-s more (Magic on isavo_ls.tcl, 0.47-0.72 s in three runs).
+
+### The supply monitor redesigned (design review MR15-MR18)
+
+**What it must do.** lok (VDDL present) must fall above the least VDDL at which a shifter flips
+(0.80 V at ff_hot, VDDA 3.0 V, to 1.16 V at fs_cold, VDDA 3.6 V: a scratch bisection of one
+isavo_ls, footer on, input stepped to VDDL, flip within 100 ns; the monitor bench now repeats it)
+and rise under 1.55 V; VDDA good must fall at least 0.1 V above the headroom, the lowest VDDA at
+which VOUT at code 1023 holds 1 LSB (1.60 V at fs_hot to 2.01 V at ss_cold: a .dc sweep of the
+whole analog core in a scratch deck; the monitor bench now reads it from the analog path) and rise
+under 2.95 V, whatever VDDL is. The old monitor fails there: on the monitor bench at fs_cold lok
+fell 0.106 V under the bench shifter's least VDDL (mon_vddl_off), with 0.037 V of hysteresis
+(mon_vddl_hyst), VDDA good had 0.004 V of hysteresis (mon_vdda_hyst), and pok_l rose on the joint
+ramps with a rail 0.227 V under its floor (mon_joint) (signoff sim of monitor and monitor_tran at
+fs_cold on a copy of 3b5c4e5 with ee92a4f's isavo_mon). Those runs are the failing cases of these
+four rows.
+
+**VDDL present: a replica of the fight.** A shifter flips when MN2 (W 6 / L 0.5, gate on VDDL) beats
+MP2 (W 0.42 / L 1, gate at 0 V, source on VDDA). The monitor's node x is the same fight scaled down:
+MRP (W 0.42, ten L 20 in series, gate at 0 V) from VDDA against MRN (W 0.42, five L 5 in series,
+gate on VDDL), so its threshold follows the shifters' over process, heat and VDDA. A first sizing
+(MRP at L 400, MRN at L 20, scratch .dc sweeps at the five corners and both VDDA ends) put lok's
+fall 0.05-0.14 V above the shifter's least VDDL; at L 40 0.20-0.30 V: the handicap sets the margin,
+and the margin moves by only about 0.05 V over the ten cases. MRH (three L 10) joins MRN while lok
+is high, so lok falls at a lower VDDL than it rises.
+
+**VDDA good: a diode stack on VDDA alone.** A PMOS diode (MA, ten L 20) over an NMOS diode (MB, ten
+L 20) conducts once VDDA passes |Vtp| + Vtn and their overdrive; MC mirrors the stack's current
+onto sa against a long pull-up MD (twenty L 20, gate at 0 V). VDDL does not enter it (review of the
+plan, Q1). Its threshold falls with heat (about 0.9 V from ss_cold to ff_hot), as the headroom does
+(0.4 V), so the mirror's ratio was chosen to leave ff_hot at least 0.1 V over its headroom and
+ss_cold under 2.95 V when rising (MC at L 40: ff_hot 1.80 V against 1.76 needed; L 45: ss_cold
+rose at 2.95 V; L 42 kept; scratch pseudo-transients of the cell at 5 mV/us).
+
+**Design failures met on the way, each with its fix.**
+- A W 2.1 / L 200 mirror (about 0.7 pF on p1, with the stack at about 1 nA near the threshold)
+  lagged a 5 mV/us ramp by 0.4 V: VDDA good fell at 1.99 V against 2.37 V in a .dc sweep (tt,
+  scratch). Fix: MC at W 0.42 and L 42.
+- With VDDL up first and VDDA ramping over 1 ms at ff_hot, VDDA good read high at VDDA 0.67 V and
+  pok_l rose there (monitor_tran, mon_joint -1.09 V): sa, at nA, starts at 0 V and cannot follow
+  VDDA. Fix: MCU, a small capacitor from sa to VDDA. At W 10 / L 10 it lagged VDDA good's fall
+  past the sweep's end at ff_hot and raised its rise at ss_cold to 2.98 V (mon_vdda_on failed
+  there, and mon_pok_hold_max read 16.4 us); W 3 / L 3 kept.
+- With VDDA ramping in 1 us and VDDL at 0 (system bench, phase A at tt), VDDA's current was
+  13.3 uA against the row's 1 uA: x lagged the ramp and lok rose falsely for 3 us while the
+  inverters after it crossed slowly. Fix: MXU, a capacitor from x to VDDA, and long inverters.
+  With MXU at W 5 / L 5 and MRP at L 400, x rose too slowly on a sag: a 10 us sag at tt went
+  unseen (mon_trip_delay). Fix: MRP at L 200 (twice the current; MRN and MRH halved to keep the
+  thresholds) and MXU at W 2 / L 2; 0.16 uA at tt after the ramp (scratch deck of the cell).
+- A 1 us sag at tt gave lok a part-way dip that did not restart pok_l's hold (mon_dip_runts 1,
+  monitor_tran on an earlier tree). Fix: a Schmitt inverter from x to lok. Its feedback at L 1 added
+  hysteresis enough to bring lok's fall 0.06 V lower at fs_hot (margin 0.054 V); at L 10 it adds
+  little. Its devices at L 4 loaded x so that lok tripped 2.2 us after a sag at fs_hot; at L 2,
+  1.1 us (scratch decks of the cell).
+- VDDA good's hysteresis from MAS alone was 2 mV at ff_hot in a .dc sweep; MDS, shorting one
+  segment of MD while VDDA is not good, brings it to 0.10-0.12 V on the bench's slow ramp. Shorting
+  two segments raised the rise at ss_cold to 2.96 V.
+- The first monitor bench swept the whole macro with .dc: at every step of VDDL's up-sweep the
+  latches needed gmin stepping (14 minutes for one sweep, and a threshold read on the wrong branch).
+  Fix: one pseudo-transient along a schedule of the rails (the INL bench's method) on the analog
+  path from the ladder's output on.
+- A noise source in series with a rail's source slowed the schedule tenfold; the rails as sums in
+  B sources left no operating point. Fix: the noise added into the rail's own points.
+- Vectors set before an analysis are not seen once it has made its plot: the first dip test read
+  nothing. Fix: the const plot and shell variables.
+- A clean restart of pok_l through the hold node, with lok held (full dips of 0.1-1 us at fs_hot:
+  the node d empties through the VDDL side), counted as a runt. The rule now accepts one release
+  at least 0.2 us after VDDL is back either way; a part-way release still counts.
+
+**The failing cases of the new rows.** mon_vddl_off, mon_vddl_hyst, mon_vdda_hyst, mon_joint: the
+old monitor (above). mon_vdda_on, mon_pok_hold_max: MCU at W 10 / L 10 (above). mon_vdda_off: the
+stack at L 100 with the mirror at L 20 in a scratch pseudo-transient at ff_hot, VDDA good falling
+at 1.50 V against the headroom's 1.66 V. mon_dip_runts: the plain inverter (above). mon_trip_delay: MXU at W 5 / L 5
+(above). mon_pok_hold: the hold node's capacitor MCD shrunk to W 0.42 / L 0.5 in a scratch copy
+(monitor_tran at tt): every dip that moved lok released pok_l within 0.03 us of lok's rise, and
+the bench refused for want of a cleared dip. mon_noise: none of the above chattered; the failing
+case is tests/cases/meas_monitor_tran_chatter (three lok edges, figure 2). The planted fault
+monitor_hysteresis (MRS's gate on lokb) reads mon_vddl_hyst -0.099 V at tt (signoff sim on a
+patched copy of 3b5c4e5).
+
+**ctrl_bench: READY after pok.** The bench now checks that READY rises at least C_READY clock edges
+after pok last rose (review of the plan, Q3). A scratch copy of the sequencer whose ready compares
+with C_OUT failed it ("ready rose 23 edges after pok rose, expected 44 or more", 20 failures).
