@@ -1337,3 +1337,68 @@ patched copy of 3b5c4e5).
 **ctrl_bench: READY after pok.** The bench now checks that READY rises at least C_READY clock edges
 after pok last rose (review of the plan, Q3). A scratch copy of the sequencer whose ready compares
 with C_OUT failed it ("ready rose 23 edges after pok rose, expected 44 or more", 20 failures).
+
+### What CI costs after this issue
+
+**The new benches, one run each** (signoff sim at tt, --samples 0, user + system, with at most one
+other run beside): monitor 24.9 s (the two shifters' bisection 10 s, the schedule 14 s; the first
+version, whole-macro .dc sweeps, ran for over 14 minutes and was stopped), monitor_tran 68.6 s. In
+CI: monitor at five corners, twenty mismatch samples and five runs for the planted fault
+monitor_hysteresis; monitor_tran at five corners. Cuts made while building them: the schedule's
+steps from 10 to 20 mV (not compared on one tree: the thresholds are read between steps, and the
+rows' margins are 0.1 V and more), the bisection's transient from
+1 ns to 2 ns steps and the two VDDA ends in one transient (41.6 -> 24.9 CPU-s), the noise ramps'
+steps from 2 to 5 us.
+
+**Other cuts made in this issue, with their checks.** The system bench's step limit 10 -> 20 ns:
+at tt every printed figure equal but a_vout, a_ia, a_ih, b_ia and f_ia (under 0.3 %) and c_tready
+(0.1 ns), 314 -> 279 s of wall time side by side (signoff sim at tt of 3b5c4e5's tree, scratch
+copy). vddl_off's slow ramp in steps of 5 us instead of 1 us: ten fs_cold mismatch samples read
+67.207-67.209 pA against 67.220-67.221 pA, 137.7 -> 91.0 CPU-s for the ten. Tried and dropped: the
+INL bench with a code every four steps instead of five read the same inl_mv (0.17183 mV) at the
+same CPU (76.0 s both): its cost is in the code changes, not in the holds.
+
+**The first CI run, eight at once.** `bash .ci/run` on a clean clone of b328849 (empty HOME,
+matplotlib uninstalled first): SIGNOFF PASS for isavo, isavo_buf, isavo_ladder and isavo_ls, every
+fault caught, 1818 s of wall time and 210.5 CPU-minutes, 60 over the budget. Its run folders'
+spans (wall time a run, with eight at once): inl 3868 s over 35 runs, wakeup 1554 s over 15,
+system 1356 s over 5, stability 826 s over 30, monitor 790 s over 25, vddl_off 781 s over 60,
+supply_order 545 s, monitor_tran 498 s, startup 332 s, the rest under 220 s each; the faults 265 s.
+The INL run at tt took 157 s there against 76 s with at most two others beside it: on this 8-core
+host eight ngspice runs at once cost each about twice the CPU of a run alone (the extracted ladder's
+dense matrix, memory-bound). The machine kinds have two cores; so make check now runs the macro's
+sign-off on two (SIGNOFF_JOBS, default 2) and the drawn cells' configurations one after another on
+one core beside it.
+
+**The monitor at the crossings.** `make crossings` now runs the monitor and monitor_tran benches
+too; the whole crossings run (every block's bench at ten crossings) did not fit this issue's time
+and doc/crossings.md stays that of 9b7d52e. The two monitor benches alone at the ten crossings
+(`signoff sim signoff/crossings/isavo_crossings.toml monitor monitor_tran --corner <the ten>
+--samples 0 -j 2` on 65d596c's tree, 21.2 CPU-minutes):
+
+| crossing | mon_vddl_off | mon_vddl_on | mon_vddl_hyst | mon_vdda_off | mon_vdda_on | mon_vdda_hyst | mon_pok_hold | mon_pok_hold_max | mon_joint | mon_noise | mon_dip_runts | mon_trip_delay |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_rclow | 0.15 | 1.425 | 0.1153 | 0.7192 | 2.902 | 0.1022 | 2.288 | 3.279 | 0.2089 | 0 | 0 | 0.6492 |
+| x_ff_rchigh | 0.16 | 1.22 | 0.1464 | 0.1573 | 1.982 | 0.09992 | 1.328 | 1.746 | 0.2342 | 0 | 0 | 0.6943 |
+| x_sf_cold | 0.1925 | 1.298 | 0.109 | 0.5341 | 2.729 | 0.1 | 2.229 | 2.533 | 0.2895 | 0 | 0 | 0.3945 |
+| x_sf_hot | 0.175 | 1.155 | 0.1391 | **0.00067** | 2 | 0.12 | 2.663 | 3.027 | 0.1084 | 0 | 0 | 0.9684 |
+| x_fs_hot_3v6 | 0.1237 | 1.35 | 0.1503 | 0.436 | 2.159 | 0.09948 | 2.116 | 2.581 | 0.08871 | 0 | **1** | 0.8801 |
+| x_ff_hot_3v0 | 0.16 | 1.21 | 0.1464 | 0.2164 | 1.982 | 0.09992 | 1.392 | 1.818 | 0.1468 | 0 | 0 | 0.9635 |
+| x_ss_cold_3v6 | 0.1495 | 1.425 | 0.1158 | 0.7872 | 2.915 | 0.1096 | 2.28 | 2.745 | 0.2055 | 0 | 0 | 0.4603 |
+| x_fs_cold_3v0 | 0.1412 | 1.47 | 0.1102 | 0.8652 | 2.871 | 0.0998 | 1.605 | 2.539 | 0.1822 | 0 | **1** | 0.6169 |
+| x_fs_cold_l198 | 0.1412 | 1.47 | 0.1102 | 0.8641 | 2.871 | 0.0998 | 0.9587 | 1.443 | 0.2924 | 0 | 0 | 0.4446 |
+| x_fs_cold_3v0_l198 | 0.1412 | 1.47 | 0.1102 | 0.8652 | 2.862 | 0.1023 | 0.9737 | 1.817 | 0.1843 | 0 | 0 | 0.6256 |
+
+Three misses (in bold), in signoff/pending for the next issue:
+- x_sf_hot (fast NMOS, slow PMOS, 125 C, VDDA 3.0 V): VDDA good falls at 1.864 V, only 0.0007 V over
+  the headroom, where the row asks 0.1 V (the headroom, 1.863 V, is set by the buffer's PMOS input pair, slow
+  there, while the detector's threshold falls with the NMOS diode). The detector's spread with heat
+  leaves no room to raise it: at ss_cold it already rises at 2.91 V of 2.95.
+- x_fs_hot_3v6: a 50 ns dip to 0 V left lok high but emptied part of the hold node d through the
+  VDDL side; pok_l was released 0.12 us after VDDL was back, under two clock edges.
+- x_fs_cold_3v0: a 1 us sag to 1.106 V gave lok a short full fall; pok_l rose twice in the window,
+  the first time 0.76 us before lok's rise: the hold node was only partly emptied by okb's short
+  pulse.
+The last two call for a hold that can only restart whole (a latch on the VDDL side, set by okb or
+by VDDL's loss and cleared at the hold's end); the first for a VDDA detector that tracks the
+buffer's PMOS, such as a replica of its input pair.

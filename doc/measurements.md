@@ -5,23 +5,23 @@ names. The README has the block diagram, the commands and the results table of t
 
 ## State
 
-This state (the issue on the buffer rebuilt class-AB, its noise, the model's dynamics and the
-buffer drawn, after milestone three and the issue on CI and supply safety): the whole macro at
-transistor level (six xschem leaf cells wired by a hand-written SPICE level, control logic in
-SystemVerilog through d_cosim on a Verilator build) meets every built row at the five corners. The
-buffer has a class-AB output stage, so neither a full-scale step nor the wake-up overshoots by more
-than 10 mV (design review MR11), and its output noise is simulated against the oscillator (the
-DAC's phase-noise contribution at 450 kHz under -110 dBc/Hz). The ladder with its 44 switches and
-the buffer are drawn in Magic Tcl (common-centroid MSB units and input pair, interdigitated mirrors,
-dummies), DRC- and LVS-clean, and every bench simulates the extracted ladder and buffer with the
-other leaves as schematics. A real-number SystemVerilog model (model/isavo_model.sv) takes its
-physical parameters from block runs at each corner and agrees with the extracted transistors' INL,
-full-scale steps and wake-up (MR12); the sequencer has its self-checking bench around the model, an
-Icarus reset test and the stock OpenROAD flow; the datasheet is doc/datasheet.md. A supply monitor
-(isavo_mon) puts the macro in power-down when VDDL is lost while awake and holds the sequencer
-cleared until VDDA is in range and VDDL is back (MR9, MR13); CI installs what it needs and prints
-its CPU time (MR7, MR8). Open (signoff/pending): the supply monitor's thresholds against the
-shifters and the buffer, the layout of the other leaves and the macro's assembly.
+This state (the issue on the supply monitor's thresholds and the shifter drawn, after the issue on
+the buffer rebuilt class-AB): the whole macro at transistor level (six xschem leaf cells wired by a
+hand-written SPICE level, control logic in SystemVerilog through d_cosim on a Verilator build)
+meets every built row at the five corners. The buffer has a class-AB output stage and its output
+noise is simulated against the oscillator. The ladder with its 44 switches, the buffer and the
+level shifter are drawn in Magic Tcl, DRC- and LVS-clean, and every bench simulates their
+extractions with the other leaves as schematics. The supply monitor (isavo_mon) reads VDDL present
+from a replica of the shifters' own fight, so lok falls 0.12-0.16 V above the least VDDL at which a
+shifter flips at every corner and VDDA, and VDDA good from VDDA alone, at least 0.21 V over the
+lowest VDDA at which VOUT holds 1 LSB at full scale, both with hysteresis; a VDDL dip either leaves
+the sequencer running or restarts its whole hold (design review MR15-MR18; monitor and monitor_tran
+benches, CI run of b328849). A real-number SystemVerilog model (model/isavo_model.sv) takes its
+physical parameters from block runs; the sequencer has its self-checking bench around the model, an
+Icarus reset test and the stock OpenROAD flow; the datasheet is doc/datasheet.md. Open
+(signoff/pending): two stretch goals, the plan's shifter delay budget, three misses of the monitor
+outside the locked corners, the layout of the bias, the output switch and the monitor, and the
+macro's assembly.
 
 ## Results
 
