@@ -129,8 +129,8 @@ test:
 	python3 tests/run-doc
 
 # The tests and signoff both run; either failing fails the check. isavo.toml runs in front on
-# SIGNOFF_JOBS cores (2, the machine kinds' size: on this project's 8-core host eight runs at once
-# took 1.5-2 times the CPU of each run alone, design notes, What CI costs after this issue); the
+# SIGNOFF_JOBS cores (2, the machine kinds' size; on this 8-core host it cost as much CPU as eight
+# at once, 217.6 against 210.5 CPU-minutes: design notes, What CI costs after this issue); the
 # other configurations (the drawn cells', a few minutes in all) run beside it one after another on
 # one core, each into build/check/NAME.log, printed after it.
 MAIN_RUN  := signoff/isavo.toml

@@ -53,8 +53,8 @@ isavo_ladder and isavo_ls, every planted fault caught (powerdown_device, ladder_
 sequencer_order, monitor_gate and monitor_hysteresis in isavo; msb_contact in isavo_ladder;
 miller_via in isavo_buf; ls_cross_wire in isavo_ls), the tests of the figure scripts passed (meas
 92, ctrl 18, model 60, doc 13). That run took 1818 s of wall time and 210.5 CPU-minutes with eight
-runs at once on 8 cores; `make check` now runs the macro's sign-off on two cores, and the CPU of
-that run is in the design notes (What CI costs after this issue). The table is printed by
+runs at once on 8 cores. `make check` now runs the macro's sign-off on two cores: the final CI run,
+on a clean clone of 65d596c, exit 0, SIGNOFF PASS for isavo, isavo_buf, isavo_ladder and isavo_ls, every fault caught, 6397 s and 217.6 CPU-minutes (over the budget: signoff/pending). The table is printed by
 `python3 doc/results_table.py "CI run of b328849"` from that run's values; the netlist column says
 what each bench simulated (the drawn ladder, buffer and level shifter extracted, capacitance only,
 the other leaves as schematics; or no SPICE cells for the logic's benches and flow).

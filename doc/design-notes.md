@@ -1364,10 +1364,9 @@ fault caught, 1818 s of wall time and 210.5 CPU-minutes, 60 over the budget. Its
 spans (wall time a run, with eight at once): inl 3868 s over 35 runs, wakeup 1554 s over 15,
 system 1356 s over 5, stability 826 s over 30, monitor 790 s over 25, vddl_off 781 s over 60,
 supply_order 545 s, monitor_tran 498 s, startup 332 s, the rest under 220 s each; the faults 265 s.
-The INL run at tt took 157 s there against 76 s with at most two others beside it: on this 8-core
-host eight ngspice runs at once cost each about twice the CPU of a run alone (the extracted ladder's
-dense matrix, memory-bound). The machine kinds have two cores; so make check now runs the macro's
-sign-off on two (SIGNOFF_JOBS, default 2) and the drawn cells' configurations one after another on
+The INL run at tt took 157 s there against 76 s with at most two others beside it: the guess was that eight
+ngspice runs at once cost each about twice the CPU of a run alone; the machine kinds have two
+cores, so make check now runs the macro's sign-off on two (SIGNOFF_JOBS, default 2) and the drawn cells' configurations one after another on
 one core beside it.
 
 **The monitor at the crossings.** `make crossings` now runs the monitor and monitor_tran benches
@@ -1402,3 +1401,17 @@ Three misses (in bold), in signoff/pending for the next issue:
 The last two call for a hold that can only restart whole (a latch on the VDDL side, set by okb or
 by VDDL's loss and cleared at the hold's end); the first for a VDDA detector that tracks the
 buffer's PMOS, such as a replica of its input pair.
+
+**The final CI run, two at once.** `bash .ci/run` on a clean clone of 65d596c (empty HOME;
+matplotlib left as the first run's .ci/run had installed it): exit 0, SIGNOFF PASS for isavo, isavo_buf, isavo_ladder and isavo_ls, every fault caught; 6397 s of wall time and
+217.6 CPU-minutes against the first run's 210.5: still over the 150 budget. Two at once did not
+cost less CPU: the guess above (contention between eight runs) was wrong, and the work itself grew with this issue (the monitor benches about 21
+CPU-minutes, the drawn shifter in every bench about a tenth more).
+
+**The cuts that come first** (not made in this issue, each to be checked against its figures):
+the wakeup bench's ten ss_cold mismatch samples stopped after the first wake-up, which is all that
+ready_margin_mismatch and gates_before_ready_mismatch read (about half of their runs); the monitor's
+mismatch samples reading the falling thresholds only (half of their schedule); the INL bench's
+code changes, where its time goes (a code held four steps instead of five saved nothing); the
+stability bench's passes at 1 pF and 100 pF (stretch row pm_wide) at the corners where they sit
+far from their limit.
