@@ -199,8 +199,9 @@ def state_text(rows, names, values_of):
 
 
 def short_netlist(runs, bench):
-    """'extracted ladder', 'extracted ladder, buffer and level shifter' (the other leaves schematic)
-    or 'schematics', from the run's cells file."""
+    """The netlist label, from the run's cells file: the first drawn leaf extracted, so 'extracted
+    ladder' (with the buffer and level shifter when they are drawn too; the datasheet defines the
+    label), 'extracted buffer', 'extracted level shifter', or 'schematics'."""
     if bench not in runs.spec_dir:
         return "-"
     text = netlist_text("", bench, set(), runs.spec_dir[bench])

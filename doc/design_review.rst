@@ -7,8 +7,8 @@ milestone one (MR1-MR6, "Review of milestone one"), the review of milestone thre
 "Review of milestone three"), the review of the plan for the next two issues (P1-P5), the review of
 the issue on CI and supply safety (MR15-MR19), the review of the plan for the issue on the
 monitor's thresholds (Q1-Q5), and the
-findings of this project's own corner work (X1-X3) and of milestone three's model and sequencer
-(M1-M4). Each names its failing case, its severity (high: a binding row or the pin's
+findings of this project's own corner work (X1-X3), of milestone three's model and sequencer
+(M1-M4) and of the datasheet (DS1). Each names its failing case, its severity (high: a binding row or the pin's
 safety could fail unseen; medium: a figure or a margin is wrong or unguarded; low: form), the fix or
 the reason for none, and the test or run that covers it. The figures that the rows print are in
 the README's results table, with the run that made them.
@@ -378,3 +378,9 @@ the README's results table, with the run that made them.
      - low
      - the planted patch swaps the two compares instead
      - planted fault sequencer_order
+   * - DS1
+     - ff_hot, EN high, VDDA ramped from 0 in 20-80 us: READY with VDDA still ramping, VOUT
+       1.30-3.87 LSB off; the netlist label called the buffer schematic
+     - medium
+     - datasheet's READY claims narrowed; label defined
+     - none: scratch runs, named in the commit
