@@ -199,9 +199,9 @@ def state_text(rows, names, values_of):
 
 
 def short_netlist(runs, bench):
-    """The netlist label, from the run's cells file: the first drawn leaf extracted, so 'extracted
-    ladder' (with the buffer and level shifter when they are drawn too; the datasheet defines the
-    label), 'extracted buffer', 'extracted level shifter', or 'schematics'."""
+    """The netlist label: netlist_text's words up to their first comma, so with three drawn leaves
+    only the first ('extracted ladder', which the datasheet defines), and with fewer the whole list
+    ('extracted buffer and level shifter', 'extracted level shifter'), or 'schematics'."""
     if bench not in runs.spec_dir:
         return "-"
     text = netlist_text("", bench, set(), runs.spec_dir[bench])

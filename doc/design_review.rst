@@ -6,12 +6,12 @@ design review of the plan"), the second review of the plan (cases 1 and 2), the 
 milestone one (MR1-MR6, "Review of milestone one"), the review of milestone three (MR7-MR14,
 "Review of milestone three"), the review of the plan for the next two issues (P1-P5), the review of
 the issue on CI and supply safety (MR15-MR19), the review of the plan for the issue on the
-monitor's thresholds (Q1-Q5), and the
-findings of this project's own corner work (X1-X3), of milestone three's model and sequencer
-(M1-M4) and of the datasheet (DS1). Each names its failing case, its severity (high: a binding row or the pin's
-safety could fail unseen; medium: a figure or a margin is wrong or unguarded; low: form), the fix or
-the reason for none, and the test or run that covers it. The figures that the rows print are in
-the README's results table, with the run that made them.
+monitor's thresholds (Q1-Q5), and the findings of this project's own corner work (X1-X3), of
+milestone three's model and sequencer (M1-M4) and of the datasheet (DS1). Each names its failing
+case, its severity (high: a binding row or the pin's safety could fail unseen; medium: a figure or a
+margin is wrong or unguarded; low: form), the fix or the reason for none, and the test or run that
+covers it. The figures that the rows print are in the README's results table, with the run that
+made them.
 
 .. list-table::
    :header-rows: 1
@@ -383,4 +383,4 @@ the README's results table, with the run that made them.
        1.30-3.87 LSB off; the netlist label called the buffer schematic
      - medium
      - datasheet's READY claims narrowed; label defined
-     - none: scratch runs, named in the commit
+     - none: scratch runs, named in commit 30c8ce5
